@@ -230,3 +230,15 @@ def test_module_runs(built):
     result = subprocess.run([sys.executable, "-m", "t12.tech.geometry", str(built["inv_1"])],
                             capture_output=True, text=True, env=environment)
     assert result.returncode == 0, result.stderr
+
+
+def test_tap_band_too_short_for_its_strips(built, template):
+    implants = dict(template.implants)
+    implants["nsdm"] = dataclasses.replace(implants["nsdm"], top=1.135)
+    short = dataclasses.replace(template, implants=implants)
+    with pytest.raises(GeometryError, match="cannot hold two 0.38 um strips"):
+        check_cell(built["tapvpwrvgnd_1"], short)
+
+    implants["nsdm"] = dataclasses.replace(implants["nsdm"], top=1.14)
+    at_limit = dataclasses.replace(template, implants=implants)
+    assert {finding.rule for finding in check_cell(built["tapvpwrvgnd_1"], at_limit)} >= {"nsdm.band"}

@@ -49,8 +49,8 @@ MACRO tapvpwrvgnd_1
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 0.460 0.085 ;
-      RECT 0.145 0.085 0.315 1.010 ;
-      RECT 0.145 2.915 0.315 3.995 ;
+      RECT 0.145 0.085 0.315 1.220 ;
+      RECT 0.145 2.715 0.315 3.995 ;
       RECT 0.000 3.995 0.460 4.165 ;
   END
 END tapvpwrvgnd_1

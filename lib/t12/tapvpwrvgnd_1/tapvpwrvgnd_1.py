@@ -4,8 +4,8 @@ from t12.tech.cell import CellLayout, run
 from t12.tech.template import nm
 
 # tap columns (bottom, length) in um, each well inside its swapped implant band
-PTAP = (0.30, 0.75)
-NTAP = (2.80, 0.90)
+PTAP = (0.51, 0.75)
+NTAP = (2.60, 0.90)
 
 
 def generate(tech):

@@ -151,24 +151,21 @@ def _band_box(cell, bottom, top):
 
 
 def _tap_shapes(cell, bands):
-    """Expected band shapes of a tap cell, each band swapped but for a strip at the well boundary."""
+    """Expected band shapes of a tap cell, each band swapped but for a strip at each of its ends."""
     if len(bands) != 2:
         raise GeometryError(f"a tap cell swaps two implant bands, the template has {', '.join(bands) or 'none'}")
-    boundary = nm(cell.template.wells.well_boundary)
     keep = max(cell.rule(f"{name}.2") for name in bands)
     first, second = bands
     other = {first: second, second: first}
     shapes = {name: db.Region() for name in bands}
     for name, implant in bands.items():
         bottom, top = nm(implant.bottom), nm(implant.top)
-        if top == boundary:
-            shapes[other[name]].insert(_band_box(cell, bottom, top - keep))
-            shapes[name].insert(_band_box(cell, top - keep, top))
-        elif bottom == boundary:
-            shapes[name].insert(_band_box(cell, bottom, bottom + keep))
-            shapes[other[name]].insert(_band_box(cell, bottom + keep, top))
-        else:
-            raise GeometryError(f"{name} band from {implant.bottom} to {implant.top} um does not meet the well boundary")
+        if top - bottom < 3 * keep:
+            raise GeometryError(f"{name} band from {implant.bottom} to {implant.top} um cannot hold two "
+                                f"{_text(keep)} um strips and a swapped part")
+        shapes[name].insert(_band_box(cell, bottom, bottom + keep))
+        shapes[other[name]].insert(_band_box(cell, bottom + keep, top - keep))
+        shapes[name].insert(_band_box(cell, top - keep, top))
     return {name: region.merged() for name, region in shapes.items()}, keep
 
 
@@ -199,7 +196,7 @@ def _implant_bands(cell):
         box = polygon.bbox()
         cell.find_over("implant.overlap", box, f"{names} overlap over {_span(box)}")
     for name in bands:
-        what = f"under the taps the bands swap but for a {_text(keep)} um strip at the well boundary"
+        what = f"under the taps the bands swap but for a {_text(keep)} um strip at each end"
         cell.differences(f"{name}.band", name, regions[name], expected[name], what)
 
 

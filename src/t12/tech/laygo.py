@@ -355,16 +355,13 @@ class Technology:
                 elements[layer] = rect(layer, 0, y0, width, y1)
         else:
             # each band keeps a strip of its own implant, one minimum width tall, at the
-            # well boundary, so that no corner of the swapped implant meets the same
-            # implant of a neighbour
+            # well boundary and at the rail edge, so that no corner of the swapped implant
+            # meets the same implant of a neighbour, beside it or across the shared rail
             keep = max(self.rule("nsdm.2"), self.rule("psdm.2"))
             swap = {"nsdm": "psdm", "psdm": "nsdm"}
             for layer, (y0, y1) in bands.items():
-                if y1 == boundary:
-                    elements[f"{swap[layer]}_tap"] = rect(swap[layer], 0, y0, width, y1 - keep)
-                    elements[layer] = rect(layer, 0, y1 - keep, width, y1)
-                else:
-                    elements[layer] = rect(layer, 0, y0, width, y0 + keep)
-                    elements[f"{swap[layer]}_tap"] = rect(swap[layer], 0, y0 + keep, width, y1)
+                elements[f"{layer}_low"] = rect(layer, 0, y0, width, y0 + keep)
+                elements[f"{swap[layer]}_tap"] = rect(swap[layer], 0, y0 + keep, width, y1 - keep)
+                elements[f"{layer}_high"] = rect(layer, 0, y1 - keep, width, y1)
         return self._frame_instance("wells", elements, params, transform)
 

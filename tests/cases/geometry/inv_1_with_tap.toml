@@ -8,16 +8,16 @@ box = [0.1, 1.2, 0.27, 1.4]
 
 [[expect]]
 rule = "nsdm.band"
-at = [0.69, 0.83]
+at = [0.69, 1.02]
 
 [[expect]]
 rule = "nsdm.band"
-at = [0.69, 3.25]
+at = [0.69, 3.06]
 
 [[expect]]
 rule = "psdm.band"
-at = [0.69, 0.83]
+at = [0.69, 1.02]
 
 [[expect]]
 rule = "psdm.band"
-at = [0.69, 3.25]
+at = [0.69, 3.06]

@@ -21,16 +21,16 @@ box = [0, 2.04, 0.46, 4.08]
 
 [[expect]]
 rule = "nsdm.band"
-at = [0.23, 0.83]
+at = [0.23, 1.02]
 
 [[expect]]
 rule = "nsdm.band"
-at = [0.23, 3.25]
+at = [0.23, 3.06]
 
 [[expect]]
 rule = "psdm.band"
-at = [0.23, 0.83]
+at = [0.23, 1.02]
 
 [[expect]]
 rule = "psdm.band"
-at = [0.23, 3.25]
+at = [0.23, 3.06]

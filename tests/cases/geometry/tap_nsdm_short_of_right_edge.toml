@@ -10,8 +10,8 @@ by = -0.005
 
 [[expect]]
 rule = "nsdm.band"
-at = [0.4575, 3.25]
+at = [0.4575, 3.06]
 
 [[expect]]
 rule = "implant.cover"
-at = [0.4575, 3.25]
+at = [0.4575, 3.06]
