@@ -51,10 +51,7 @@ def generate(tech):
     cell.pin("Y", "li1", [(dx0, ny0, y_track + half, py1)], label_at=(y_track, well))
 
     # bodies, labelled under the rails
-    cell.well_label("VPB", "nwell", (a_track - half, vpwr_bottom, a_track + half, vpwr_bottom + 2 * half),
-                    ["nwell", "label"])
-    cell.well_label("VNB", "pwell", (a_track - half, vgnd_top - 2 * half, a_track + half, vgnd_top),
-                    ["pwell", "label"])
+    cell.body_pins(a_track)
     return cell
 
 

@@ -58,6 +58,16 @@ class CellLayout:
         self.design.append(Text(xy=np.array(((x0 + x1) // 2, (y0 + y1) // 2)),
                                 layer=label_layer, text=net))
 
+    def body_pins(self, x):
+        """VPB and VNB pins, each one li1 width square centred on x under its rail's li1."""
+        half = self.tech.rule("li.1") // 2
+        vgnd_top = self.tech.rail_li1("VGND")[1]
+        vpwr_bottom = self.tech.rail_li1("VPWR")[0]
+        self.well_label("VPB", "nwell", (x - half, vpwr_bottom, x + half, vpwr_bottom + 2 * half),
+                        ["nwell", "label"])
+        self.well_label("VNB", "pwell", (x - half, vgnd_top - 2 * half, x + half, vgnd_top),
+                        ["pwell", "label"])
+
     def write(self, path):
         write_gds(self.design, self.tech.template.layers, path, self.fallback)
         return path
