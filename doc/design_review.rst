@@ -54,8 +54,15 @@ signoff/pending that holds that part is named instead, and the finding stays ope
        that never reach their levels.
      - high
      - Sizes come from a probe at ss before layout. The locked spec rows judge errors at 2.5, 12.5
-       and 25 ns and bind the levels at 25 ns.
-     - Not built: ``study:qserl_sizing:ss`` and the ``t12:spec:qserl_*`` rows.
+       and 25 ns and bind the levels at 25 ns. qserl_inv_1 was sized by
+       ``benches/sizing/qserl_sizing.py`` (*QSERL cells*, The sizing study): two diode fingers on
+       each side meet the static margin at ss, where the minimum size has no fixed point, and
+       every binding row at T = 25 ns.
+     - The sizing study of qserl_inv_1, its results in ``benches/sizing/results/``, and
+       ``tests/test_listed_cases.py`` (the drawn size at T = 25 ns at tt and ss). At T = 2.5 ns no
+       size works at its own held levels, kept as the listed misses
+       ``tests/cases/adiabatic/*_T2p5.toml``. Still open: ``study:qserl_sizing:ss`` for
+       qserl_nand2_1 and qserl_fa_1, and the ``t12:spec:qserl_*`` rows.
    * - R6
      - Full 7 by 7 tables of qserl_fa_1 with both side states take about 30 minutes in one
        process.
@@ -69,7 +76,9 @@ signoff/pending that holds that part is named instead, and the finding stays ope
      - high
      - No design fix within the fixed device choice. The corners stay tt and ss at 100 C, and a
        cold study measures the boundary.
-     - Not built: ``study:static_cold:qserl``.
+     - The cold cases of qserl_inv_1 at ss, 1.6 V, 25 C and -40 C, listed misses in
+       ``tests/cases/cold/`` run by ``tests/test_listed_cases.py``. The study itself is open:
+       ``study:static_cold:qserl``.
    * - R8
      - usher abut on sky130_fd_sc_hd has about 382,000 distinct junctions, near an hour of DRC.
      - medium
@@ -83,11 +92,15 @@ signoff/pending that holds that part is named instead, and the finding stays ope
      - Each implant layer has one form in tech/t12.toml: nsdm and psdm are full-width bands at
        recorded heights, lvtn stays 0.19 um inside both side edges, and every gate is at least
        0.21 um from the side edges. The tap cell swaps its bands under the taps but keeps a
-       0.38 um strip of each normal band at the well boundary, so that no corner of a swapped
-       implant touches the same implant of a neighbour.
+       0.38 um strip of each normal band at the well boundary and at the rail edge, so that no
+       corner of a swapped implant touches the same implant of a neighbour, beside it or across
+       the shared rail. The rail-edge strips were added when the 7-site qserl_inv_1 put a tap
+       across the VGND rail from another tap one cell along, and KLayout's nsdm.1, nsdm.2,
+       psdm.1 and psdm.2 fired at that corner in signoff's abutment rows.
      - ``tests/test_geometry.py`` (bands, lvtn clearances and gate clearance, each with a case
-       just past its limit), and signoff's drc and abutment on every pair and flip of
-       tapvpwrvgnd_1 and inv_1. usher wells is held by ``usher:command:wells``.
+       just past its limit, and ``tap_rail_strip_short`` for the rail-edge strip), and
+       signoff's drc and abutment on every pair and flip of tapvpwrvgnd_1, inv_1 and
+       qserl_inv_1. usher wells is held by ``usher:command:wells``.
    * - R10
      - A best saving of 72% did not follow from the C times swing times diode drop loss model, a
        simulated minimum inverter lost about twice that model's energy, and signoff does not check

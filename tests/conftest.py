@@ -1,6 +1,19 @@
 import sys
+import tomllib
 from pathlib import Path
 
-SOURCE = Path(__file__).resolve().parents[1] / "src"
-if str(SOURCE) not in sys.path:
-    sys.path.insert(0, str(SOURCE))
+ROOT = Path(__file__).resolve().parents[1]
+for folder in (ROOT / "src", ROOT / "benches" / "sizing"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+LISTED = ROOT / "tests" / "cases"
+
+
+def pytest_terminal_summary(terminalreporter):
+    for path in sorted(LISTED.glob("*/*.toml")):
+        if path.parent.name not in ("cold", "adiabatic"):
+            continue
+        case = tomllib.loads(path.read_text())
+        if "miss" in case:
+            terminalreporter.write_line(f"listed miss: {path.parent.name} {path.stem}: {case['miss']}")

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 import sys
@@ -95,3 +96,21 @@ def test_diode_ties_gates_to_drains(tech):
 def test_mos_row_refuses(tech, params, message):
     with pytest.raises(LayoutError, match=message):
         tech.generate("mos", "M", **params)
+
+
+def load_generator(name):
+    spec = importlib.util.spec_from_file_location(f"t12_cell_{name}", ROOT / "lib" / "t12" / name / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("width, fits", [(1.005, True), (1.01, False)])
+def test_qserl_inv_1_refuses_a_p_diode_past_the_lvtn_end_clearance(tech, monkeypatch, width, fits):
+    module = load_generator("qserl_inv_1")
+    monkeypatch.setitem(module.DIODE_P, "w", width)
+    if fits:
+        module.generate(tech)
+    else:
+        with pytest.raises(LayoutError, match="end clearance"):
+            module.generate(tech)

@@ -1,0 +1,5 @@
+# the drawn qserl_inv_1 at ss, T = 25 ns, inputs at its own held levels
+process = "ss"
+vdd = 1.6
+temp = 100
+phase = 25

@@ -14,6 +14,7 @@ is routed, whether standard cells abut, connect and abstract cleanly.
 | src/t12/lef.py, src/t12/liberty.py | the LEF writer and the Liberty writer |
 | lib/t12/CELL/ | one folder a cell: CDL schematic, generator, LEF and Verilog (GDS is built there, never committed) |
 | lib/t12/ | the site LEF and one Liberty file a corner |
+| benches/ | ngspice decks and the scripts that run them, such as the QSERL sizing study in benches/sizing/ |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | tests/ | pytest; our own inputs in tests/cases/, files from elsewhere in tests/fixtures/ |
 | doc/ | the design documents |
