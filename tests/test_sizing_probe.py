@@ -230,7 +230,7 @@ def test_an_ngspice_error_fails_loudly(tmp_path):
             session.send(["meas tran x find v(b) at=1n"])
 
 
-def hand_inverter(a, y, supply, suffix):
+def independent_inverter(a, y, supply, suffix):
     sizes, vp, vn = DRAWN, f"vp{suffix}", f"vn{suffix}"
     devices = (
         (f"XDP{suffix} {vp} {vp} {supply} {supply} sky130_fd_pr__pfet_01v8_lvt", sizes.dp, 0.35),
@@ -251,15 +251,15 @@ def static_check(folder, levels, corner, step, steps):
         points += [f"{index * step}n {start}", f"{index * step + 0.05}n {end}"]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     deck = folder / "check.sp"
-    deck.write_text(f"""* qserl_inv_1 written by hand, {steps} steps
+    deck.write_text(f"""* qserl_inv_1 netlisted apart from the bench, {steps} steps
 .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner.process}
 .temp {corner.temp}
 VDD vdd 0 {corner.vdd}
 VDDH vddh 0 {corner.vdd}
 VA a 0 PWL({" ".join(points)})
 VAH ah 0 {high}
-{hand_inverter("a", "y", "vdd", "")}
-{hand_inverter("ah", "yh", "vddh", "h")}
+{independent_inverter("a", "y", "vdd", "")}
+{independent_inverter("ah", "yh", "vddh", "h")}
 CY y 0 10f
 .control
 set num_threads=1

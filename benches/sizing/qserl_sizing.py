@@ -347,6 +347,10 @@ class StaticResult:
     figures: dict = field(default_factory=dict)
     detail: str = ""
 
+    @property
+    def point(self):
+        return self.step
+
     def passes(self):
         return (self.status == "fixed point"
                 and self.figures["y_low"] <= LOW_BOUND and self.figures["y_high"] >= HIGH_BOUND)
@@ -470,6 +474,10 @@ class AdiabaticResult:
     score: Score | None = None
     levels: tuple = ()
     rails: Score | None = None
+
+    @property
+    def point(self):
+        return self.phase
 
     def passes(self):
         if self.status != "fixed point" or self.score.errors:
@@ -602,13 +610,16 @@ def study(workers, command):
     corners = list(CORNERS.values())
     started = time.monotonic()
 
-    jobs = [(sizes, step) for sizes in grid() for step in STEPS_NS]
-    static = run_units(static_unit, split("static", corners, jobs, workers), workers)
-    write_table(RESULTS / "qserl_inv_1_static.csv", [result.row() for result in static], command)
-    print(f"static: {len(static)} probes in {time.monotonic() - started:.0f} s")
-    for result in static:
-        if result.status != "fixed point":
-            print(f"static {result.corner} {result.step:g} ns {result.sizes.label()}: {result.status}")
+    def run_bench(bench, unit, jobs):
+        results = run_units(unit, split(bench, corners, jobs, workers), workers)
+        write_table(RESULTS / f"qserl_inv_1_{bench}.csv", [result.row() for result in results], command)
+        print(f"{bench}: {len(results)} probes, {time.monotonic() - started:.0f} s from the start")
+        for result in results:
+            if result.status != "fixed point":
+                print(f"{bench} {result.corner} {result.point:g} ns {result.sizes.label()}: {result.status}")
+        return results
+
+    static = run_bench("static", static_unit, [(sizes, step) for sizes in grid() for step in STEPS_NS])
 
     # adiabatic mode for sizes that pass static mode at both corners with the longer step
     passing = {}
@@ -617,12 +628,7 @@ def study(workers, command):
             passing.setdefault(result.sizes, []).append(result.passes())
     candidates = [sizes for sizes in grid() if all(passing[sizes]) or sizes == REFERENCE]
     jobs = [(sizes, phase) for phase in sorted(PHASES_NS, reverse=True) for sizes in candidates]
-    adiabatic = run_units(adiabatic_unit, split("adiabatic", corners, jobs, workers), workers)
-    write_table(RESULTS / "qserl_inv_1_adiabatic.csv", [result.row() for result in adiabatic], command)
-    print(f"adiabatic: {len(adiabatic)} probes of {len(candidates)} sizes")
-    for result in adiabatic:
-        if result.status != "fixed point":
-            print(f"adiabatic {result.corner} {result.phase:g} ns {result.sizes.label()}: {result.status}")
+    adiabatic = run_bench("adiabatic", adiabatic_unit, jobs)
 
     # the width model's site count ranks sizes only; the drawn cell sets the real width
     ranked = rank(static, adiabatic)
