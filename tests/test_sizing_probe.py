@@ -353,9 +353,14 @@ def test_adiabatic_levels_match_a_scan_of_the_waveform(tmp_path):
         return values.min(), values.max()
 
     bits = [int(np.interp((k + 0.5) * cycle, time, a) > 0.5) for k in range(count)]
-    errors, highs, lows = 0, [], []
+    errors, highs, lows, change_highs, change_lows = 0, [], [], [], []
     for k in range(2, count):
         if bits[k] != bits[k - 1]:
+            lowest, highest = extremes(k * cycle + phase * 1e-9, (k + 1) * cycle)
+            if bits[k] == 0:
+                change_highs.append(lowest)
+            else:
+                change_lows.append(highest)
             continue
         lowest, highest = extremes(k * cycle, (k + 1) * cycle)
         if bits[k] == 0:
@@ -368,6 +373,8 @@ def test_adiabatic_levels_match_a_scan_of_the_waveform(tmp_path):
     assert result.errors == errors
     assert result.high_min == pytest.approx(min(highs), abs=0.002)
     assert result.low_max == pytest.approx(max(lows), abs=0.002)
+    assert result.change_high_min == pytest.approx(min(change_highs), abs=0.002)
+    assert result.change_low_max == pytest.approx(max(change_lows), abs=0.002)
 
 
 def test_a_missing_netlist_fails(tmp_path):
