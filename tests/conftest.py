@@ -7,13 +7,11 @@ for folder in (ROOT / "src", ROOT / "benches" / "sizing"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-LISTED = ROOT / "tests" / "cases"
+LISTED = [ROOT / "tests" / "cases" / folder for folder in ("adiabatic", "cold")]
 
 
 def pytest_terminal_summary(terminalreporter):
-    for path in sorted(LISTED.glob("*/*.toml")):
-        if path.parent.name not in ("cold", "adiabatic"):
-            continue
+    for path in (path for folder in LISTED for path in sorted(folder.glob("*.toml"))):
         case = tomllib.loads(path.read_text())
         if "miss" in case:
             terminalreporter.write_line(f"listed miss: {path.parent.name} {path.stem}: {case['miss']}")
