@@ -158,7 +158,8 @@ that holds that part is named.
        signoff's abutment already builds rows that share rails, each cell meeting itself and a
        sample of others above and below. usher abut and wells must pair flipped rows across both
        rails at every distinct site offset.
-     - Template: ``tests/test_geometry.py``. usher: ``usher:command:abut`` and
+     - Template: ``tests/test_geometry.py``, with qserl_inv_1's own lvtn just past and at the
+       limit on every edge (``qserl_lvtn_*``). usher: ``usher:command:abut`` and
        ``usher:command:wells``.
    * - 5
      - usher pins counts met1 tracks 1 and 2 towards a pin's two tracks, though neither can take

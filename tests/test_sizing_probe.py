@@ -157,29 +157,6 @@ def test_a_sequence_without_a_held_value_fails():
         score(held([0, 0, 1, 0, 1, 0]))
 
 
-def test_cdl_sizes_are_read_as_drawn(tmp_path):
-    cdl = tmp_path / "cell.cdl"
-    cdl.write_text(".subckt c A Y\nXDP vp vp PC VPB p w=1 l=0.35 m=2\nXMP Y A vp VPB p w=0.65 l=0.15\n"
-                   "XMN Y A vn VNB n w=1 l=0.15\nXDN vn vn PCB VNB n w=0.9 l=0.35 m=3\n.ends\n")
-    sizes = cdl_sizes(cdl)
-    assert (sizes.dp, sizes.mp, sizes.mn, sizes.dn) == (
-        sizing.Device(1.0, 2), sizing.Device(0.65), sizing.Device(1.0), sizing.Device(0.9, 3))
-
-
-@pytest.mark.parametrize("change, message", [
-    (("XDN vn vn PCB VNB n w=0.9 l=0.35 m=3", ""), "no device dn"),
-    (("w=0.9 l=0.35 m=3", "w=0.9x l=0.35 m=3"), "garbled"),
-    (("w=0.9 l=0.35 m=3", "l=0.35 m=3"), "no w="),
-])
-def test_cdl_sizes_refuse_a_missing_or_garbled_device(tmp_path, change, message):
-    text = (".subckt c A Y\nXDP vp vp PC VPB p w=1 l=0.35 m=2\nXMP Y A vp VPB p w=0.65 l=0.15\n"
-            "XMN Y A vn VNB n w=1 l=0.15\nXDN vn vn PCB VNB n w=0.9 l=0.35 m=3\n.ends\n")
-    cdl = tmp_path / "cell.cdl"
-    cdl.write_text(text.replace(*change))
-    with pytest.raises(ProbeError, match=message):
-        cdl_sizes(cdl)
-
-
 def test_an_input_bit_that_is_not_0_or_1_fails():
     text = "cycles = 1\na_c0 = 0.5\ny_min_c0 = 0.1\ny_max_c0 = 0.9\ny_min_late_c0 = 0.1\ny_max_late_c0 = 0.9\n"
     with pytest.raises(FigureError, match="neither 0 nor 1"):
@@ -216,6 +193,27 @@ def test_the_committed_cdl_has_every_device():
     text = sizing.parametric_cdl()
     for device, name in sizing.DEVICES.items():
         assert f"w={{w_{name}}}" in next(line for line in text.splitlines() if line.startswith(device))
+
+
+def test_cdl_sizes_are_read_as_drawn(tmp_path):
+    cdl = tmp_path / "cell.cdl"
+    cdl.write_text(CDL_TEXT.replace("w=1 l=0.15\nXMN", "w=0.65 l=0.15\nXMN")
+                   .replace("nfet_01v8_lvt w=1 l=0.35 m=2", "nfet_01v8_lvt w=0.9 l=0.35 m=3"))
+    sizes = cdl_sizes(cdl)
+    assert (sizes.dp, sizes.mp, sizes.mn, sizes.dn) == (
+        sizing.Device(1.0, 2), sizing.Device(0.65), sizing.Device(1.0), sizing.Device(0.9, 3))
+
+
+@pytest.mark.parametrize("change, message", [
+    (("XDN VN VN PCB VNB sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 m=2", ""), "no device dn"),
+    (("nfet_01v8_lvt w=1 l=0.35", "nfet_01v8_lvt w=1x l=0.35"), "garbled"),
+    (("nfet_01v8_lvt w=1 l=0.35", "nfet_01v8_lvt l=0.35"), "no w="),
+])
+def test_cdl_sizes_refuse_a_missing_or_garbled_device(tmp_path, change, message):
+    cdl = tmp_path / "cell.cdl"
+    cdl.write_text(CDL_TEXT.replace(*change))
+    with pytest.raises(ProbeError, match=message):
+        cdl_sizes(cdl)
 
 
 # ngspice
