@@ -10,10 +10,10 @@ GDS := $(foreach cell,$(CELLS),lib/t12/$(cell)/$(cell).gds)
 LEF := $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/t12_site.lef
 SOURCES := $(wildcard src/t12/*.py src/t12/tech/*.py) tech/t12.toml
 
-.PHONY: all venv cells lef liberty views test clean
+.PHONY: all venv cells lef liberty qa views test clean
 .SECONDEXPANSION:
 
-all: cells lef liberty
+all: cells lef liberty qa
 
 venv: $(VENV)/installed
 
@@ -40,6 +40,10 @@ build/t12_site.lef: $(SOURCES) $(VENV)/installed
 liberty: $(GDS) $(VENV)/installed
 	$(PY) -m t12.liberty --out build/lib
 
+# usher on the library as built; exits non-zero on any finding
+qa: cells $(VENV)/installed
+	$(VENV)/bin/usher all lib/t12 --report out/qa.txt
+
 # copy the rebuilt views over the committed ones, to be committed
 views: all
 	for cell in $(CELLS); do cp build/lef/$$cell.lef lib/t12/$$cell/; done
@@ -51,4 +55,4 @@ test: all
 	$(SIGNOFF) run signoff/t12.toml
 
 clean:
-	rm -rf build/lef build/lib build/t12_site.lef build/signoff $(GDS)
+	rm -rf build/lef build/lib build/t12_site.lef build/signoff out $(GDS) $(GDS:.gds=.build.json)

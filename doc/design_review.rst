@@ -168,3 +168,60 @@ that holds that part is named.
      - Only tracks with a via1 exit (3 to 8) count towards the two-track minimum, and a test case
        with a pin on tracks 1 and 2 must be flagged.
      - ``usher:command:pins``
+
+Cases from the review of the usher part
+---------------------------------------
+
+A review of the usher part of *usher-rows architecture* found five more cases, P1 to P5, with probes
+on inv_1, the tap cell and the kit's GDS and LEF. P2 and P4 concern usher grid and lefdiff, which
+are built, and the others are held by the locked rows of the commands that they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or rule for the part
+     - Covered by
+   * - P1
+     - abut's reference run put each cell alone between taps, so a defect against the tap, such
+       as pdiff 0.10 um from inv_1's right edge, is in the reference too and is discarded.
+     - high
+     - The reference run uses plain spacers, and the tap is paired like any other cell.
+     - ``usher:command:abut``
+   * - P2
+     - No kit cell draws prBoundary on 235/4. Most draw 236/0, and the taps and fills only
+       areaid.sc on 81/4, so a boundary read from 235/4 alone stops usher on the whole kit.
+     - high
+     - The tech file lists the boundary sources in order. tech/t12.toml names 235/4, and
+       tech/sky130_fd_sc_hd.toml names 235/4, 236/0, 81/4 and then the LEF SIZE. A cell with none
+       of its sources is a finding, not an error.
+     - ``tests/test_usher_kit.py``: inv_1 through 236/0, the tap through 81/4, inv_1 through 81/4
+       and through the LEF SIZE with shorter lists, and a cell with no source found by usher grid.
+       The kit run in doc/reports/ read 433 cells through 236/0 and 13 through 81/4.
+   * - P3
+     - usher pins counted vias only at track crossings, so the kit's inv_1 pin A reached no track,
+       though OpenROAD reaches it at a half track.
+     - medium
+     - Access candidates as OpenROAD takes them, with access only off the vertical tracks as a
+       finding of its own.
+     - ``usher:command:pins`` and ``fault:usher_pins:pin_half_track``
+   * - P4
+     - The kit writes LEF pins wider than its GDS pin shapes and its well pins as the drawn wells,
+       while t12 writes the pin shapes and label squares, so neither an equal-shape nor a
+       drawn-layer comparison is right for both.
+     - medium
+     - usher lefdiff compares by net. A port on a metal must lie on drawn metal of its own net,
+       traced from the labels, a VPB well port inside nwell and a VNB well port outside it.
+     - ``tests/test_usher_lefdiff.py`` with the cases ``port_edge_past`` (0.005 um past the net's
+       edge, flagged), ``port_edge_at``, ``vpb_outside``, ``vpb_past``, ``vpb_at``, ``vnb_past``
+       and ``vnb_at``. ``usher lefdiff`` passes every t12 cell, and on the kit none of its
+       findings is a port off its net.
+   * - P5
+     - t12's nwell overhangs both side edges by 0.19 um. Pulled back 0.1 um inside the right edge,
+       it still merges with the neighbour's overhang, so neither continuity nor DRC sees it.
+     - medium
+     - nwell gets its own recorded form, compared exactly by usher wells.
+     - ``usher:command:wells`` and ``fault:usher_wells:nwell_pulled_back``

@@ -1,5 +1,6 @@
 """What every t12 cell generator shares: the frame, placement, wiring, pins and GDS output."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -86,6 +87,11 @@ def run(generate, argv=None):
         layout = generate(tech)
         out = Path(args.out) if args.out else Path(sys.argv[0]).resolve().with_suffix(".gds")
         layout.write(out)
+
+        # usher all reads this record to name the cells that needed gdstk
+        record = {"cell": layout.name, "generator": Path(sys.argv[0]).name,
+                  "gdstk_fallback_shapes": len(layout.fallback)}
+        out.with_suffix(".build.json").write_text(json.dumps(record, indent=1) + "\n")
     except (TemplateError, LayoutError) as error:
         print(f"t12: {error}", file=sys.stderr)
         return 2

@@ -171,7 +171,7 @@ class Template:
         return rails[name]
 
 
-class _Reader:
+class Reader:
     """Typed look-ups in the parsed TOML that name the key when it is missing or wrong."""
 
     def __init__(self, data, path):
@@ -408,7 +408,7 @@ def load_template(path=None, pdk_root=None) -> Template:
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(f"{path}: {error}") from None
 
-    reader = _Reader(data, path)
+    reader = Reader(data, path)
     reader.grid_nm = _grid(reader)
     name = reader.text("name")
     kit = reader.text("kit")

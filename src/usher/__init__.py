@@ -1,0 +1,1 @@
+"""usher: abutment, connection and abstract checks of a standard-cell library."""

@@ -1,0 +1,169 @@
+"""usher lefdiff: the LEF abstract against the layout, compared by net rather than by equal shapes."""
+
+import klayout.db as db
+
+from usher.report import Finding, UsherError, number
+
+CHECK = "lefdiff"
+WELLS = ("nwell", "pwell")
+
+
+def _um(nanometres):
+    return nanometres / 1000
+
+
+def _size(box):
+    return f"{number(_um(box.width()))} x {number(_um(box.height()))} um"
+
+
+def _first(region):
+    """The first piece of a region by (bottom, left), so that the report does not follow shape order."""
+    boxes = sorted((polygon.bbox() for polygon in region.merged().each()),
+                   key=lambda box: (box.bottom, box.left, box.top, box.right))
+    return boxes[0], len(boxes)
+
+
+def _pieces(count):
+    return "" if count == 1 else f" (first of {count} pieces)"
+
+
+class Nets:
+    """Nets of the drawn layout, found from the cell's labels."""
+
+    def __init__(self, cell):
+        tech = cell.tech
+        if cell.gds.dbu != 0.001:
+            raise UsherError(f"lefdiff reads GDS at 0.001 um only, and {cell.name} is at {cell.gds.dbu} um")
+        self.cell = cell
+        self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(cell.gds, cell.gds_cell, []))
+        names = {name for pair in tech.connect for name in pair} | set(tech.metals)
+        self.layers = {}
+        for name in sorted(names):
+            index = cell.gds.find_layer(*tech.layer(name))
+            region = self.netlist.make_layer(name) if index is None else self.netlist.make_layer(index, name)
+            self.layers[name] = region
+        for name, cutter in tech.cut_by.items():
+            cutter_index = cell.gds.find_layer(*tech.layer(cutter))
+            if cutter_index is not None:
+                cut = self.layers[name] - db.Region(cell.gds_cell.begin_shapes_rec(cutter_index))
+                self.netlist.register(cut, f"{name}_cut")
+                self.layers[name] = cut
+        for name in names:
+            self.netlist.connect(self.layers[name])
+        for lower, upper in tech.connect:
+            self.netlist.connect(self.layers[lower], self.layers[upper])
+        self.netlist.extract_netlist()
+
+    def probe(self, layer, x, y):
+        return self.netlist.probe_net(self.layers[layer], db.DPoint(_um(x), _um(y)))
+
+    def shapes(self, nets, layer):
+        region = db.Region()
+        for net in nets:
+            region += self.netlist.shapes_of_net(net, self.layers[layer], True)
+        return region.merged()
+
+
+def _size_findings(cell):
+    boundary = cell.boundary
+    outline = cell.outline
+    if boundary is None:
+        return [Finding(CHECK, cell.name, 0, 0, "no boundary in the layout to set the LEF SIZE against")]
+    if boundary.source == "LEF SIZE" or boundary.box == outline:
+        return []
+    return [Finding(CHECK, cell.name, _um(outline.left), _um(outline.bottom),
+                    f"LEF SIZE {_size(outline)} at ({number(_um(outline.left))}, {number(_um(outline.bottom))}) "
+                    f"differs from the boundary ({boundary.source}) {_size(boundary.box)} at "
+                    f"({number(_um(boundary.box.left))}, {number(_um(boundary.box.bottom))})")]
+
+
+def _labels(cell):
+    """Labels by name: (layer, x, y) on the metal and well layers."""
+    tech = cell.tech
+    found = {}
+    for layer in [*tech.metals, *WELLS]:
+        for text, x, y in cell.labels(layer):
+            found.setdefault(text, []).append((layer, x, y))
+    return found
+
+
+def _port_findings(cell, nets, name, labels):
+    tech = cell.tech
+    findings = []
+    pin_nets = {}
+    for layer, x, y in labels:
+        if layer in tech.metals:
+            net = nets.probe(layer, x, y)
+            if net is None:
+                findings.append(Finding(CHECK, cell.name, _um(x), _um(y),
+                                        f"label {name} lies on no drawn {layer}"))
+            else:
+                pin_nets[net.cluster_id] = net
+
+    nwell = cell.region("nwell")
+    for layer, region in sorted(cell.pins[name].items()):
+        inside = name in tech.inside_nwell or (layer == "nwell" and name not in tech.outside_nwell)
+        if layer in WELLS and inside:
+            stray, what = region - nwell, "reaches outside nwell"
+        elif layer in WELLS:
+            stray, what = region & nwell, "overlaps nwell"
+        elif layer in tech.metals:
+            stray = region - nets.shapes(pin_nets.values(), layer)
+            what = f"lies off the drawn {layer} of net {name}"
+        else:
+            box = region.bbox()
+            findings.append(Finding(CHECK, cell.name, _um(box.left), _um(box.bottom),
+                                    f"port of {name} is on {layer}, which is neither a metal nor a well"))
+            continue
+        if not stray.is_empty():
+            box, count = _first(stray)
+            findings.append(Finding(CHECK, cell.name, _um(box.left), _um(box.bottom),
+                                    f"{layer} port of {name} {what} over {_size(box)}{_pieces(count)}"))
+
+    # every label inside its pin's port on the label's layer, or on any layer where the pin has none there
+    ports = cell.pins[name]
+    for layer, x, y in labels:
+        port = ports.get(layer) or sum(ports.values(), db.Region())
+        where = layer if layer in ports else "/".join(sorted(ports))
+        if not any(polygon.inside(db.Point(x, y)) for polygon in port.each()):
+            findings.append(Finding(CHECK, cell.name, _um(x), _um(y),
+                                    f"label {name} on {layer} lies outside the {where} port of {name}"))
+    return findings
+
+
+def _obstruction_findings(cell, nets):
+    """Drawn metal that no port covers must lie under OBS, or a router may wire over it.
+
+    Metal of a pin's net outside its port counts too: the rail li1 under a met1 supply port
+    is as much an obstacle as an internal node.
+    """
+    findings = []
+    for layer in cell.tech.metals:
+        ports = sum((by_layer.get(layer, db.Region()) for by_layer in cell.pins.values()), db.Region())
+        bare = nets.layers[layer].merged() - ports - cell.obstruction(layer)
+        if not bare.is_empty():
+            box, count = _first(bare)
+            findings.append(Finding(CHECK, cell.name, _um(box.left), _um(box.bottom),
+                                    f"{layer} under no port, {_size(box)}, is not covered by OBS{_pieces(count)}"))
+    return findings
+
+
+def check_cell(cell) -> list[Finding]:
+    if cell.lef is None:
+        return [Finding(CHECK, cell.name, 0, 0, "the layout has no LEF macro")]
+    if cell.gds is None:
+        return [Finding(CHECK, cell.name, 0, 0, "the LEF macro has no layout")]
+
+    findings = _size_findings(cell)
+    labels = _labels(cell)
+    nets = Nets(cell)
+    for name in sorted(cell.pins):
+        if name not in labels:
+            findings.append(Finding(CHECK, cell.name, 0, 0, f"pin {name} has no label in the layout"))
+            continue
+        findings += _port_findings(cell, nets, name, labels[name])
+    for name in sorted(set(labels) - set(cell.pins)):
+        layer, x, y = labels[name][0]
+        findings.append(Finding(CHECK, cell.name, _um(x), _um(y), f"label {name} on {layer} names no LEF pin"))
+    findings += _obstruction_findings(cell, nets)
+    return findings

@@ -1,0 +1,289 @@
+"""A library's cells as usher reads them: GDS through klayout.db, LEF through KLayout's LEF reader."""
+
+import json
+import os
+import sys
+import tempfile
+from dataclasses import dataclass
+from functools import cached_property
+from pathlib import Path
+
+import klayout.db as db
+
+from usher.report import UsherError
+from usher.tech import LEF_SIZE
+
+LABEL_PURPOSES = ("label", "pin")
+
+
+@dataclass(frozen=True)
+class Boundary:
+    box: db.Box
+    source: str
+    rectangle: bool
+
+
+def _read(layout, path, kind, options=None):
+    """Read a file into a layout; a reader error or warning stops the check.
+
+    KLayout prints its reader warnings on the process's own stdout and stderr, so both are
+    caught at the file descriptors for the time of the read.
+    """
+    with tempfile.TemporaryFile() as caught:
+        saved = [os.dup(1), os.dup(2)]
+        sys.stdout.flush()
+        sys.stderr.flush()
+        try:
+            os.dup2(caught.fileno(), 1)
+            os.dup2(caught.fileno(), 2)
+            try:
+                layout.read(str(path), *([options] if options else []))
+                failure = None
+            except RuntimeError as error:
+                failure = " ".join(str(error).split())
+        finally:
+            os.dup2(saved[0], 1)
+            os.dup2(saved[1], 2)
+            for descriptor in saved:
+                os.close(descriptor)
+        caught.seek(0)
+        warnings = caught.read().decode(errors="replace").split("\n")
+    if failure is not None:
+        raise UsherError(f"cannot read {kind} {path}: {failure}")
+    warnings = [line.strip() for line in warnings if line.strip()]
+    if warnings:
+        raise UsherError(f"{kind} {path} reads with warnings: {warnings[0]}")
+
+
+def _read_gds(path):
+    if not path.is_file():
+        raise UsherError(f"no GDS file at {path}")
+    layout = db.Layout()
+    _read(layout, path, "GDS")
+    return layout
+
+
+def _read_lef(path):
+    if not path.is_file():
+        raise UsherError(f"no LEF file at {path}")
+    layout = db.Layout()
+    options = db.LoadLayoutOptions()
+    config = options.lefdef_config
+    config.pin_property_name = "pin"
+    config.produce_cell_outlines = True
+    config.produce_lef_pins = True
+    config.produce_obstructions = True
+    config.produce_lef_labels = True
+    _read(layout, path, "LEF", options)
+    if layout.dbu != 0.001:
+        raise UsherError(f"LEF {path} was read at {layout.dbu} um, not 0.001 um")
+    return layout
+
+
+class Cell:
+    """One cell: its GDS cell and LEF macro, either of which may be missing in a merged library."""
+
+    def __init__(self, name, tech, gds=None, lef=None, record_path=None):
+        self.name = name
+        self.tech = tech
+        self.gds = gds
+        self.lef = lef
+        self.record_path = record_path
+
+    @cached_property
+    def record(self):
+        """The build record of a generated cell, or None where the library keeps none."""
+        return None if self.record_path is None else _read_record(self.record_path)
+
+    # layout
+    @cached_property
+    def gds_cell(self):
+        return None if self.gds is None else self.gds.cell(self.name)
+
+    @cached_property
+    def _to_nm(self):
+        scale = self.gds.dbu * 1000
+        return None if abs(scale - 1) < 1e-12 else db.ICplxTrans(scale)
+
+    def region(self, layer, purpose="drawing") -> db.Region:
+        """Shapes of a layer, flattened, in nm."""
+        numbers = self.tech.layer(layer, purpose) if isinstance(layer, str) else layer
+        return self.numbered_region(numbers)
+
+    def numbered_region(self, numbers) -> db.Region:
+        index = self.gds.find_layer(*numbers)
+        if index is None:
+            return db.Region()
+        region = db.Region(self.gds_cell.begin_shapes_rec(index))
+        return region if self._to_nm is None else region.transformed(self._to_nm)
+
+    def labels(self, layer):
+        """(text, x, y) of the top cell's labels on a layer's label and pin purposes, in nm.
+
+        Labels inside instances name the instances' own pins, so they are left out.
+        """
+        found = []
+        for purpose in LABEL_PURPOSES:
+            try:
+                numbers = self.tech.layers.layer(layer, purpose)
+            except Exception:
+                continue
+            index = self.gds.find_layer(*numbers)
+            if index is None:
+                continue
+            for shape in self.gds_cell.shapes(index).each(db.Shapes.STexts):
+                text = shape.text
+                point = text.trans.disp
+                if self._to_nm is not None:
+                    point = self._to_nm * point
+                found.append((text.string, point.x, point.y))
+        return sorted(found)
+
+    # abstract
+    @cached_property
+    def lef_cell(self):
+        return None if self.lef is None else self.lef.cell(self.name)
+
+    def _lef_region(self, name, purpose):
+        index = self.lef.find_layer(db.LayerInfo(f"{name}.{purpose}"))
+        if index is None:
+            return db.Region()
+        return db.Region(self.lef_cell.shapes(index))
+
+    @cached_property
+    def outline(self):
+        index = self.lef.find_layer(db.LayerInfo("OUTLINE"))
+        region = db.Region() if index is None else db.Region(self.lef_cell.shapes(index))
+        if region.count() != 1 or not region[0].is_box():
+            raise UsherError(f"LEF macro {self.name} has no single SIZE outline")
+        return region[0].bbox()
+
+    @cached_property
+    def lef_layers(self) -> list[str]:
+        names = set()
+        for index in self.lef.layer_indexes():
+            name = self.lef.get_info(index).name
+            if "." in name and not self.lef_cell.shapes(index).is_empty():
+                names.add(name.rsplit(".", 1)[0])
+        return sorted(names)
+
+    @cached_property
+    def pins(self) -> dict:
+        """LEF port shapes by pin name and layer."""
+        pins = {}
+        for layer in self.lef_layers:
+            index = self.lef.find_layer(db.LayerInfo(f"{layer}.PIN"))
+            if index is None:
+                continue
+            for shape in self.lef_cell.shapes(index).each():
+                name = shape.property("pin")
+                if name is None:
+                    raise UsherError(f"LEF macro {self.name}: a {layer} port shape carries no pin name")
+                by_layer = pins.setdefault(str(name), {})
+                by_layer.setdefault(layer, db.Region()).insert(shape.polygon)
+        return pins
+
+    def obstruction(self, layer) -> db.Region:
+        return self._lef_region(layer, "OBS")
+
+    @property
+    def signal_pins(self) -> list[str]:
+        return sorted(name for name in self.pins if name not in self.tech.supplies)
+
+    @cached_property
+    def boundary(self) -> Boundary | None:
+        """The first boundary source that the cell draws, in the tech file's order."""
+        for source in self.tech.boundary:
+            if source == LEF_SIZE:
+                if self.lef is not None:
+                    return Boundary(self.outline, "LEF SIZE", True)
+                continue
+            if self.gds is None:
+                continue
+            region = self.numbered_region(source).merged()
+            if not region.is_empty():
+                rectangle = region.count() == 1 and region[0].is_box()
+                return Boundary(region.bbox(), "{}/{}".format(*source), rectangle)
+        return None
+
+
+@dataclass
+class Library:
+    path: Path
+    tech: object
+    cells: list[Cell]
+
+
+def _read_record(path):
+    try:
+        record = json.loads(path.read_text())
+    except OSError:
+        raise UsherError(f"no build record at {path}; build the cell first") from None
+    except json.JSONDecodeError as error:
+        raise UsherError(f"build record {path} is not JSON: {error}") from None
+    if not isinstance(record, dict) or not isinstance(record.get("gdstk_fallback_shapes"), int):
+        raise UsherError(f"build record {path} has no gdstk_fallback_shapes count")
+    return record
+
+
+def _folder_library(tech, root, names):
+    cells = []
+    for name in names:
+        gds = _read_gds(root / tech.gds.format(cell=name))
+        if gds.cell(name) is None:
+            raise UsherError(f"{root / tech.gds.format(cell=name)} has no cell {name}")
+        lef = None
+        for pattern in tech.lef:
+            lef = _read_lef(root / pattern.format(cell=name))
+            if lef.cell(name) is None:
+                raise UsherError(f"{root / pattern.format(cell=name)} defines no macro {name}")
+        record = None if tech.build_record is None else root / tech.build_record.format(cell=name)
+        cells.append(Cell(name, tech, gds, lef, record))
+    return cells
+
+
+def _merged_library(tech, root, wanted):
+    gds = _read_gds(root / tech.gds)
+    lefs = [_read_lef(root / pattern) for pattern in tech.lef]
+    macros = {}
+    for layout in lefs:
+        for cell in layout.each_cell():
+            if cell.name in macros:
+                raise UsherError(f"macro {cell.name} is defined in more than one LEF of {root}")
+            macros[cell.name] = layout
+    names = {cell.name for cell in gds.top_cells()} | set(macros)
+    if wanted:
+        unknown = sorted(set(wanted) - names)
+        if unknown:
+            raise UsherError(f"no cell {', '.join(unknown)} in {root}")
+        names = set(wanted)
+    cells = []
+    for name in sorted(names):
+        layout = gds if gds.cell(name) is not None else None
+        cells.append(Cell(name, tech, layout, macros.get(name)))
+    return cells
+
+
+def open_library(path, tech, wanted=()) -> Library:
+    """A library folder, or one cell folder of a folder library."""
+    path = Path(path)
+    if not path.is_dir():
+        raise UsherError(f"no library folder at {path}")
+    if tech.layout == "merged":
+        return Library(path, tech, _merged_library(tech, path, wanted))
+
+    if any((path.parent / pattern.format(cell=path.name)).is_file() for pattern in [tech.gds, *tech.lef]):
+        root, names = path.parent, [path.name]
+    else:
+        root = path
+        patterns = [tech.gds, *tech.lef]
+        names = sorted(folder.name for folder in path.iterdir() if folder.is_dir() and any(
+            (path / pattern.format(cell=folder.name)).is_file() for pattern in patterns))
+        if not names:
+            raise UsherError(f"{path} holds no cell folder with a GDS or LEF")
+    if wanted:
+        unknown = sorted(set(wanted) - set(names))
+        if unknown:
+            raise UsherError(f"no cell {', '.join(unknown)} in {path}")
+        names = [name for name in names if name in wanted]
+    return Library(root, tech, _folder_library(tech, root, names))

@@ -1,0 +1,47 @@
+"""Findings, the error that stops a check, and the text and JSON reports."""
+
+import json
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+
+class UsherError(Exception):
+    """A check that cannot run; the command exits 2 with this one line."""
+
+    def __init__(self, message):
+        super().__init__(" ".join(str(message).splitlines()))
+
+
+def number(value: float) -> str:
+    """A length in um, with as many decimals as an off-grid value needs."""
+    return f"{value + 0.0:.4f}".rstrip("0").rstrip(".")
+
+
+@dataclass(frozen=True, order=True)
+class Finding:
+    check: str
+    cell: str
+    x: float
+    y: float
+    message: str
+
+    def __str__(self):
+        return f"{self.check} {self.cell} ({number(self.x)}, {number(self.y)}) {self.message}"
+
+
+def write_report(path, command, library, tech, cells, findings, notes=()):
+    """The report text at path and the same findings as JSON beside it."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"# {command}", *[f"# {note}" for note in notes], *map(str, findings)]
+    lines.append(f"# {len(findings)} findings in {len(cells)} cells")
+    path.write_text("\n".join(lines) + "\n")
+    record = {
+        "command": command,
+        "library": str(library),
+        "tech": str(tech),
+        "cells": list(cells),
+        "notes": list(notes),
+        "findings": [asdict(finding) for finding in findings],
+    }
+    path.with_suffix(".json").write_text(json.dumps(record, indent=1) + "\n")

@@ -1,0 +1,14 @@
+# VNB's well port reaches 0.005 um into the nwell
+command = "lefdiff"
+findings = ["lefdiff probe (0.6, 2.04) pwell port of VNB overlaps nwell over 0.2 x 0.005 um"]
+
+[layout]
+boxes = [
+    ["prBoundary.boundary", 0, 0, 1.38, 4.08],
+    ["nwell", -0.19, 2.04, 1.57, 4.27],
+]
+labels = [["pwell.label", "VNB", 0.7, 2]]
+
+[lef]
+size = [1.38, 4.08]
+pins = { VNB = [["pwell", 0.6, 1.9, 0.8, 2.045]] }

@@ -1,0 +1,136 @@
+"""usher on a few cells of the kit's sky130_fd_sc_hd library, and the kit's cells through each boundary source."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from usher.library import open_library
+from usher.tech import load_tech
+
+ROOT = Path(__file__).resolve().parents[1]
+TECH = ROOT / "tech" / "sky130_fd_sc_hd.toml"
+USHER = Path(sys.executable).parent / "usher"
+
+HD = "sky130_fd_sc_hd__"
+INV = HD + "inv_1"
+TAP = HD + "tapvpwrvgnd_1"
+EF_FILL = "sky130_ef_sc_hd__fill_2"
+
+# conb_1 is also placed inside macro_sparecell, so it is not a top cell of the kit GDS
+CELLS = [HD + name for name in ("inv_1", "nand2_1", "mux2_1", "fa_1", "conb_1", "dfxtp_1", "dfrtp_1",
+                                "tapvpwrvgnd_1", "fill_1", "decap_4")] + [EF_FILL]
+
+FINDING = re.compile(r"(?P<check>\S+) (?P<cell>\S+) \((?P<x>-?\d+(?:\.\d+)?), (?P<y>-?\d+(?:\.\d+)?)\) (?P<message>\S.*)")
+
+
+@pytest.fixture(scope="module")
+def kit():
+    """The kit library folder; a missing kit fails every test here rather than skipping it."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    folder = Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+    data = tomllib.loads(TECH.read_text())["usher"]
+    for name in [data["gds"], *data["lef"]]:
+        assert (folder / name).is_file(), f"no {name} in {folder}"
+    return folder
+
+
+def _usher(home, *arguments):
+    home.mkdir(exist_ok=True)
+    environment = {"HOME": str(home), "PATH": os.environ["PATH"], "PDK_ROOT": os.environ["PDK_ROOT"]}
+    return subprocess.run([str(USHER), *map(str, arguments)], capture_output=True, text=True, env=environment,
+                          cwd=home, timeout=120)
+
+
+def _tech_with_boundary(folder, sources):
+    """A copy of the kit's tech file with another list of boundary sources."""
+    text, count = re.subn(r"^boundary = .*$", f"boundary = {json.dumps(list(sources))}", TECH.read_text(),
+                          flags=re.MULTILINE)
+    assert count == 1
+    path = folder / f"boundary_{'_'.join(source.replace('/', '-') for source in sources)}.toml"
+    path.write_text(text)
+    assert tomllib.loads(text)["usher"]["boundary"] == list(sources)
+    return path
+
+
+def _cells(kit, tech, names):
+    return {cell.name: cell for cell in open_library(kit, load_tech(tech), names).cells}
+
+
+# usher grid and lefdiff on the listed cells
+@pytest.mark.parametrize("check", ["grid", "lefdiff"])
+def test_listed_cells(check, kit, tmp_path):
+    report = tmp_path / "out" / f"{check}.txt"
+    cells = [word for name in CELLS for word in ("--cell", name)]
+    result = _usher(tmp_path / "home", check, kit, "--tech", TECH, *cells, "--report", report)
+
+    assert result.returncode in (0, 1), result.stderr
+    assert result.stderr == ""
+    lines = result.stdout.splitlines()
+    assert result.returncode == (1 if lines else 0)
+    found = [FINDING.fullmatch(line) for line in lines]
+    assert all(found), [line for line, match in zip(lines, found) if not match]
+    assert {match["check"] for match in found} <= {check}
+    assert {match["cell"] for match in found} <= set(CELLS)
+
+    text = report.read_text().splitlines()
+    assert text[0].startswith(f"# usher {check} {kit} --tech ")
+    assert text[1:-1] == lines
+    assert text[-1] == f"# {len(lines)} findings in {len(CELLS)} cells"
+
+    record = json.loads(report.with_suffix(".json").read_text())
+    assert record["cells"] == sorted(CELLS)
+    assert record["command"] == text[0][2:]
+    assert [(item["check"], item["cell"], item["message"]) for item in record["findings"]] == [
+        (match["check"], match["cell"], match["message"]) for match in found]
+    assert [(item["x"], item["y"]) for item in record["findings"]] == [
+        (pytest.approx(float(match["x"])), pytest.approx(float(match["y"]))) for match in found]
+
+
+def test_ef_fill_has_no_macro(kit, tmp_path):
+    cell = _cells(kit, TECH, [EF_FILL])[EF_FILL]
+    assert cell.gds_cell is not None
+    assert cell.lef is None
+
+    result = _usher(tmp_path / "home", "lefdiff", kit, "--tech", TECH, "--cell", EF_FILL)
+    assert (result.returncode, result.stderr) == (1, "")
+    assert result.stdout == f"lefdiff {EF_FILL} (0, 0) the layout has no LEF macro\n"
+
+
+# boundary sources, in the tech file's order
+def test_boundary_full_list(kit):
+    cells = _cells(kit, TECH, [INV, TAP])
+    inverter, tap = cells[INV], cells[TAP]
+    assert inverter.numbered_region((235, 4)).is_empty()
+    assert (inverter.boundary.source, inverter.boundary.box) == ("236/0", db.Box(0, 0, 1380, 2720))
+    assert inverter.boundary.rectangle
+
+    assert tap.numbered_region((235, 4)).is_empty() and tap.numbered_region((236, 0)).is_empty()
+    assert (tap.boundary.source, tap.boundary.box) == ("81/4", db.Box(0, 0, 460, 2720))
+
+
+def test_boundary_from_area_id(kit, tmp_path):
+    inverter = _cells(kit, _tech_with_boundary(tmp_path, ["235/4", "81/4", "lef"]), [INV])[INV]
+    assert (inverter.boundary.source, inverter.boundary.box) == ("81/4", db.Box(0, 0, 1380, 2720))
+
+
+def test_boundary_from_lef_size(kit, tmp_path):
+    inverter = _cells(kit, _tech_with_boundary(tmp_path, ["235/4", "lef"]), [INV])[INV]
+    assert (inverter.boundary.source, inverter.boundary.box) == ("LEF SIZE", db.Box(0, 0, 1380, 2720))
+    assert inverter.boundary.box == inverter.outline
+
+
+def test_no_boundary(kit, tmp_path):
+    tech = _tech_with_boundary(tmp_path, ["235/4"])
+    assert _cells(kit, tech, [INV])[INV].boundary is None
+
+    result = _usher(tmp_path / "home", "grid", kit, "--tech", tech, "--cell", INV)
+    assert (result.returncode, result.stderr) == (1, "")
+    assert f"grid {INV} (0, 0) no boundary from any of 235/4" in result.stdout.splitlines()

@@ -1,0 +1,122 @@
+"""Probe cells of tests/cases/usher, built into a t12-style library folder, and usher run on them."""
+
+import json
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from t12.tech.layers import read_layers
+from usher.cli import main
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "usher"
+TECH = ROOT / "tech" / "t12.toml"
+CELL = "probe"
+LAYERS = read_layers(Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp")
+
+
+def load(name):
+    return tomllib.loads((CASES / f"{name}.toml").read_text())
+
+
+def layer(name):
+    """'li1' or 'li1.label' as (layer, datatype); a bare name is the drawing purpose."""
+    base, _, purpose = name.partition(".")
+    return LAYERS.layer(base, purpose or "drawing")
+
+
+def reversed_order(case):
+    """The same probe with its shapes and port rectangles written in the opposite order."""
+    layout = dict(case["layout"], boxes=case["layout"]["boxes"][::-1])
+    lef = dict(case["lef"], pins={name: rects[::-1] for name, rects in case["lef"].get("pins", {}).items()},
+               obs=case["lef"].get("obs", [])[::-1])
+    return dict(case, layout=layout, lef=lef)
+
+
+def write_gds(case, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(CELL)
+    for name, *box in case["layout"]["boxes"]:
+        cell.shapes(layout.layer(*layer(name))).insert(db.DBox(*box))
+    for name, text, x, y in case["layout"].get("labels", []):
+        cell.shapes(layout.layer(*layer(name))).insert(db.DText(text, x, y))
+    layout.write(str(path))
+
+
+def _rect(layer_name, left, bottom, right, top):
+    return f"      LAYER {layer_name} ;\n        RECT {left:.3f} {bottom:.3f} {right:.3f} {top:.3f} ;\n"
+
+
+def lef_text(case):
+    lef = case["lef"]
+    width, height = lef["size"]
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {CELL}", "  CLASS CORE ;", f"  FOREIGN {CELL} ;", "  ORIGIN 0.000 0.000 ;",
+             f"  SIZE {width:.3f} BY {height:.3f} ;"]
+    for name, rects in lef.get("pins", {}).items():
+        ports = "".join(_rect(*rect) for rect in rects)
+        lines.append(f"  PIN {name}\n    DIRECTION INOUT ;\n    PORT\n{ports}    END\n  END {name}")
+    if lef.get("obs"):
+        lines.append("  OBS\n" + "".join(_rect(*rect) for rect in lef["obs"]) + "  END")
+    lines += [f"  {statement}" for statement in lef.get("statements", [])]
+    lines += [f"END {CELL}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def build(case, library):
+    """The probe as library/probe/probe.{gds,lef,build.json}; returns the library folder."""
+    folder = library / CELL
+    folder.mkdir(parents=True)
+    write_gds(case, folder / f"{CELL}.gds")
+    (folder / f"{CELL}.lef").write_text(lef_text(case))
+    (folder / f"{CELL}.build.json").write_text(json.dumps({"cell": CELL, "gdstk_fallback_shapes": 0}))
+    return library
+
+
+@dataclass
+class Run:
+    status: int
+    out: list[str]
+    err: list[str]
+
+
+def run(capfd, folder, *arguments):
+    """usher.cli.main in this process, its output read at the file descriptors so that KLayout's own lines count.
+
+    The findings on stdout must equal those of the --report text.
+    """
+    report = folder / "report.txt"
+    capfd.readouterr()
+    status = main([*map(str, arguments), "--report", str(report)])
+    captured = capfd.readouterr()
+    out = [line for line in captured.out.splitlines() if not line.startswith("gdstk fallback:")]
+    if report.exists():
+        assert [line for line in report.read_text().splitlines() if not line.startswith("#")] == out
+    return Run(status, out, captured.err.splitlines())
+
+
+def run_case(case, folder, capfd):
+    return run(capfd, folder, case["command"], build(case, folder / "lib"))
+
+
+def meets(case, result):
+    """Whether a run gives the case's exit status and findings, and on status 2 exactly one error line."""
+    if "exit" in case:
+        return (result.status == case["exit"] and len(result.err) == 1
+                and result.err[0].startswith("usher: error:"))
+    return result.status == (1 if case["findings"] else 0) and result.out == case["findings"] and not result.err
+
+
+def judge(name, case, result):
+    if "miss" in case:
+        assert not meets(case, result), f"{name} now meets its expectation, so it must come off the list of misses"
+    else:
+        assert meets(case, result), f"{name}: exit {result.status}, findings {result.out}, stderr {result.err}"
+
+
+def names(command):
+    return sorted(path.stem for path in CASES.glob("*.toml") if load(path.stem)["command"] == command)

@@ -12,11 +12,13 @@ is routed, whether standard cells abut, connect and abstract cleanly.
 | tech/t12.toml | every number of the template: site, tracks, rails, power-clock rails, wells, implants |
 | src/t12/tech/ | the laygo2 technology module: rule and layer readers, template loader, grids and templates, GDS export |
 | src/t12/lef.py, src/t12/liberty.py | the LEF writer and the Liberty writer |
+| src/usher/ | the usher QA kit, one module a command |
+| tech/sky130_fd_sc_hd.toml | how usher reads the kit's sky130_fd_sc_hd library |
 | lib/t12/CELL/ | one folder a cell: CDL schematic, generator, LEF and Verilog (GDS is built there, never committed) |
 | lib/t12/ | the site LEF and one Liberty file a corner |
 | benches/ | ngspice decks and the scripts that run them, such as the QSERL sizing study in benches/sizing/ |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
-| tests/ | pytest; our own inputs in tests/cases/, files from elsewhere in tests/fixtures/ |
+| tests/ | pytest; our own inputs in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
 | doc/ | the design documents |
 
 ## Tools
@@ -29,11 +31,40 @@ The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is s
 ## Commands
 
 ```
-make          # venv, every cell's GDS, the LEF and Liberty views under build/
+make          # venv, every cell's GDS, the LEF and Liberty views under build/, then usher all lib/t12
 make test     # pytest, then signoff run signoff/t12.toml, whole
 make views    # copy the rebuilt LEF and Liberty views over the committed ones
 ```
 
+`make` ends with `usher all lib/t12 --report out/qa.txt`, which checks the library as built and
+writes the findings to out/qa.txt and out/qa.json.
+
 Committed LEF and Liberty files are generated, and signoff's `rebuilt` check holds them equal to a
 fresh build. After a change to a generator or the template, run `make views` and commit the views
 with the change.
+
+## usher
+
+usher reads a library through a tech file: tech/t12.toml for t12 (a folder a cell) and
+tech/sky130_fd_sc_hd.toml for the kit's library under `$PDK_ROOT` (merged GDS and LEF).
+
+```
+usher grid lib/t12                       # grid, widths in whole sites, pins on tracks
+usher lefdiff lib/t12/inv_1              # LEF against the layout, by net
+usher all lib/t12 --report out/qa.txt    # every command, with a JSON copy beside the text
+usher grid $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd --tech tech/sky130_fd_sc_hd.toml --cell sky130_fd_sc_hd__inv_1
+```
+
+Each finding is one line, the check, the cell, a point in um and the message:
+
+```
+grid inv_1 (1.385, 4.08) boundary (235/4) width 1.385 um is not a whole number of 0.46 um sites (0.005 um over 3)
+```
+
+| exit | meaning |
+|---|---|
+| 0 | no finding |
+| 1 | at least one finding |
+| 2 | the check could not run: a missing or unreadable GDS, LEF or tech file, a kit that is not installed, a crash; one line on stderr says why |
+
+doc/usher.rst describes each check.
