@@ -20,11 +20,7 @@ def test_case(name, tmp_path, capfd):
 
 @pytest.mark.parametrize("name", ["vertex_first", "pin_track_nearest"])
 def test_pick_ignores_shape_order(name, tmp_path, capfd):
-    case = probe.load(name)
-    for order, variant in (("written", case), ("reversed", probe.reversed_order(case))):
-        (tmp_path / order).mkdir()
-        result = probe.run_case(variant, tmp_path / order, capfd)
-        assert result.out == case["findings"], order
+    probe.assert_order_free(name, tmp_path, capfd)
 
 
 def test_off_track_offset_by_hand(tmp_path):

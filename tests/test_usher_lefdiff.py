@@ -18,11 +18,7 @@ def test_case(name, tmp_path, capfd):
 
 
 def test_first_stray_piece_ignores_rect_order(tmp_path, capfd):
-    case = probe.load("port_stray_first")
-    for order, variant in (("written", case), ("reversed", probe.reversed_order(case))):
-        (tmp_path / order).mkdir()
-        result = probe.run_case(variant, tmp_path / order, capfd)
-        assert result.out == case["findings"], order
+    probe.assert_order_free("port_stray_first", tmp_path, capfd)
 
 
 def test_obs_missing_by_hand(tmp_path):

@@ -103,6 +103,15 @@ def run_case(case, folder, capfd):
     return run(capfd, folder, case["command"], build(case, folder / "lib"))
 
 
+def assert_order_free(name, tmp_path, capfd):
+    """The case reports the same finding with its shapes written in either order."""
+    case = load(name)
+    for order, variant in (("written", case), ("reversed", reversed_order(case))):
+        (tmp_path / order).mkdir()
+        result = run_case(variant, tmp_path / order, capfd)
+        assert result.out == case["findings"], order
+
+
 def meets(case, result):
     """Whether a run gives the case's exit status and findings, and on status 2 exactly one error line."""
     if "exit" in case:

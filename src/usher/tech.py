@@ -1,12 +1,11 @@
 """A library's tech file: kit, grid, site, tracks and where usher finds the cells."""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from t12.tech.layers import LayerError, LayerMap, read_layers
 from t12.tech.rules import RuleError, Rules, kit_decks, kit_root, read_rules
-from t12.tech.template import Reader, TemplateError, nm
+from t12.tech.template import TemplateError, nm, read_toml
 
 from usher.report import UsherError
 
@@ -90,19 +89,8 @@ def _tracks(reader, layer):
 def load_tech(path=None, pdk_root=None) -> Tech:
     path = DEFAULT_TECH if path is None else Path(path)
     try:
-        with path.open("rb") as stream:
-            data = tomllib.load(stream)
-    except OSError as error:
-        raise UsherError(f"cannot read tech file {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise UsherError(f"tech file {path}: {error}") from None
-
-    reader = Reader(data, path)
-    try:
-        grid = reader.get("manufacturing_grid")
-        if isinstance(grid, bool) or not isinstance(grid, (int, float)) or grid <= 0:
-            reader.fail("manufacturing_grid must be a positive length in um")
-        reader.grid_nm = nm(grid)
+        reader = read_toml(path, "tech file")
+        data = reader.data
         layout = reader.text("usher.layout", LAYOUTS)
         cut_by = reader.get("usher.cut_by") if "cut_by" in reader.table("usher") else {}
         if not isinstance(cut_by, dict) or not all(isinstance(value, str) for value in cut_by.values()):

@@ -397,19 +397,25 @@ def _check_layers(layers, tracks, rails, pins, implants):
         layers.layer(name)
 
 
-def load_template(path=None, pdk_root=None) -> Template:
-    """Load and check a template; path defaults to the checkout's tech/t12.toml."""
-    path = TEMPLATE_PATH if path is None else Path(path)
+def read_toml(path, what="template"):
+    """A TOML file as a Reader, with its manufacturing grid read first."""
     try:
         with path.open("rb") as stream:
             data = tomllib.load(stream)
     except OSError as error:
-        raise TemplateError(f"cannot read template {path}: {error.strerror}") from None
+        raise TemplateError(f"cannot read {what} {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise TemplateError(f"{path}: {error}") from None
-
     reader = Reader(data, path)
     reader.grid_nm = _grid(reader)
+    return reader
+
+
+def load_template(path=None, pdk_root=None) -> Template:
+    """Load and check a template; path defaults to the checkout's tech/t12.toml."""
+    path = TEMPLATE_PATH if path is None else Path(path)
+    reader = read_toml(path)
+    data = reader.data
     name = reader.text("name")
     kit = reader.text("kit")
     deck_names = reader.texts("decks.klayout")
