@@ -52,3 +52,13 @@ def test_widened_inv_1(tmp_path, capfd):
     assert result.status == 1
     assert result.out == [f"grid inv_1 ({box.right + 0.005:g}, {box.top:g}) boundary (235/4) width "
                           f"{box.width() + 0.005:g} um is not a whole number of 0.46 um sites (0.005 um over {sites})"]
+
+
+def test_inv_1_output_at_its_limit():
+    # Y's li1 ends at x = 1.235, the right side of a 0.17 um strip on track 2 (x = 1.15)
+    [cell] = open_library(INV_1, load_tech(probe.TECH)).cells
+    port = cell.pins["Y"]["li1"]
+    assert port.bbox().right == 1235
+    ranges = grid.strip_centres(port, cell.tech.pin_width)
+    assert max(high for _, high, _ in ranges) == 1150
+    assert grid.check_cell(cell) == []
