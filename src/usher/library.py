@@ -10,6 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from t12.tech.layers import LayerError
+
 from usher.report import UsherError
 from usher.tech import LEF_SIZE
 
@@ -126,7 +128,7 @@ class Cell:
         for purpose in LABEL_PURPOSES:
             try:
                 numbers = self.tech.layers.layer(layer, purpose)
-            except Exception:
+            except LayerError:
                 continue
             index = self.gds.find_layer(*numbers)
             if index is None:
