@@ -2,13 +2,11 @@
 
 import klayout.db as db
 
+from t12.tech.template import um
+
 from usher.report import Finding, UsherError, number
 
 CHECK = "grid"
-
-
-def _um(nanometres):
-    return nanometres / 1000
 
 
 def _offset(value, step):
@@ -68,9 +66,9 @@ def _whole_sites(cell, what, box):
     for size, site, axis in ((box.width(), tech.site_width, "width"), (box.height(), tech.site_height, "height")):
         over = size % site
         if over:
-            message = (f"{what} {axis} {number(_um(size))} um is not a whole number of "
-                       f"{number(_um(site))} um sites ({number(_um(over))} um over {size // site})")
-            findings.append(Finding(CHECK, cell.name, _um(box.right), _um(box.top), message))
+            message = (f"{what} {axis} {number(um(size))} um is not a whole number of "
+                       f"{number(um(site))} um sites ({number(um(over))} um over {size // site})")
+            findings.append(Finding(CHECK, cell.name, um(box.right), um(box.top), message))
     return findings
 
 
@@ -82,7 +80,7 @@ def _sizes(cell):
         return [Finding(CHECK, cell.name, 0, 0, f"no boundary from any of {sources}")]
     findings = []
     if not boundary.rectangle:
-        findings.append(Finding(CHECK, cell.name, _um(boundary.box.left), _um(boundary.box.bottom),
+        findings.append(Finding(CHECK, cell.name, um(boundary.box.left), um(boundary.box.bottom),
                                 f"boundary on {boundary.source} is not one rectangle"))
     findings += _whole_sites(cell, f"boundary ({boundary.source})", boundary.box)
     if cell.lef is not None and boundary.source != "LEF SIZE":
@@ -155,22 +153,22 @@ def _pin_tracks(cell):
         region = cell.pins[name].get(tech.pin_layer)
         if region is None:
             box = sum(cell.pins[name].values(), db.Region()).bbox()
-            findings.append(Finding(CHECK, cell.name, _um(box.left), _um(box.bottom),
+            findings.append(Finding(CHECK, cell.name, um(box.left), um(box.bottom),
                                     f"pin {name} has no {tech.pin_layer} port, only "
                                     f"{', '.join(sorted(cell.pins[name]))}"))
             continue
         best = _nearest(strip_centres(region, tech.pin_width), tracks)
-        strip = f"{tech.pin_layer} strip {number(_um(tech.pin_width))} um wide"
+        strip = f"{tech.pin_layer} strip {number(um(tech.pin_width))} um wide"
         if best is None:
             box = region.bbox()
-            findings.append(Finding(CHECK, cell.name, _um(box.left), _um(box.bottom),
+            findings.append(Finding(CHECK, cell.name, um(box.left), um(box.bottom),
                                     f"pin {name} holds no {strip} and as tall anywhere"))
         elif best[0]:
             distance, track, box = best
             findings.append(Finding(
-                CHECK, cell.name, _um(track), _um(box.bottom),
+                CHECK, cell.name, um(track), um(box.bottom),
                 f"pin {name} holds no {strip} centred on a track; the nearest fits "
-                f"{number(_um(distance))} um from the track at x = {number(_um(track))}"))
+                f"{number(um(distance))} um from the track at x = {number(um(track))}"))
     return findings
 
 

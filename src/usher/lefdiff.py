@@ -2,18 +2,16 @@
 
 import klayout.db as db
 
+from t12.tech.template import um
+
 from usher.report import Finding, UsherError, number
 
 CHECK = "lefdiff"
 WELLS = ("nwell", "pwell")
 
 
-def _um(nanometres):
-    return nanometres / 1000
-
-
 def _size(box):
-    return f"{number(_um(box.width()))} x {number(_um(box.height()))} um"
+    return f"{number(um(box.width()))} x {number(um(box.height()))} um"
 
 
 def _first(region):
@@ -34,7 +32,6 @@ class Nets:
         tech = cell.tech
         if cell.gds.dbu != 0.001:
             raise UsherError(f"lefdiff reads GDS at 0.001 um only, and {cell.name} is at {cell.gds.dbu} um")
-        self.cell = cell
         self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(cell.gds, cell.gds_cell, []))
         names = {name for pair in tech.connect for name in pair} | set(tech.metals)
         self.layers = {}
@@ -55,7 +52,7 @@ class Nets:
         self.netlist.extract_netlist()
 
     def probe(self, layer, x, y):
-        return self.netlist.probe_net(self.layers[layer], db.DPoint(_um(x), _um(y)))
+        return self.netlist.probe_net(self.layers[layer], db.DPoint(um(x), um(y)))
 
     def shapes(self, nets, layer):
         region = db.Region()
@@ -71,10 +68,10 @@ def _size_findings(cell):
         return [Finding(CHECK, cell.name, 0, 0, "no boundary in the layout to set the LEF SIZE against")]
     if boundary.source == "LEF SIZE" or boundary.box == outline:
         return []
-    return [Finding(CHECK, cell.name, _um(outline.left), _um(outline.bottom),
-                    f"LEF SIZE {_size(outline)} at ({number(_um(outline.left))}, {number(_um(outline.bottom))}) "
+    return [Finding(CHECK, cell.name, um(outline.left), um(outline.bottom),
+                    f"LEF SIZE {_size(outline)} at ({number(um(outline.left))}, {number(um(outline.bottom))}) "
                     f"differs from the boundary ({boundary.source}) {_size(boundary.box)} at "
-                    f"({number(_um(boundary.box.left))}, {number(_um(boundary.box.bottom))})")]
+                    f"({number(um(boundary.box.left))}, {number(um(boundary.box.bottom))})")]
 
 
 def _labels(cell):
@@ -95,7 +92,7 @@ def _port_findings(cell, nets, name, labels):
         if layer in tech.metals:
             net = nets.probe(layer, x, y)
             if net is None:
-                findings.append(Finding(CHECK, cell.name, _um(x), _um(y),
+                findings.append(Finding(CHECK, cell.name, um(x), um(y),
                                         f"label {name} lies on no drawn {layer}"))
             else:
                 pin_nets[net.cluster_id] = net
@@ -112,12 +109,12 @@ def _port_findings(cell, nets, name, labels):
             what = f"lies off the drawn {layer} of net {name}"
         else:
             box = region.bbox()
-            findings.append(Finding(CHECK, cell.name, _um(box.left), _um(box.bottom),
+            findings.append(Finding(CHECK, cell.name, um(box.left), um(box.bottom),
                                     f"port of {name} is on {layer}, which is neither a metal nor a well"))
             continue
         if not stray.is_empty():
             box, count = _first(stray)
-            findings.append(Finding(CHECK, cell.name, _um(box.left), _um(box.bottom),
+            findings.append(Finding(CHECK, cell.name, um(box.left), um(box.bottom),
                                     f"{layer} port of {name} {what} over {_size(box)}{_pieces(count)}"))
 
     # every label inside its pin's port on the label's layer, or on any layer where the pin has none there
@@ -126,7 +123,7 @@ def _port_findings(cell, nets, name, labels):
         port = ports.get(layer) or sum(ports.values(), db.Region())
         where = layer if layer in ports else "/".join(sorted(ports))
         if not any(polygon.inside(db.Point(x, y)) for polygon in port.each()):
-            findings.append(Finding(CHECK, cell.name, _um(x), _um(y),
+            findings.append(Finding(CHECK, cell.name, um(x), um(y),
                                     f"label {name} on {layer} lies outside the {where} port of {name}"))
     return findings
 
@@ -143,7 +140,7 @@ def _obstruction_findings(cell, nets):
         bare = nets.layers[layer].merged() - ports - cell.obstruction(layer)
         if not bare.is_empty():
             box, count = _first(bare)
-            findings.append(Finding(CHECK, cell.name, _um(box.left), _um(box.bottom),
+            findings.append(Finding(CHECK, cell.name, um(box.left), um(box.bottom),
                                     f"{layer} under no port, {_size(box)}, is not covered by OBS{_pieces(count)}"))
     return findings
 
@@ -164,6 +161,6 @@ def check_cell(cell) -> list[Finding]:
         findings += _port_findings(cell, nets, name, labels[name])
     for name in sorted(set(labels) - set(cell.pins)):
         layer, x, y = labels[name][0]
-        findings.append(Finding(CHECK, cell.name, _um(x), _um(y), f"label {name} on {layer} names no LEF pin"))
+        findings.append(Finding(CHECK, cell.name, um(x), um(y), f"label {name} on {layer} names no LEF pin"))
     findings += _obstruction_findings(cell, nets)
     return findings

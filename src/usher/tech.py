@@ -35,7 +35,6 @@ class Tech:
     site_width: int
     site_height: int
     li1_tracks: Tracks
-    met1_tracks: Tracks
     pin_layer: str
     pin_width_rule: str
     pin_width: int
@@ -103,7 +102,6 @@ def load_tech(path=None, pdk_root=None) -> Tech:
             site_width=nm(reader.length("site.width", True)),
             site_height=nm(reader.length("site.height", True)),
             li1_tracks=_tracks(reader, "li1"),
-            met1_tracks=_tracks(reader, "met1"),
             pin_layer=reader.text("pins.layer"),
             pin_width_rule=reader.text("usher.pin_width_rule"),
             layout=layout,
