@@ -9,11 +9,12 @@ CELLS := $(patsubst lib/t12/%/,%,$(sort $(dir $(wildcard lib/t12/*/*.py))))
 GDS := $(foreach cell,$(CELLS),lib/t12/$(cell)/$(cell).gds)
 LEF := $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/t12_site.lef
 SOURCES := $(wildcard src/t12/*.py src/t12/tech/*.py) tech/t12.toml
+CHARACTERISER := $(wildcard src/t12/characterise/*.py) src/t12/ngspice.py lib/t12/cells.toml signoff/t12.toml signoff/t12.limits.toml
 
-.PHONY: all venv cells lef liberty qa views test clean
+.PHONY: all venv cells lef extract characterise liberty verilog qa views test clean
 .SECONDEXPANSION:
 
-all: cells lef liberty qa
+all: cells lef liberty verilog qa
 
 venv: $(VENV)/installed
 
@@ -37,8 +38,24 @@ build/t12_site.lef: $(SOURCES) $(VENV)/installed
 	@mkdir -p $(@D)
 	$(PY) -m t12.lef --site $@
 
-liberty: $(GDS) $(VENV)/installed
-	$(PY) -m t12.liberty --out build/lib
+# the netlists that characterisation and signoff simulate
+extract: build/extracted/extracted.stamp
+
+build/extracted/extracted.stamp: $(GDS) $(wildcard lib/t12/*/*.cdl) signoff/t12.toml
+	$(SIGNOFF) extract signoff/t12.toml
+	touch $@
+
+characterise: build/charz/characterised.stamp
+
+build/charz/characterised.stamp: build/extracted/extracted.stamp $(CHARACTERISER) $(VENV)/installed
+	$(PY) -m t12.characterise all --out build/charz
+	touch $@
+
+liberty: build/charz/characterised.stamp $(GDS)
+	$(PY) -m t12.liberty --out build/lib --results build/charz
+
+verilog: liberty
+	$(PY) -m t12.verilog --lib build/lib --out build/verilog
 
 # usher on the library as built; exits non-zero on any finding
 qa: cells $(VENV)/installed
@@ -49,10 +66,11 @@ views: all
 	for cell in $(CELLS); do cp build/lef/$$cell.lef lib/t12/$$cell/; done
 	cp build/t12_site.lef lib/t12/
 	cp build/lib/*.lib lib/t12/
+	for cell in $(CELLS); do cp build/verilog/$$cell.v lib/t12/$$cell/; done
 
 test: all
 	$(PY) -m pytest -q
 	$(SIGNOFF) run signoff/t12.toml
 
 clean:
-	rm -rf build/lef build/lib build/t12_site.lef build/signoff out $(GDS) $(GDS:.gds=.build.json)
+	rm -rf build/lef build/lib build/verilog build/extracted build/charz build/t12_site.lef build/signoff out $(GDS) $(GDS:.gds=.build.json)

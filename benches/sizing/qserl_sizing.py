@@ -5,12 +5,13 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from t12 import ngspice
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parents[1]
@@ -43,19 +44,13 @@ SITE_AREA_UM2 = 1.8768
 DEVICES = {"XDP": "dp", "XMP": "mp", "XMN": "mn", "XDN": "dn"}
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-NGSPICE_ERROR = re.compile(
-    r"\berror\b|failed|too small|abort|singular|no such|not found|not available|cannot|can't|unknown",
-    re.IGNORECASE,
-)
-PROMPT = re.compile(r"^(ngspice \d+ -> |> )")
-END_MARK = "@@end"
 
 
 class ProbeError(Exception):
     pass
 
 
-class SimulationError(ProbeError):
+class SimulationError(ProbeError, ngspice.NgspiceError):
     pass
 
 
@@ -246,58 +241,18 @@ def control_block(deck_text):
 
 # ngspice
 
-class Session:
-    """One ngspice process in pipe mode, with the models loaded once."""
+class Session(ngspice.Session):
+    """The static or adiabatic deck in one ngspice process; its own control block runs once on loading."""
+
+    error = SimulationError
 
     def __init__(self, deck):
-        self.deck = Path(deck)
-        self.control = control_block(self.deck.read_text())
-        environment = dict(os.environ)
-        environment.setdefault("PDK_ROOT", "/opt/pdk")
-        self.log = (self.deck.parent / "ngspice.log").open("w")
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", self.deck.name], cwd=self.deck.parent, env=environment,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
-        )
-        # the deck's own control block runs once on loading, with the deck's parameters
-        self.send([])
-
-    def send(self, commands):
-        self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {END_MARK}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(lines))
-                tail = "".join(lines[-5:]).strip()
-                raise SimulationError(f"{self.deck}: ngspice stopped: {tail}")
-            if line.strip() == END_MARK:
-                break
-            lines.append(line)
-        self.log.write("".join(lines))
-        self.log.flush()
-        for line in lines:
-            if not PROMPT.match(line) and NGSPICE_ERROR.search(line):
-                raise SimulationError(f"{self.deck}: {line.strip()}")
-        return "".join(lines)
+        self.control = control_block(Path(deck).read_text())
+        super().__init__(deck)
 
     def run(self, parameters, extra=()):
         commands = [f"alterparam {name}={value:.9g}" for name, value in parameters.items()]
         return self.send(commands + ["reset"] + self.control + list(extra) + ["destroy all"])
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait()
-        self.log.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exception):
-        self.close()
 
 
 def parse_figures(text, names):

@@ -1,0 +1,136 @@
+Characterisation
+================
+
+The Liberty files of t12 come from our own characteriser, ``python -m t12.characterise``, which
+runs ngspice on the netlists that ``signoff extract`` writes (build/extracted/CELL.spice) with the
+kit's combined models. Every cell is characterised in static mode, with PC on VPWR and PCB on
+VGND, at the two sign-off corners of signoff/t12.limits.toml (tt, 1.8 V, 25 C and ss, 1.6 V,
+100 C). signoff's arcs check runs its own ngspice on the same netlist and holds each table to
+5% or 2 ps, so the characteriser measures exactly the way that check does.
+
+.. code-block:: text
+
+   make characterise                  # signoff extract, then every cell at every corner
+   make liberty verilog               # build/lib/*.lib and build/verilog/*.v from the results
+   python -m t12.characterise all [--cell C]... [--corner K]... [--jobs N] [--out build/charz]
+   python -m t12.characterise point --cell C --corner K --related A --pin Y --edge fall \
+       --slew NS --load PF --window NS [--state B=1]
+   python -m t12.characterise capacitance --cell C --corner K --pin A --slew NS --load PF --window NS
+   python -m t12.characterise leakage --cell C --corner K --state A=1
+
+``all`` writes one JSON file a cell and corner under build/charz/CORNER/, and ``t12.liberty``
+turns them into one Liberty file a corner. The three single-figure commands print one JSON
+object and serve the tests.
+
+What each cell needs
+--------------------
+
+lib/t12/cells.toml gives each cell's function, as Liberty writes it, and the name of its table
+index. A cell marked ``physical`` (the tap) has no logic and gets only its area and pg_pins.
+Directions come from the ``*.PININFO`` line of the CDL. The QSERL levels and the logic step come
+from the ``[[cell]]`` entries of signoff/t12.toml, the same place signoff reads them, so the two
+cannot drift apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Input slew (ns, 30% to 70%)
+     - Load (pF)
+   * - cmos
+     - 0.01, 0.03, 0.08, 0.2, 0.5, 1.2, 3.0
+     - 0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06, 0.15
+   * - qserl
+     - 0.05, 0.12, 0.3, 0.7, 1.5, 3.5, 8.0
+     - 0.0005, 0.0015, 0.003, 0.006, 0.012, 0.025, 0.05
+
+The QSERL index is set from the outputs at ss. The slowest QSERL output edge there, into 50 fF,
+has a slew of 7.5 ns, so the slew axis ends at 8 ns and a QSERL output driving a QSERL input stays
+inside the table. Past 50 fF the rise at ss needs a window of over 70 ns, and a QSERL cell is not
+meant to drive such loads.
+
+How a point is measured
+-----------------------
+
+Each point starts at the DC operating point with the inputs at the state before the edge. The
+moving input is a straight ramp between its levels (the stated QSERL levels, 0.23 and 0.905 vdd,
+or the rails for a CMOS pin), whose 30% to 70% part lasts the index slew, so the whole ramp is
+2.5 times the slew. Its midpoint is the time that delays are measured from. The run goes on for
+one ramp and one window past that midpoint.
+
+Delay and slew use the thresholds of the Liberty header (50%, 30% and 70%, slew derate 1.0).
+For a CMOS output they are percentages of the rails. A QSERL output never reaches a rail, so its
+percentages are of its own swing in that run, from its value before the edge to its value at the
+end of the window. signoff accepts either reference for a pin with stated levels, and the swing
+of the run is the one that a QSERL input downstream sees.
+
+A point whose output does not pass both ends of its band within the window is an error that
+stops the run, and no value is clipped. The band is the stated 30% to 70% of the output's levels
+for a QSERL pin and of the rails for a CMOS pin.
+
+The window is the cell's logic step (``step_ns``, 20 ns for QSERL, 2 ns for a CMOS cell), or four
+delays and five slews of the cell's slowest arc at the least slew, where that is longer. This is
+also the time that signoff gives each vector. It follows from results already in hand. The
+least-slew column of every arc is run first, load by load, each load with the window of the load
+before scaled by the ratio of the loads, and a load is run again where its own results call for a
+window more than 1% longer. The rest of the table then takes each load's window. A QSERL output
+still creeps at the end of a window, so the delay of a QSERL point moves with its window: for
+qserl_inv_1 at ss into 20 fF, the fall delay is 2.41 ns with a 20 ns window and 2.60 ns with a
+40 ns one. Matching signoff's window keeps the tables within its bounds.
+
+ngspice runs with gear integration, reltol 1e-4 and trtol 0.15, with at most a hundredth of the
+window between time points. Without the tight trtol, the steps across a QSERL edge grow long
+enough to put a delay 5% short.
+
+Side states
+-----------
+
+For each input and output, every state of the other inputs in which the input moves the output is
+a side state. Each is run at the four corners of the table. Where one state is within 1% of the
+slowest at all four, it is used for the whole table and the arc has no ``when``. Where the
+slowest state changes across the table, each side state gets its own timing and internal_power
+groups with its ``when`` and ``sdf_cond``. The inverters have one side state, so this matters
+first for qserl_nand2_1 and qserl_fa_1.
+
+Energy, capacitance and leakage
+-------------------------------
+
+The energy of an edge is what the six supplies deliver from the start of the run to its end,
+each less its own standing current at the end. The load's C vdd^2 is taken off the output's rise,
+because power tools add C vdd^2 / 2 for every edge of the net themselves. The rise and fall
+entries together then equal what the supplies give over a cycle less the load's C vdd^2, which is
+what signoff compares. A QSERL output swings only 0.675 vdd, so its supplies give less than
+C vdd^2 to charge the load and its rise_power goes negative at the larger loads. This is the
+correction that makes a power tool's total right.
+
+Pin capacitance is the charge that the input's own source delivers over an edge at the least slew
+and load, less its standing current, divided by the input's swing. The rise and fall values are
+written as rise_capacitance and fall_capacitance and their mean as capacitance.
+
+Leakage is the DC power from every source, the inputs' own included, with the inputs held at each
+state's levels. Each state is a leakage_power group with its ``when``, and cell_leakage_power is
+their mean.
+
+Work and time
+-------------
+
+``all`` splits the work over ``--jobs`` worker processes (the cores by default). A cell and corner
+starts with one task for its side states, least-slew columns, capacitance and leakage, and then
+one task an arc for the rest of its table. Each task has its own run folder under
+build/charz/run/, loads the models once into one ngspice process in pipe mode, and runs ngspice
+on one thread. No limit is set in seconds.
+
+Loading a corner through the kit's ``.lib`` statement takes ngspice about 9 s, and the same
+files included directly take under 1 s. The bench therefore writes out the includes of the
+corner's section of libs.tech/combined/sky130.lib.spice.
+
+Checks
+------
+
+tests/test_characterise.py holds the side-state choice and the window rule with unequal values
+in both orders, hand-timed straight edges, an output that stops 1 mV short of its band, missing
+and garbled netlists, functions and levels, and a real point whose window is too short, which
+must fail. tests/test_characterise_decks.py runs one independent ngspice deck for each kind of
+figure (delay and slew, energy, pin capacitance and leakage) and compares it with the
+characteriser at the same point. tests/test_liberty.py and tests/test_verilog.py cover the
+writers.

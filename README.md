@@ -11,11 +11,12 @@ is routed, whether standard cells abut, connect and abstract cleanly.
 |---|---|
 | tech/t12.toml | every number of the template: site, tracks, rails, power-clock rails, wells, implants |
 | src/t12/tech/ | the laygo2 technology module: rule and layer readers, template loader, grids and templates, GDS export |
-| src/t12/lef.py, src/t12/liberty.py | the LEF writer and the Liberty writer |
+| src/t12/lef.py, src/t12/liberty.py, src/t12/verilog.py | the LEF, Liberty and Verilog writers |
+| src/t12/characterise/ | the ngspice characteriser that the Liberty files come from (doc/characterisation.rst) |
 | src/usher/ | the usher QA kit, one module a command |
 | tech/sky130_fd_sc_hd.toml | how usher reads the kit's sky130_fd_sc_hd library |
 | lib/t12/CELL/ | one folder a cell: CDL schematic, generator, LEF and Verilog (GDS is built there, never committed) |
-| lib/t12/ | the site LEF and one Liberty file a corner |
+| lib/t12/ | the site LEF, one Liberty file a corner, and cells.toml with each cell's function and table index |
 | benches/ | ngspice decks and the scripts that run them, such as the QSERL sizing study in benches/sizing/ |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | tests/ | pytest; our own inputs in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
@@ -31,16 +32,18 @@ The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is s
 ## Commands
 
 ```
-make          # venv, every cell's GDS, the LEF and Liberty views under build/, then usher all lib/t12
+make          # venv, every cell's GDS and LEF, signoff extract, characterisation, Liberty and
+              # Verilog under build/, then usher all lib/t12
 make test     # pytest, then signoff run signoff/t12.toml, whole
-make views    # copy the rebuilt LEF and Liberty views over the committed ones
+make views    # copy the rebuilt LEF, Liberty and Verilog views over the committed ones
 ```
 
 `make` ends with `usher all lib/t12 --report out/qa.txt`, which checks the library as built and
 writes the findings to out/qa.txt and out/qa.json.
 
-Committed LEF and Liberty files are generated, and signoff's `rebuilt` check holds them equal to a
-fresh build. After a change to a generator or the template, run `make views` and commit the views
+Committed LEF, Liberty and Verilog files are generated, and signoff's `rebuilt` check holds them
+equal to a fresh build. The Liberty files are characterised in static mode on the extracted
+netlists, and the Verilog models take their specify delays from them. After a change to a generator or the template, run `make views` and commit the views
 with the change.
 
 ## usher
