@@ -44,11 +44,13 @@ signoff/pending that holds that part is named instead, and the finding stays ope
      - signoff drives inputs at the stated levels in arcs, capacitance and leakage too, so a
        rail-driven Liberty misses QSERL arcs by over 1000%.
      - high
-     - The characteriser must drive exactly the stated levels with signoff's ramp. The Liberty
-       header already states delay at 50%, slew from 30% to 70% and a derate of 1.0, from the
-       ``[liberty]`` section of tech/t12.toml.
-     - Header: ``tests/test_liberty.py::test_header_states_the_thresholds_and_supplies``.
-       Characterisation is not built: ``t12:arcs:*`` and ``t12:liberty:*`` rows of each cell.
+     - The characteriser drives exactly the stated levels with signoff's ramp, whose 30% to 70%
+       part is the index slew, and measures a QSERL output on its own swing in that run
+       (*Characterisation*, How a point is measured). The header states delay at 50%, slew from
+       30% to 70% and a derate of 1.0, from the ``[liberty]`` section of tech/t12.toml.
+     - signoff's arcs, logic and liberty checks at tt and ss for inv_1 and qserl_inv_1, which
+       pass. Header: ``tests/test_liberty.py::test_header_states_the_thresholds_and_supplies``.
+       Independent decks: ``tests/test_characterise_decks.py``.
    * - R5
      - Minimum diodes miss the 30% held-0 level at ss, and energies at short ramps come from gates
        that never reach their levels.
@@ -67,10 +69,13 @@ signoff/pending that holds that part is named instead, and the finding stays ope
      - Full 7 by 7 tables of qserl_fa_1 with both side states take about 30 minutes in one
        process.
      - medium
-     - Work split by cell, corner and arc over ``nproc`` workers, side states chosen at the table
-       corners, windows from the previous point.
-     - Not built: the characteriser arrives with the ``t12:logic``, ``t12:liberty`` and
-       ``t12:arcs`` rows of each cell. CI prints each stage's time today.
+     - Work split by cell, corner and arc over the cores, one model load and one ngspice thread
+       a task, side states chosen at the table corners, windows from the results at the load
+       before. The models are included from the corner's section of the kit's library rather than
+       through ``.lib``, which cut a model load from about 9 s to under 1 s.
+     - ``tests/test_characterise.py::test_the_slowest_side_state_is_chosen_and_tabled`` and the
+       side-state and window tests beside it. The timed runs and the qserl_fa_1 estimate are in
+       *Characterisation*, Work and time. qserl_fa_1 itself is held by ``library:cell:qserl_fa_1``.
    * - R7
      - At ss below about 60 C a QSERL chain driven at 0.3/0.7 vdd stops switching.
      - high

@@ -167,7 +167,11 @@ class Bench:
             commands.append(f"alter @v{node(pin)}[pwl] = [ 0 {level:.9g} 1000 {level:.9g} ]")
         sources = dict(self.supplies) | {pin: self.level(pin, state[pin]) for pin in self.cell.inputs}
         total = " + ".join(f"({value:.9g}) * i(v{node(port)})" for port, value in sources.items())
-        text = self.session.send(commands + ["op", f"let leakage_watts = -({total})", "print leakage_watts", "destroy all"])
+        # at ngspice's default gmin of 1e-12 S the junctions' conductance alone gives inv_1 17 times
+        # its off current with A low, so the operating point is taken at 1e-15 S; signoff's check
+        # accepts the figure at either
+        text = self.session.send(commands + ["option gmin=1e-15", "op", f"let leakage_watts = -({total})",
+                                             "print leakage_watts", "destroy all", "option gmin=1e-12"])
         for line in text.splitlines():
             words = line.replace("ngspice", " ").split()
             if len(words) >= 3 and words[-3] == "leakage_watts" and words[-2] == "=":
