@@ -101,7 +101,12 @@ because power tools add C vdd^2 / 2 for every edge of the net themselves. The ri
 entries together then equal what the supplies give over a cycle less the load's C vdd^2, which is
 what signoff compares. A QSERL output swings only 0.675 vdd, so its supplies give less than
 C vdd^2 to charge the load and its rise_power goes negative at the larger loads. This is the
-correction that makes a power tool's total right.
+correction that makes a power tool's total right. A QSERL output is still creeping when the
+window ends, and its supply current then is well above the settled leakage (PC gives 29.5 nA
+at the end of the Y rise of qserl_inv_1 at tt, against 55 pA settled), so taking that current
+off the whole window leaves out about a tenth of the rise energy. signoff's check takes the
+standing current the same way, and the cycle energy of the adiabatic benches is the figure
+that the specification binds.
 
 Pin capacitance is the charge that the input's own source delivers over an edge at the least slew
 and load, less its standing current, divided by the input's swing. The rise and fall values are
@@ -124,13 +129,76 @@ Loading a corner through the kit's ``.lib`` statement takes ngspice about 9 s, a
 files included directly take under 1 s. The bench therefore writes out the includes of the
 corner's section of libs.tech/combined/sky130.lib.spice.
 
+The whole library at both corners, from ``python -m t12.characterise all`` at 8a9fa86 on this
+machine pinned to two cores (``taskset -c 0,1``), took 11.8 s. Each cell and corner took the
+worker time below, three model loads included:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt (s)
+     - ss (s)
+   * - inv_1
+     - 4.9
+     - 4.9
+   * - qserl_inv_1
+     - 6.9
+     - 6.3
+
+qserl_fa_1 is not drawn yet, so its time is estimated from a stand-in of its size, a chain of six
+extracted qserl_inv_1 cells (36 transistors), timed by benches/characterisation/chain_time.py on
+one core at ss. A whole arc of it, 56 points, took 23.7 s for the Y rise and 23.2 s for the Y
+fall, about 0.42 s a point, and the model load 0.9 s. The adder has 12 arcs (A, B and CI to S
+and COUT, each edge), with four side states of each S arc and two of each COUT arc to search at
+the table's corners (144 points). With one side state an arc that is about 810 points a
+corner, 340 s at ss, so both corners take about 11 minutes of worker time, or 6 minutes on two
+cores. Were every side state to need its own table, it would be about 1,900 points a corner and
+13 minutes on two cores, inside the 15 minutes of the budget but with little to spare. The side
+state search and the least-slew columns of a cell and corner run in one task, about 130 s for
+the adder at ss, before its arcs can spread over the cores.
+
 Checks
 ------
 
 tests/test_characterise.py holds the side-state choice and the window rule with unequal values
 in both orders, hand-timed straight edges, an output that stops 1 mV short of its band, missing
 and garbled netlists, functions and levels, and a real point whose window is too short, which
-must fail. tests/test_characterise_decks.py runs one independent ngspice deck for each kind of
-figure (delay and slew, energy, pin capacitance and leakage) and compares it with the
-characteriser at the same point. tests/test_liberty.py and tests/test_verilog.py cover the
-writers.
+must fail. A transistor-level aoi21 in tests/cases/characterise/ runs the side-state search for
+real, once as it stands and once with every pair split into one group a state.
+
+tests/test_characterise_decks.py runs one ngspice deck for each kind of figure, written for that
+point alone with its own ``.meas`` lines, ``.lib`` models and a 5 ps step, and holds the
+characteriser to it (delay and slew within 3%, energy and capacitance within 5%, leakage within
+3%). At d2955cf they gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Deck
+     - Characteriser
+   * - qserl_inv_1 ss, Y fall, 0.5 ns, 10 fF: delay, slew (ns)
+     - 1.9435, 1.3455
+     - 1.9431, 1.3457
+   * - inv_1 tt, Y rise, 0.1 ns, 5 fF: delay, slew (ps)
+     - 97.29, 46.63
+     - 97.30, 46.69
+   * - qserl_inv_1 tt, 0.1 ns, 5 fF: rise, fall energy (fJ)
+     - 2.841, -0.279
+     - 2.833, -0.280
+   * - qserl_inv_1 tt, A, 0.1 ns, 1 fF: rise, fall capacitance (fF)
+     - 3.454, 3.437
+     - 3.453, 3.437
+   * - qserl_inv_1 ss, A = 1; inv_1 tt, A = 0: leakage (pW)
+     - 7814, 0.205
+     - 7814, 0.208
+
+Two hand checks sit beside them: the supplies give inv_1 between C vdd^2 and 1.1 C vdd^2 on a
+rise into 100 fF, and the leakage of qserl_inv_1 equals vdd times its supply current. The rise
+and fall capacitances differ by only 0.5%, so that comparison cannot tell a swapped edge; the
+delay and energy comparisons can. tests/test_liberty.py and tests/test_verilog.py cover the
+writers, and signoff's arcs check re-simulates a point of every table at both corners.
+
+Leakage is taken at a gmin of 1e-15 S. At ngspice's default of 1e-12 S the junction conductance
+alone gives inv_1 3.4 pW with A low, against 0.21 pW of off current.
