@@ -129,8 +129,8 @@ Loading a corner through the kit's ``.lib`` statement takes ngspice about 9 s, a
 files included directly take under 1 s. The bench therefore writes out the includes of the
 corner's section of libs.tech/combined/sky130.lib.spice.
 
-The whole library at both corners, from ``python -m t12.characterise all`` at 8a9fa86 on this
-machine pinned to two cores (``taskset -c 0,1``), took 11.8 s. Each cell and corner took the
+The whole library at both corners, from ``python -m t12.characterise all`` at d2955cf on this
+machine pinned to two cores (``taskset -c 0,1``), took 11.0 s. Each cell and corner took the
 worker time below, three model loads included:
 
 .. list-table::
@@ -140,22 +140,22 @@ worker time below, three model loads included:
      - tt (s)
      - ss (s)
    * - inv_1
-     - 4.9
+     - 5.0
      - 4.9
    * - qserl_inv_1
-     - 6.9
-     - 6.3
+     - 6.0
+     - 5.9
 
 qserl_fa_1 is not drawn yet, so its time is estimated from a stand-in of its size, a chain of six
 extracted qserl_inv_1 cells (36 transistors), timed by benches/characterisation/chain_time.py on
-one core at ss. A whole arc of it, 56 points, took 23.7 s for the Y rise and 23.2 s for the Y
-fall, about 0.42 s a point, and the model load 0.9 s. The adder has 12 arcs (A, B and CI to S
+one core at ss at d2955cf. A whole arc of it, 56 points, took 21.7 s for the Y rise and 21.6 s
+for the Y fall, about 0.39 s a point, and the model load 0.9 s. The adder has 12 arcs (A, B and CI to S
 and COUT, each edge), with four side states of each S arc and two of each COUT arc to search at
 the table's corners (144 points). With one side state an arc that is about 810 points a
-corner, 340 s at ss, so both corners take about 11 minutes of worker time, or 6 minutes on two
-cores. Were every side state to need its own table, it would be about 1,900 points a corner and
-13 minutes on two cores, inside the 15 minutes of the budget but with little to spare. The side
-state search and the least-slew columns of a cell and corner run in one task, about 130 s for
+corner, 320 s at ss, so both corners take at most 11 minutes of worker time, or between 5 and 6
+minutes on two cores. Were every side state to need its own table, it would be about 1,900 points a corner and
+12.5 minutes on two cores, inside the 15 minutes of the budget but with little to spare. The side
+state search and the least-slew columns of a cell and corner run in one task, about 120 s for
 the adder at ss, before its arcs can spread over the cores.
 
 Checks
