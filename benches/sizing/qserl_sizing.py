@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from t12 import ngspice
+from t12.characterise.library import Corner
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parents[1]
@@ -60,14 +61,6 @@ class FigureError(ProbeError):
 
 class NoFixedPoint(ProbeError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 CORNERS = {
