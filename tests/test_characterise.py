@@ -7,12 +7,12 @@ import pytest
 from t12.characterise import __main__ as command
 from t12.characterise import run, tables
 from t12.characterise.bench import Bench, model_lines
-from t12.characterise.library import (
-    CharacteriseError, Corner, corner, load_cell, netlist, parse_function, volts)
+from t12.characterise.library import CharacteriseError, corner, load_cell, netlist, volts
 from t12.characterise.tables import slowest, step_rule
 from t12.characterise.waves import PointError, Thresholds, charge, crossings, output_edge
 from t12 import liberty
 from t12.liberty import library_text
+from t12.function import FunctionError, evaluate, parse_function
 from t12.tech.template import load_template
 
 POINTS = load_template().liberty
@@ -64,17 +64,28 @@ def test_window_takes_the_slowest_arc_in_either_order():
     ("A^B^C", lambda a, b, c: a ^ b ^ c),
     ("(A&B)|(C&(A^B))", lambda a, b, c: (a and b) or (c and (a ^ b))),
     ("A | B & C", lambda a, b, c: a or (b and c)),
+    # Liberty takes ^ before &, and Verilog the other way round
+    ("A ^ B & C", lambda a, b, c: (a ^ b) and c),
 ])
 def test_functions_read_as_written(text, truth):
-    function, _ = parse_function(text)
+    function = parse_function(text)
     for a, b, c in np.ndindex(2, 2, 2):
-        assert function({"A": a, "B": b, "C": c}) == bool(truth(a, b, c)), (text, a, b, c)
+        assert evaluate(function, {"A": a, "B": b, "C": c}) == bool(truth(a, b, c)), (text, a, b, c)
 
 
-@pytest.mark.parametrize("text", ["", "A &", "(A", "A)", "A B", "A + B", "&A"])
+@pytest.mark.parametrize("text", ["", "A &", "(A", "A)", "A -", "&A"])
 def test_garbled_functions_fail(text):
-    with pytest.raises(CharacteriseError):
+    with pytest.raises(FunctionError):
         parse_function(text)
+
+
+def test_a_function_of_no_input_fails(tmp_path):
+    cells = tmp_path / "cells.toml"
+    cells.write_text('[tables.t]\nslew_ns = [0.1, 1]\nload_pf = [0.001, 0.01]\n[cell.inv]\nfunction = {Y = "!B"}\ntables = "t"\n')
+    (tmp_path / "inv").mkdir()
+    (tmp_path / "inv" / "inv.cdl").write_text(".subckt inv A VGND VPWR Y\n*.PININFO A:I VGND:B VPWR:B Y:O\n.ends\n")
+    with pytest.raises(CharacteriseError, match="B is not an input"):
+        load_cell("inv", cells_file=cells, cells=tmp_path)
 
 
 def test_levels_read_as_signoff_states_them():

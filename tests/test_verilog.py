@@ -10,7 +10,8 @@ import pytest
 from t12.liberty import library_text
 from t12.liberty_reader import LibertyReadError, parse, read_liberty
 from t12.tech.template import load_template
-from t12.verilog import Delay, VerilogError, library_modules, main, verilog_function
+from t12.function import FunctionError, verilog_function
+from t12.verilog import Delay, VerilogError, library_modules, main
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = "t12__tt_025C_1v80.lib"
@@ -389,7 +390,7 @@ def test_function_translation(function, expected):
     ("", "expected a pin"),
 ])
 def test_bad_functions_fail(function, message):
-    with pytest.raises(VerilogError, match=message):
+    with pytest.raises(FunctionError, match=message):
         verilog_function(function, ["A", "B", "CI"])
 
 

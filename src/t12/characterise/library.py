@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from t12.function import FunctionError, evaluate, parse_function
+
 ROOT = Path(__file__).resolve().parents[3]
 CONFIG = ROOT / "signoff" / "t12.toml"
 CELLS_FILE = ROOT / "lib" / "t12" / "cells.toml"
@@ -85,79 +87,6 @@ def corner(name, config=CONFIG):
     raise CharacteriseError(f"no corner {name} in {config}")
 
 
-# Boolean functions as Liberty writes them: ! & | ^ and parentheses
-
-TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|^()]))")
-
-
-def parse_function(text):
-    """A function of named inputs, checked by a small recursive-descent parser."""
-    tokens, at = [], 0
-    text = text.strip()
-    while at < len(text):
-        match = TOKEN.match(text, at)
-        if not match or match.end() == at:
-            raise CharacteriseError(f"cannot read the function {text!r} at {text[at:]!r}")
-        tokens.append(match.group(1) or match.group(2))
-        at = match.end()
-        while at < len(text) and text[at].isspace():
-            at += 1
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take(expected=None):
-        nonlocal position
-        token = peek()
-        if token is None or (expected and token != expected):
-            raise CharacteriseError(f"cannot read the function {text!r}: expected {expected or 'more'}")
-        position += 1
-        return token
-
-    def unary():
-        token = take()
-        if token == "!":
-            inner = unary()
-            return lambda values: not inner(values)
-        if token == "(":
-            inner = either()
-            take(")")
-            return inner
-        if token in "&|^)":
-            raise CharacteriseError(f"cannot read the function {text!r}: {token} out of place")
-        return lambda values, name=token: bool(values[name])
-
-    def both():
-        left = unary()
-        while peek() == "&":
-            take()
-            left = (lambda a, b: lambda values: a(values) and b(values))(left, unary())
-        return left
-
-    def differ():
-        left = both()
-        while peek() == "^":
-            take()
-            left = (lambda a, b: lambda values: a(values) != b(values))(left, both())
-        return left
-
-    def either():
-        left = differ()
-        while peek() == "|":
-            take()
-            left = (lambda a, b: lambda values: a(values) or b(values))(left, differ())
-        return left
-
-    if not tokens:
-        raise CharacteriseError("an empty function")
-    found = either()
-    if peek() is not None:
-        raise CharacteriseError(f"cannot read the function {text!r}: {peek()} out of place")
-    names = sorted({token for token in tokens if token not in "!&|^()"})
-    return found, names
-
-
 @dataclass(frozen=True)
 class Arc:
     """An input to an output, with the output's edge and the side inputs held."""
@@ -197,7 +126,7 @@ class Cell:
         return low * vdd, high * vdd
 
     def output(self, pin, state):
-        return int(self.functions[pin][0](state))
+        return int(evaluate(self.functions[pin][0], state))
 
     def states(self):
         """Every input vector, as {pin: 0 or 1}."""
@@ -265,10 +194,10 @@ def load_cell(name, config=CONFIG, cells_file=CELLS_FILE, cells=CELLS):
         text = entry.get("function", {}).get(pin)
         if text is None:
             raise CharacteriseError(f"{cells_file}: {name} gives no function for {pin}")
-        function, names = parse_function(text)
-        if not set(names) <= set(inputs):
-            raise CharacteriseError(f"{name}: the function of {pin} names {', '.join(sorted(set(names) - set(inputs)))}, which are no inputs")
-        cell.functions[pin] = (function, text)
+        try:
+            cell.functions[pin] = (parse_function(text, inputs), text)
+        except FunctionError as error:
+            raise CharacteriseError(f"{cells_file}: {name}: {error}") from None
     family = entry.get("tables")
     tables = described.get("tables", {}).get(family)
     if tables is None:
