@@ -8,7 +8,7 @@ import numpy as np
 
 from t12 import ngspice
 from t12.characterise.library import SUPPLIES, CharacteriseError, netlist
-from t12.characterise.waves import PointError, Thresholds, charge, output_edge
+from t12.characterise.waves import Thresholds, charge, output_edge
 
 LEAD_NS = 0.1
 SAMPLES_A_WINDOW = 100

@@ -1,8 +1,6 @@
 """Tables of a cell at a corner: side states, windows, the grid walk and the static figures."""
 
-import time
-
-from t12.characterise.bench import Bench
+from t12.characterise.bench import Bench, ramp_ns
 from t12.characterise.library import CharacteriseError
 
 # a side state counts as the slowest where it is within this share of the slowest delay
@@ -38,9 +36,6 @@ def step_rule(step_ns, results, scale=1.0):
     return max(step_ns, scale * max(4 * edge.delay_ns + 5 * edge.slew_ns for edge in results))
 
 
-def first_window(cell, slew_ns):
-    """Before any result: the cell's step, and never less than twice the input ramp."""
-    return max(cell.step_ns or 2.0, 2 * slew_ns / 0.4)
 
 
 class Characteriser:
@@ -60,6 +55,10 @@ class Characteriser:
     def __exit__(self, *exception):
         self.close()
 
+    def first_window(self, slew_ns):
+        """Before any result: the cell's step, and never less than twice the input ramp."""
+        return max(self.step_ns, 2 * ramp_ns(slew_ns, self.points))
+
     def states(self, related, pin):
         """{edge: the chosen Arc, or None where each side state needs its own}, and the corner delays."""
         chosen, measured = {}, {}
@@ -72,7 +71,7 @@ class Characteriser:
             for arc in arcs:
                 values, previous = [], None
                 for slew, load in corners_of(self.cell):
-                    window = first_window(self.cell, slew)
+                    window = self.first_window(slew)
                     if previous is not None:
                         window = max(window, step_rule(self.step_ns, [previous], max(1.0, load / previous_load)))
                     previous, previous_load = self.bench.edge(arc, slew, load, window), load
@@ -91,7 +90,7 @@ class Characteriser:
         windows, results = [], {arc: [] for arc in arcs}
         for at, load in enumerate(loads):
             if at == 0:
-                window = max(self.step_ns, first_window(self.cell, slew))
+                window = self.first_window(slew)
             else:
                 before = [results[arc][-1] for arc in arcs]
                 window = step_rule(self.step_ns, before, load / loads[at - 1])
@@ -124,7 +123,7 @@ class Characteriser:
         found = {}
         for rises in (True, False):
             arc = next(arc for arc in arcs if arc.input_rises == rises)
-            edge = self.bench.edge(arc, slew, load, first_window(self.cell, slew))
+            edge = self.bench.edge(arc, slew, load, self.first_window(slew))
             found[rises] = abs(edge.input_charge_pc) / (high - low)
         return found[True], found[False]
 
@@ -134,9 +133,3 @@ class Characteriser:
 
 def to_table(rows, field):
     return [[round(getattr(edge, field), 6) for edge in row] for row in rows]
-
-
-def timed(function, *arguments):
-    start = time.monotonic()
-    result = function(*arguments)
-    return result, time.monotonic() - start
