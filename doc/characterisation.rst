@@ -73,10 +73,11 @@ delays and five slews of the cell's slowest arc at the least slew, where that is
 also the time that signoff gives each vector. It follows from results already in hand. The
 least-slew column of every arc is run first, load by load, each load with the window of the load
 before scaled by the ratio of the loads, and a load is run again where its own results call for a
-window more than 1% longer. The rest of the table then takes each load's window. A QSERL output
-still creeps at the end of a window, so the delay of a QSERL point moves with its window: for
-qserl_inv_1 at ss into 20 fF, the fall delay is 2.41 ns with a 20 ns window and 2.60 ns with a
-40 ns one. Matching signoff's window keeps the tables within its bounds.
+window more than 1% away. The rest of the table then takes each load's window. A QSERL output
+still creeps at the end of a window, so the delay of a QSERL point moves with its window. For
+qserl_inv_1 at ss, slew 0.1 ns into 20 fF, ``python -m t12.characterise point`` at 24c12e5 gives
+a fall delay of 2.72 ns with a 20 ns window and 2.82 ns with a 40 ns one. Matching signoff's
+window keeps the tables within its bounds.
 
 ngspice runs with gear integration, reltol 1e-4 and trtol 0.15, with at most a hundredth of the
 window between time points. Without the tight trtol, the steps across a QSERL edge grow long
