@@ -104,8 +104,9 @@ what signoff compares. A QSERL output swings only 0.675 vdd, so its supplies giv
 C vdd^2 to charge the load and its rise_power goes negative at the larger loads. This is the
 correction that makes a power tool's total right. A QSERL output is still creeping when the
 window ends, and its supply current then is well above the settled leakage (PC gives 29.5 nA
-at the end of the Y rise of qserl_inv_1 at tt, against 55 pA settled), so taking that current
-off the whole window leaves out about a tenth of the rise energy. signoff's check takes the
+at the end of the Y rise of qserl_inv_1 at tt into 5 fF, against 55 pA settled), so taking
+that current off the whole window leaves out 1.1 fJ of the 3.9 fJ that the rise takes beyond the
+load's C vdd^2 (energy_qserl_inv_1_tt_y_rise.sp at 24c12e5). signoff's check takes the
 standing current the same way, and the cycle energy of the adiabatic benches is the figure
 that the specification binds.
 
