@@ -9,7 +9,7 @@ CELLS := $(patsubst lib/t12/%/,%,$(sort $(dir $(wildcard lib/t12/*/*.py))))
 GDS := $(foreach cell,$(CELLS),lib/t12/$(cell)/$(cell).gds)
 LEF := $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/t12_site.lef
 SOURCES := $(wildcard src/t12/*.py src/t12/tech/*.py) tech/t12.toml
-CHARACTERISER := $(wildcard src/t12/characterise/*.py) src/t12/ngspice.py lib/t12/cells.toml signoff/t12.toml signoff/t12.limits.toml
+CHARACTERISER := $(wildcard src/t12/characterise/*.py) $(SOURCES) lib/t12/cells.toml signoff/t12.toml signoff/t12.limits.toml
 
 .PHONY: all venv cells lef extract characterise liberty verilog qa views test clean
 .SECONDEXPANSION:

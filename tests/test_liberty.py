@@ -90,7 +90,8 @@ def nand_views(tmp_path, monkeypatch, template):
     """A two-input cell whose layout is inv_1's, so that its area can be read."""
     cells = tmp_path / "cells"
     (cells / "nand2").mkdir(parents=True)
-    (cells / "nand2" / "nand2.cdl").write_text(".subckt nand2 A B VGND VNB VPB VPWR Y\n.ends\n")
+    (cells / "nand2" / "nand2.cdl").write_text(
+        ".subckt nand2 A B VGND VNB VPB VPWR Y\n*.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B Y:O\n.ends\n")
     (cells / "nand2" / "nand2.gds").write_bytes((liberty.CELLS / "inv_1" / "inv_1.gds").read_bytes())
     monkeypatch.setattr(liberty, "CELLS", cells)
     return tmp_path / "results"

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from t12.lef import LefError, read_cdl_pins
 from t12.tech.template import TemplateError, load_template
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -56,14 +57,10 @@ def supply_voltages(corner):
 
 
 def cdl_ports(cell):
-    path = CELLS / cell / f"{cell}.cdl"
-    if not path.is_file():
-        raise LibertyError(f"no schematic {path}")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise LibertyError(f"{path} has no .subckt {cell}")
+    try:
+        return list(read_cdl_pins(CELLS / cell / f"{cell}.cdl", cell))
+    except LefError as error:
+        raise LibertyError(str(error)) from None
 
 
 def cell_area(cell, template):

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from t12.function import FunctionError, evaluate, parse_function
+from t12.lef import LefError, read_cdl_pins
 
 ROOT = Path(__file__).resolve().parents[3]
 CONFIG = ROOT / "signoff" / "t12.toml"
@@ -152,35 +153,20 @@ class Cell:
                 if self.arcs(related, pin, "rise")]
 
 
-def pininfo(cdl, name):
-    """Ports and directions from the CDL's .subckt and *.PININFO lines."""
-    path = Path(cdl)
-    if not path.is_file():
-        raise CharacteriseError(f"no schematic {path}")
-    ports, directions = None, {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            ports = words[2:]
-        elif words and words[0].upper() == "*.PININFO":
-            for word in words[1:]:
-                pin, _, kind = word.partition(":")
-                directions[pin] = kind.upper()
-    if ports is None:
-        raise CharacteriseError(f"{path} has no .subckt {name}")
-    return ports, directions
-
-
 def load_cell(name, config=CONFIG, cells_file=CELLS_FILE, cells=CELLS):
     data = read_toml(config, "configuration")
     described = read_toml(cells_file, "cell list")
     entry = described.get("cell", {}).get(name)
     if entry is None:
         raise CharacteriseError(f"{cells_file} has no [cell.{name}]")
-    ports, directions = pininfo(Path(cells) / name / f"{name}.cdl", name)
+    try:
+        directions = read_cdl_pins(Path(cells) / name / f"{name}.cdl", name)
+    except LefError as error:
+        raise CharacteriseError(str(error)) from None
+    ports = list(directions)
     signals = [port for port in ports if port not in SUPPLIES]
-    inputs = [port for port in signals if directions.get(port) == "I"]
-    outputs = [port for port in signals if directions.get(port) == "O"]
+    inputs = [port for port in signals if directions[port] == "INPUT"]
+    outputs = [port for port in signals if directions[port] == "OUTPUT"]
     if set(inputs) | set(outputs) != set(signals):
         raise CharacteriseError(f"{name}: every signal port needs a PININFO direction of I or O")
     cell = Cell(name, ports, inputs, outputs)
