@@ -8,7 +8,7 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from t12.lef import LefError, main, read_cdl_pins, write_cell_lef, write_site_lef
+from t12.lef import LefError, main, write_cell_lef, write_site_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "tech" / "t12.toml"
@@ -327,32 +327,6 @@ def test_garbled_gds_fails(tmp_path):
         write_cell_lef(gds, CASES / "lef_probe.cdl", tmp_path / "lef_probe.lef", TEMPLATE)
 
 
-def test_cdl_faults(tmp_path):
-    cdl = tmp_path / "bad.cdl"
-    cdl.write_text(".subckt lef_probe A Y\n*.PININFO A:I Y:X\n.ends\n")
-    with pytest.raises(LefError, match="cannot read PININFO entry 'Y:X'"):
-        read_cdl_pins(cdl, "lef_probe")
-    cdl.write_text(".subckt lef_probe A Y\n*.PININFO A:I\n.ends\n")
-    with pytest.raises(LefError, match="ports Y of lef_probe have no PININFO"):
-        read_cdl_pins(cdl, "lef_probe")
-    cdl.write_text(".subckt lef_probe A\n*.PININFO A:I Z:O\n.ends\n")
-    with pytest.raises(LefError, match="PININFO names Z"):
-        read_cdl_pins(cdl, "lef_probe")
-    with pytest.raises(LefError, match="no .subckt other"):
-        read_cdl_pins(cdl, "other")
-    cdl.write_text(".subckt lef_probe A\n*.PININFO A:I\n")
-    with pytest.raises(LefError, match="has no .ends"):
-        read_cdl_pins(cdl, "lef_probe")
-    with pytest.raises(LefError, match="no CDL file"):
-        read_cdl_pins(tmp_path / "absent.cdl", "lef_probe")
-
-
-def test_cdl_continuation():
-    pins = read_cdl_pins(CASES / "lef_probe.cdl", "lef_probe")
-    assert list(pins) == ["A", "Y", "VGND", "VNB", "VPB", "VPWR", "PC", "PCB"]
-    assert pins["A"] == "INPUT" and pins["Y"] == "OUTPUT" and pins["PC"] == "INOUT"
-
-
 def test_command_line(tmp_path, capsys):
     cell_dir = tmp_path / "lef_probe"
     boxes, labels = probe_shapes()
@@ -396,3 +370,13 @@ def test_boundary_off_origin_fails(tmp_path):
     boxes[0] = (*BOUNDARY, (0.46, 0, 1.38, 4.08))
     with pytest.raises(LefError, match="does not start at"):
         failing_gds(tmp_path, boxes, labels)()
+
+
+def test_cdl_fault_stops_the_writer(tmp_path):
+    boxes, labels = probe_shapes()
+    gds = tmp_path / "lef_probe.gds"
+    write_gds(gds, "lef_probe", boxes, labels)
+    cdl = tmp_path / "lef_probe.cdl"
+    cdl.write_text(".subckt lef_probe A Y\n*.PININFO A:I Y:X\n.ends\n")
+    with pytest.raises(LefError, match="cannot read PININFO entry 'Y:X'"):
+        write_cell_lef(gds, cdl, tmp_path / "lef_probe.lef", TEMPLATE)

@@ -8,10 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from t12.cdl import CdlError, read_pins
 from t12.tech.layers import LayerError
 from t12.tech.template import TemplateError, load_template, nm
 
-DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 LEF_HEADER = ['VERSION 5.7 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
 
 
@@ -73,54 +73,6 @@ def load_lef_template(template_path):
         )
     except (TemplateError, LayerError) as error:
         raise LefError(str(error)) from None
-
-
-def read_cdl_pins(cdl_path, cell):
-    """Pin directions of one subcircuit from its *.PININFO lines, in port order."""
-    path = Path(cdl_path)
-    if not path.is_file():
-        raise LefError(f"no CDL file at {path}")
-
-    # join continuation lines
-    lines = []
-    for raw in path.read_text().splitlines():
-        stripped = raw.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-
-    ports = None
-    directions = {}
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if ports is None:
-            if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-                ports = [word for word in words[2:] if "=" not in word]
-            continue
-        if keyword == ".ends":
-            break
-        if keyword == "*.pininfo":
-            for entry in words[1:]:
-                name, _, letter = entry.rpartition(":")
-                if not name or letter.upper() not in DIRECTIONS:
-                    raise LefError(f"{path}: cannot read PININFO entry '{entry}'")
-                directions[name] = DIRECTIONS[letter.upper()]
-    else:
-        if ports is None:
-            raise LefError(f"{path}: no .subckt {cell}")
-        raise LefError(f"{path}: .subckt {cell} has no .ends")
-
-    unknown = sorted(set(directions) - set(ports))
-    if unknown:
-        raise LefError(f"{path}: PININFO names {', '.join(unknown)}, not ports of {cell}")
-    undirected = [port for port in ports if port not in directions]
-    if undirected:
-        raise LefError(f"{path}: ports {', '.join(undirected)} of {cell} have no PININFO direction")
-    return {port: directions[port] for port in ports}
 
 
 def _rectangles(region, what):
@@ -235,7 +187,10 @@ def cell_lef_text(gds_path, cdl_path, template, command):
     dbu = layout.dbu
     cell = top.name
     box = _boundary(layout, top, template, gds_path)
-    directions = read_cdl_pins(cdl_path, cell)
+    try:
+        directions = read_pins(cdl_path, cell)
+    except CdlError as error:
+        raise LefError(str(error)) from None
     ports = _extract_pins(layout, top, template, gds_path)
 
     unlabelled = [name for name in directions if name not in ports]

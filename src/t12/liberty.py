@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from t12.lef import LefError, read_cdl_pins
+from t12.cdl import CdlError, read_pins
 from t12.tech.template import TemplateError, load_template
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -58,8 +58,8 @@ def supply_voltages(corner):
 
 def cdl_ports(cell):
     try:
-        return list(read_cdl_pins(CELLS / cell / f"{cell}.cdl", cell))
-    except LefError as error:
+        return list(read_pins(CELLS / cell / f"{cell}.cdl", cell))
+    except CdlError as error:
         raise LibertyError(str(error)) from None
 
 

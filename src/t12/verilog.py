@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from t12.function import FunctionError, parse_function, verilog_expression
-from t12.lef import LefError, read_cdl_pins
+from t12.cdl import CdlError, read_pins
 from t12.liberty_reader import LibertyReadError, read_liberty
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -139,8 +139,8 @@ def cell_module(name, corners, typical, cdl_path, sources):
             raise VerilogError(f"{name}: pins differ between {typical} and {source}")
 
     try:
-        cdl = read_cdl_pins(cdl_path, name)
-    except LefError as error:
+        cdl = read_pins(cdl_path, name)
+    except CdlError as error:
         raise VerilogError(str(error)) from None
     if set(cdl) != set(pins):
         raise VerilogError(f"{name}: Liberty pins {', '.join(sorted(pins))} are not the ports "

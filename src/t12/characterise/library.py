@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from t12.function import FunctionError, evaluate, parse_function
-from t12.lef import LefError, read_cdl_pins
+from t12.cdl import CdlError, read_pins
 
 ROOT = Path(__file__).resolve().parents[3]
 CONFIG = ROOT / "signoff" / "t12.toml"
@@ -160,8 +160,8 @@ def load_cell(name, config=CONFIG, cells_file=CELLS_FILE, cells=CELLS):
     if entry is None:
         raise CharacteriseError(f"{cells_file} has no [cell.{name}]")
     try:
-        directions = read_cdl_pins(Path(cells) / name / f"{name}.cdl", name)
-    except LefError as error:
+        directions = read_pins(Path(cells) / name / f"{name}.cdl", name)
+    except CdlError as error:
         raise CharacteriseError(str(error)) from None
     ports = list(directions)
     signals = [port for port in ports if port not in SUPPLIES]
