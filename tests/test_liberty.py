@@ -4,7 +4,7 @@ import pytest
 
 from t12 import liberty
 from t12.liberty import LibertyError, corners, library_name, library_text
-from t12.liberty_reader import parse
+from t12.liberty_tables import read_liberty_text
 from t12.tech.template import load_template
 
 TAP_ONLY = {"tapvpwrvgnd_1": {"physical": True}}
@@ -105,9 +105,10 @@ def write(results, found):
 def test_a_characterised_cell_reads_back(nand_views, template):
     write(nand_views, result())
     text = library_text(TT, template, nand_views, NAND)
-    cell = parse(text).groups_of("cell")[0]
-    assert cell.name == "nand2"
-    assert len(cell.groups_of("pin")[1].groups_of("timing")) == 2
+    library, _ = read_liberty_text(text)
+    cell = library.get_groups("cell")[0]
+    assert cell.args == ["nand2"]
+    assert len(cell.get_groups("pin")[1].get_groups("timing")) == 2
     assert "cell_leakage_power : 2;" in text
     assert 'when : "!A & B";' in text and 'when : "A & B";' in text
     assert "capacitance : 0.0022;" in text

@@ -1,5 +1,6 @@
 import itertools
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from t12.liberty import library_text
-from t12.liberty_reader import LibertyReadError, parse, read_liberty
+from t12.liberty_tables import LibertyReadError, read_liberty, read_liberty_text
 from t12.tech.template import load_template
 from t12.function import FunctionError, verilog_function
 from t12.verilog import Delay, VerilogError, library_modules, main
@@ -247,15 +248,16 @@ def test_pins_must_match_the_cdl(tmp_path, cells_dir):
 def test_reader_takes_what_the_liberty_writer_writes():
     text = library_text({"name": "tt", "vdd": 1.8, "temp": 25}, load_template(),
                         described={"tapvpwrvgnd_1": {"physical": True}})
-    top = parse(text, "tt.lib")
+    top, _ = read_liberty_text(text, "tt.lib")
     assert top.args == ["t12__tt_025C_1v80"]
-    assert top.attributes["delay_model"] == "table_lookup"
-    assert top.complex["capacitive_load_unit"] == [["1", "pf"]]
-    assert top.complex["voltage_map"][:2] == [["VPWR", "1.8"], ["VGND", "0.0"]]
-    [tap] = top.groups_of("cell")
-    assert tap.name == "tapvpwrvgnd_1" and tap.attributes["area"] == "1.8768"
-    assert [(pin.name, pin.attributes["pg_type"]) for pin in tap.groups_of("pg_pin")] == [
-        ("PC", "primary_power"), ("PCB", "primary_ground"), ("VGND", "primary_ground"), ("VPWR", "primary_power")]
+    assert top.get_attribute("delay_model") == "table_lookup"
+    assert top.get_attributes("capacitive_load_unit") == [[1, "pf"]]
+    assert top.get_attributes("voltage_map")[:2] == [["VPWR", 1.8], ["VGND", 0.0]]
+    [tap] = top.get_groups("cell")
+    assert tap.args == ["tapvpwrvgnd_1"] and tap.get_attribute("area") == 1.8768
+    assert [(pin.args, pin.get_attribute("pg_type")) for pin in tap.get_groups("pg_pin")] == [
+        (["PC"], "primary_power"), (["PCB"], "primary_ground"), (["VGND"], "primary_ground"),
+        (["VPWR"], "primary_power")]
 
 
 def test_delays_round_outwards_and_never_below_zero():
@@ -266,12 +268,13 @@ def test_delays_round_outwards_and_never_below_zero():
 
 def test_tables_take_their_index_from_the_template():
     text = library(TT, inverter()).replace('                    index_2 ("0.001, 0.002, 0.003");\n', "")
-    rise = parse(text).groups_of("cell")[0].groups_of("pin")[1].groups_of("timing")[0].groups_of("cell_rise")[0]
-    assert rise.table == FIRST
+    top, tables = read_liberty_text(text)
+    rise = top.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0].get_groups("cell_rise")[0]
+    assert tables[rise] == FIRST
 
     one_row = text.replace('lu_table_template ("tmpl") {', 'lu_table_template ("tmpl1") {')
     with pytest.raises(LibertyReadError, match="has 9 values in 3 rows, but index_1 x index_2 is 3 x 1"):
-        parse(one_row)
+        read_liberty_text(one_row)
 
 
 # bad input
@@ -293,11 +296,16 @@ def test_missing_liberty_files_fail(tmp_path, cells_dir, capsys):
     assert not (tmp_path / "out").exists()
 
 
+# the package names neither the group left open nor the stray brace, only where the file ends
 GARBLED = {
-    "unclosed": (lambda text: text.rstrip()[:-1], "library opened at line 2 is not closed"),
-    "extra_brace": (lambda text: text + "}\n", "closes no group"),
+    "unclosed": (lambda text: text.rstrip()[:-1], f"{TT}: the file ends where '(' | ':' is expected"),
+    "extra_brace": (lambda text: text + "}\n", f"{TT}: the file ends where '(' | ':' is expected"),
+    "unclosed_head": (lambda text: text.replace('pin ("Y") {', 'pin ("Y" {'), "expected ',', found '{'"),
     "unparsed": (lambda text: text.replace("        area : 4.0;", "        area 4.0;"),
-                 "cannot parse 'area 4.0;'"),
+                 "expected '(' | ':', found '4.0'"),
+    "no_library": (lambda text: text.replace('library ("', 'cell ("', 1),
+                   "expected one library group at the top, found cell"),
+    "two_libraries": (lambda text: text + text, "expected one library group at the top, found library, library"),
     "short_table": (lambda text: text.replace('"0.1, 0.2, 0.3"', '"0.1, 0.2"', 1),
                     "cell_rise has 8 values in 3 rows, but index_1 x index_2 is 3 x 3"),
     "long_row": (lambda text: text.replace('"0.1, 0.2, 0.3"', '"0.1, 0.2, 0.3, 0.4"', 1),
@@ -311,8 +319,8 @@ GARBLED = {
 def test_garbled_liberty_fails(tmp_path, cells_dir, capsys, fault):
     garble, message = GARBLED[fault]
     text = garble(library(TT, inverter()))
-    with pytest.raises(LibertyReadError, match=message):
-        parse(text, TT)
+    with pytest.raises(LibertyReadError, match=re.escape(message)):
+        read_liberty_text(text, TT)
 
     write_corners(tmp_path / "lib", {TT: text, SS: library(SS, inverter(1.5))})
     arguments = ["--lib", str(tmp_path / "lib"), "--out", str(tmp_path / "out"), "--cells", str(cells_dir)]
@@ -322,11 +330,29 @@ def test_garbled_liberty_fails(tmp_path, cells_dir, capsys, fault):
     assert not (tmp_path / "out").exists()
 
 
-def test_unparsed_line_is_located():
-    text = library(TT, inverter()).replace("        area : 4.0;", "        area 4.0;")
-    line = text.splitlines().index("        area 4.0;") + 1
+@pytest.mark.parametrize("good, bad", [
+    ("        area : 4.0;", "        area 4.0;"),
+    ("        area : 4.0;", "        area 4.0"),
+    ('        pin ("Y") {', '        pin ("Y" {'),
+])
+def test_unparsed_line_is_located(good, bad):
+    text = library(TT, inverter()).replace(good, bad)
+    line = text.splitlines().index(bad) + 1
     with pytest.raises(LibertyReadError, match=f"^{TT}:{line}: "):
-        parse(text, TT)
+        read_liberty_text(text, TT)
+
+
+def test_comment_marks_in_strings_are_no_comments():
+    text = library(TT, inverter()).rstrip()[:-1] + '    comment : "/* not a comment";\n}\n'
+    top, _ = read_liberty_text(text, TT)
+    assert top.get_attribute("comment") == "/* not a comment"
+
+
+def test_an_attribute_given_twice_fails(tmp_path, cells_dir):
+    twice = inverter().replace('direction : "input";', 'direction : "input"; direction : "output";')
+    paths = write_corners(tmp_path / "lib", {TT: library(TT, twice)})
+    with pytest.raises(LibertyReadError, match=f"{TT}: inv_1: pin A: direction is given 2 times"):
+        library_modules(paths, cells_dir)
 
 
 def test_a_cell_missing_from_one_corner_fails(tmp_path, cells_dir, capsys):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from t12.function import FunctionError, parse_function, verilog_expression
 from t12.cdl import CdlError, read_pins
-from t12.liberty_reader import LibertyReadError, read_liberty
+from t12.liberty_tables import LibertyReadError, attribute, name_of, read_liberty
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "lib" / "t12"
@@ -53,18 +53,20 @@ def cell_pins(cell, source):
     """Liberty direction of every pin and pg_pin of a cell."""
     directions = {}
     for group in cell.groups:
-        if group.kind in ("bus", "bundle") + SEQUENTIAL:
-            raise VerilogError(f"{source}: {cell.name}: {group.kind} groups are not supported yet")
-        if group.kind not in ("pin", "pg_pin"):
+        kind, pin = group.group_name, name_of(group)
+        if kind in ("bus", "bundle") + SEQUENTIAL:
+            raise VerilogError(f"{source}: {name_of(cell)}: {kind} groups are not supported yet")
+        if kind not in ("pin", "pg_pin"):
             continue
         if len(group.args) != 1:
-            raise VerilogError(f"{source}:{group.line}: {group.kind} must name one pin")
-        if group.name in directions:
-            raise VerilogError(f"{source}:{group.line}: {cell.name} has pin {group.name} twice")
-        direction = "inout" if group.kind == "pg_pin" else group.attributes.get("direction")
+            raise VerilogError(f"{source}: {name_of(cell)}: {kind} must name one pin")
+        if pin in directions:
+            raise VerilogError(f"{source}: {name_of(cell)} has pin {pin} twice")
+        where = f"{source}: {name_of(cell)}: pin {pin}"
+        direction = "inout" if kind == "pg_pin" else attribute(group, "direction", where)
         if direction not in CDL_DIRECTIONS:
-            raise VerilogError(f"{source}:{group.line}: pin {group.name} has direction {direction}")
-        directions[group.name] = direction
+            raise VerilogError(f"{where} has direction {direction}")
+        directions[pin] = direction
     return directions
 
 
@@ -72,27 +74,29 @@ def middle(table):
     return table[(len(table) - 1) // 2][(len(table[0]) - 1) // 2]
 
 
-def cell_arcs(name, corners, typical, signals):
-    """One Arc for each related pin and output pin, over every timing group and corner."""
+def cell_arcs(name, corners, typical, signals, rows):
+    """One Arc for each related pin and output pin, over every timing group and corner,
+    rows giving the numbers of each table group."""
     tables = {}
     senses = {}
     for source, cell in corners.items():
-        for pin in cell.groups_of("pin"):
-            for timing in pin.groups_of("timing"):
-                kind = timing.attributes.get("timing_type", "combinational")
+        for pin in cell.get_groups("pin"):
+            where = f"{source}: {name}: pin {name_of(pin)}: timing"
+            for timing in pin.get_groups("timing"):
+                kind = attribute(timing, "timing_type", where) or "combinational"
                 if kind != "combinational":
-                    raise VerilogError(f"{source}:{timing.line}: timing_type {kind} is not supported yet")
-                related = timing.attributes.get("related_pin", "").split()
+                    raise VerilogError(f"{where}: timing_type {kind} is not supported yet")
+                related = (attribute(timing, "related_pin", where) or "").split()
                 if not related:
-                    raise VerilogError(f"{source}:{timing.line}: timing group has no related_pin")
+                    raise VerilogError(f"{where}: timing group has no related_pin")
                 for other in related:
                     if other not in signals:
-                        raise VerilogError(f"{source}:{timing.line}: related_pin {other} is no signal pin of {name}")
-                    found = tables.setdefault((other, pin.name), {"cell_rise": {}, "cell_fall": {}})
-                    senses.setdefault((other, pin.name), set()).add(timing.attributes.get("timing_sense"))
+                        raise VerilogError(f"{where}: related_pin {other} is no signal pin of {name}")
+                    found = tables.setdefault((other, name_of(pin)), {"cell_rise": {}, "cell_fall": {}})
+                    senses.setdefault((other, name_of(pin)), set()).add(attribute(timing, "timing_sense", where))
                     for edge, by_corner in found.items():
                         by_corner.setdefault(source, []).extend(
-                            table.table for table in timing.groups_of(edge))
+                            rows[table] for table in timing.get_groups(edge))
 
     arcs = []
     for related, pin in sorted(tables, key=lambda pair: (signals.index(pair[1]), signals.index(pair[0]))):
@@ -130,7 +134,7 @@ def module_text(cell, ports, assigns, arcs, sources):
     return "\n".join(lines)
 
 
-def cell_module(name, corners, typical, cdl_path, sources):
+def cell_module(name, corners, typical, cdl_path, sources, rows):
     """Verilog text of one cell from its group in each corner's library."""
     directions = {source: cell_pins(cell, source) for source, cell in corners.items()}
     pins = directions[typical]
@@ -150,29 +154,30 @@ def cell_module(name, corners, typical, cdl_path, sources):
             raise VerilogError(f"{name}: {port} is {pins[port]} in Liberty but {direction} in {cdl_path}")
     ports = {port: pins[port] for port in cdl}
 
-    signals = [port for port in cdl if port in {pin.name for pin in corners[typical].groups_of("pin")}]
+    signals = [port for port in cdl if port in {name_of(pin) for pin in corners[typical].get_groups("pin")}]
     inputs = [port for port in signals if pins[port] != "output"]
     assigns = []
-    for pin in corners[typical].groups_of("pin"):
-        if pins[pin.name] == "input":
+    for pin in corners[typical].get_groups("pin"):
+        pin_name = name_of(pin)
+        if pins[pin_name] == "input":
             continue
-        functions = {cell_pin.attributes.get("function") for cell in corners.values()
-                     for cell_pin in cell.groups_of("pin") if cell_pin.name == pin.name}
+        functions = {attribute(cell_pin, "function", f"{source}: {name}: pin {pin_name}")
+                     for source, cell in corners.items() for cell_pin in cell.get_groups("pin", pin_name)}
         if len(functions) > 1:
-            raise VerilogError(f"{name}: function of {pin.name} differs between corners")
-        if "three_state" in pin.attributes:
-            raise VerilogError(f"{name}: three-state pin {pin.name} is not supported yet")
+            raise VerilogError(f"{name}: function of {pin_name} differs between corners")
+        if "three_state" in pin:
+            raise VerilogError(f"{name}: three-state pin {pin_name} is not supported yet")
         function = functions.pop()
         if function is None:
-            if pins[pin.name] == "output":
-                raise VerilogError(f"{name}: output {pin.name} has no function")
+            if pins[pin_name] == "output":
+                raise VerilogError(f"{name}: output {pin_name} has no function")
             continue
         try:
-            assigns.append((pin.name, verilog_expression(parse_function(function, inputs))))
+            assigns.append((pin_name, verilog_expression(parse_function(function, inputs))))
         except FunctionError as error:
             raise VerilogError(str(error)) from None
 
-    return module_text(name, ports, assigns, cell_arcs(name, corners, typical, signals), sources)
+    return module_text(name, ports, assigns, cell_arcs(name, corners, typical, signals, rows), sources)
 
 
 def library_modules(lib_paths, cells_dir=CELLS):
@@ -186,12 +191,15 @@ def library_modules(lib_paths, cells_dir=CELLS):
     typical = typicals[0]
 
     by_corner = {}
+    rows = {}
     for path in lib_paths:
+        library, tables = read_liberty(path)
+        rows.update(tables)
         cells = {}
-        for cell in read_liberty(path).groups_of("cell"):
-            if cell.name in cells:
-                raise VerilogError(f"{path}:{cell.line}: cell {cell.name} is given twice")
-            cells[cell.name] = cell
+        for cell in library.get_groups("cell"):
+            if name_of(cell) in cells:
+                raise VerilogError(f"{path}: cell {name_of(cell)} is given twice")
+            cells[name_of(cell)] = cell
         by_corner[str(path)] = cells
 
     names = sorted(set().union(*by_corner.values()))
@@ -202,7 +210,7 @@ def library_modules(lib_paths, cells_dir=CELLS):
 
     sources = sorted(path.name for path in lib_paths)
     return {name: cell_module(name, {source: cells[name] for source, cells in by_corner.items()},
-                              typical, Path(cells_dir) / name / f"{name}.cdl", sources)
+                              typical, Path(cells_dir) / name / f"{name}.cdl", sources, rows)
             for name in names}
 
 
