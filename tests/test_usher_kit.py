@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from usher import lefsyntax
 from usher.library import open_library
 from usher.tech import load_tech
 
@@ -134,3 +135,29 @@ def test_no_boundary(kit, tmp_path):
     result = _usher(tmp_path / "home", "grid", kit, "--tech", tech, "--cell", INV)
     assert (result.returncode, result.stderr) == (1, "")
     assert f"grid {INV} (0, 0) no boundary from any of 235/4" in result.stdout.splitlines()
+
+
+# the Si2 LEF parser over the kit's LEF files, read where they lie
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd.lef", "sky130_ef_sc_hd.lef"])
+def test_lef_syntax(name, kit):
+    path = kit / "lef" / name
+    assert lefsyntax.check(path) == re.findall(r"^MACRO (\S+)", path.read_text(), flags=re.MULTILINE)
+
+
+def test_truncated_kit_lef(kit, tmp_path):
+    # the merged library in tmp_path: the kit's GDS and ef LEF linked, its hd LEF cut before inv_1's first pin
+    library = tmp_path / "lib"
+    (library / "gds").mkdir(parents=True)
+    (library / "lef").mkdir()
+    (library / "gds" / "sky130_fd_sc_hd.gds").symlink_to(kit / "gds" / "sky130_fd_sc_hd.gds")
+    (library / "lef" / "sky130_ef_sc_hd.lef").symlink_to(kit / "lef" / "sky130_ef_sc_hd.lef")
+    text = (kit / "lef" / "sky130_fd_sc_hd.lef").read_text()
+    cut = text.index(f"MACRO {INV}\n")
+    cut = text.index("\n  PIN ", cut) + 1
+    (library / "lef" / "sky130_fd_sc_hd.lef").write_text(text[:cut])
+
+    result = _usher(tmp_path / "home", "grid", library, "--tech", TECH, "--cell", INV)
+    assert (result.returncode, result.stdout) == (2, "")
+    line = text[:cut].count("\n") + 1
+    assert re.fullmatch(rf"usher: error: LEF {library}/lef/sky130_fd_sc_hd.lef line {line}, token \S+: "
+                        rf"Si2 LEF parser error LEFPARS-1: .*\n", result.stderr)

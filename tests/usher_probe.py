@@ -113,10 +113,13 @@ def assert_order_free(name, tmp_path, capfd):
 
 
 def meets(case, result):
-    """Whether a run gives the case's exit status and findings, and on status 2 exactly one error line."""
+    """Whether a run gives the case's exit status and findings, and on status 2 exactly one error line.
+
+    The error line must hold the case's error text, where it gives one.
+    """
     if "exit" in case:
-        return (result.status == case["exit"] and len(result.err) == 1
-                and result.err[0].startswith("usher: error:"))
+        return (result.status == case["exit"] and result.out == [] and len(result.err) == 1
+                and result.err[0].startswith("usher: error:") and case.get("error", "") in result.err[0])
     return result.status == (1 if case["findings"] else 0) and result.out == case["findings"] and not result.err
 
 

@@ -21,6 +21,27 @@ def _first(region):
     return boxes[0], len(boxes)
 
 
+def _port_centre(ports):
+    """Centre of a pin's first port rectangle by (bottom, left).
+
+    KLayout does not keep the LEF order of a pin's shapes (a POLYGON written after two RECTs
+    comes back first), so the least corner picks the rectangle. A polygon counts as the
+    rectangles it splits into.
+    """
+    boxes = [piece.bbox() for region in ports.values() for polygon in region.each()
+             for piece in polygon.decompose_trapezoids()]
+    box = min(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
+    return um(box.center().x), um(box.center().y)
+
+
+def _layout_corner(cell):
+    """Lower left of the cell's boundary, or of what it draws when it has none."""
+    if cell.boundary is not None:
+        return um(cell.boundary.box.left), um(cell.boundary.box.bottom)
+    box = cell.gds_cell.dbbox()
+    return (0, 0) if box.empty() else (box.left, box.bottom)
+
+
 def _pieces(count):
     return "" if count == 1 else f" (first of {count} pieces)"
 
@@ -65,7 +86,8 @@ def _size_findings(cell):
     boundary = cell.boundary
     outline = cell.outline
     if boundary is None:
-        return [Finding(CHECK, cell.name, 0, 0, "no boundary in the layout to set the LEF SIZE against")]
+        return [Finding(CHECK, cell.name, um(outline.left), um(outline.bottom),
+                        "no boundary in the layout to set the LEF SIZE against")]
     if boundary.source == "LEF SIZE" or boundary.box == outline:
         return []
     return [Finding(CHECK, cell.name, um(outline.left), um(outline.bottom),
@@ -147,16 +169,18 @@ def _obstruction_findings(cell, nets):
 
 def check_cell(cell) -> list[Finding]:
     if cell.lef is None:
-        return [Finding(CHECK, cell.name, 0, 0, "the layout has no LEF macro")]
+        return [Finding(CHECK, cell.name, *_layout_corner(cell), "the layout has no LEF macro")]
     if cell.gds is None:
-        return [Finding(CHECK, cell.name, 0, 0, "the LEF macro has no layout")]
+        return [Finding(CHECK, cell.name, um(cell.outline.left), um(cell.outline.bottom),
+                        "the LEF macro has no layout")]
 
     findings = _size_findings(cell)
     labels = _labels(cell)
     nets = Nets(cell)
     for name in sorted(cell.pins):
         if name not in labels:
-            findings.append(Finding(CHECK, cell.name, 0, 0, f"pin {name} has no label in the layout"))
+            findings.append(Finding(CHECK, cell.name, *_port_centre(cell.pins[name]),
+                                    f"pin {name} has no label in the layout"))
             continue
         findings += _port_findings(cell, nets, name, labels[name])
     for name in sorted(set(labels) - set(cell.pins)):

@@ -1,4 +1,4 @@
-"""A library's cells as usher reads them: GDS through klayout.db, LEF through KLayout's LEF reader."""
+"""A library's cells as usher reads them: GDS through klayout.db, LEF through the Si2 parser and KLayout."""
 
 import json
 import os
@@ -12,6 +12,7 @@ import klayout.db as db
 
 from t12.tech.layers import LayerError
 
+from usher import lefsyntax
 from usher.report import UsherError
 from usher.tech import LEF_SIZE
 
@@ -66,8 +67,7 @@ def _read_gds(path):
 
 
 def _read_lef(path):
-    if not path.is_file():
-        raise UsherError(f"no LEF file at {path}")
+    lefsyntax.check(path)
     layout = db.Layout()
     options = db.LoadLayoutOptions()
     config = options.lefdef_config

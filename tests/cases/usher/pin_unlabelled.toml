@@ -1,6 +1,6 @@
-# A's port over its li1 with no label in the layout
+# A's port over its li1 with no label in the layout, reported at the port's centre
 command = "lefdiff"
-findings = ["lefdiff probe (0, 0) pin A has no label in the layout"]
+findings = ["lefdiff probe (0.69, 2) pin A has no label in the layout"]
 
 [layout]
 boxes = [

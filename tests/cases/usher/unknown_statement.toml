@@ -1,7 +1,7 @@
-# an unparsed statement inside the MACRO
+# an unparsed statement inside the MACRO, at line 17 of the probe's LEF
 command = "lefdiff"
 exit = 2
-miss = "KLayout's LEF reader skips an unknown statement inside a MACRO without a warning, so usher reads the macro as if the line were absent and exits 0"
+error = "probe.lef line 17, token FOO: Si2 LEF parser error LEFPARS-1"
 
 [layout]
 boxes = [
