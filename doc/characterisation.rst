@@ -97,18 +97,56 @@ Energy, capacitance and leakage
 -------------------------------
 
 The energy of an edge is what the six supplies deliver from the start of the run to its end,
-each less its own standing current at the end. The load's C vdd^2 is taken off the output's rise,
-because power tools add C vdd^2 / 2 for every edge of the net themselves. The rise and fall
-entries together then equal what the supplies give over a cycle less the load's C vdd^2, which is
-what signoff compares. A QSERL output swings only 0.675 vdd, so its supplies give less than
-C vdd^2 to charge the load and its rise_power goes negative at the larger loads. This is the
-correction that makes a power tool's total right. A QSERL output is still creeping when the
-window ends, and its supply current then is well above the settled leakage (PC gives 29.5 nA
-at the end of the Y rise of qserl_inv_1 at tt into 5 fF, against 55 pA settled), so taking
-that current off the whole window leaves out 1.1 fJ of the 3.9 fJ that the rise takes beyond the
-load's C vdd^2 (energy_qserl_inv_1_tt_y_rise.sp at 24c12e5). signoff's check takes the
-standing current the same way, and the cycle energy of the adiabatic benches is the figure
-that the specification binds.
+less the settled leakage of the final state over the same time. The settled leakage is an
+operating point with the inputs held at the new state's levels, the same figure that the state's
+leakage group holds, and each bench runs it once a state. The load's C vdd^2 is taken off the
+output's rise, because power tools add C vdd^2 / 2 for every edge of the net themselves. The rise
+and fall entries together then equal what the supplies give over a cycle less leakage and the
+load's C vdd^2. A QSERL output swings only 0.675 vdd, so its supplies give less than C vdd^2 to
+charge the load and its rise_power goes negative at the larger loads. This is the correction that
+makes a power tool's total right.
+
+A QSERL output still creeps towards its rail when any usable window ends, and the supply current
+then is switching current, not standing current. The characteriser used to take each supply's
+current at the end of the window as its standing current, and so left that part of the rise out.
+The decks in tests/cases/characterise/ print the energy by both rules:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point (tt, 0.1 ns)
+     - Window
+     - Settled leakage (fJ)
+     - Current at the end (fJ)
+   * - qserl_inv_1, Y rise, 5 fF
+     - 20 ns
+     - 3.548
+     - 2.839
+   * - qserl_inv_1, Y fall, 5 fF
+     - 20 ns
+     - -0.052
+     - -0.279
+   * - inv_1, Y rise, 5 fF
+     - 2 ns
+     - 7.792
+     - 7.792
+
+inv_1 settles well inside its window, so both rules agree. Between the Liberty files built before
+and after the change, no inv_1 energy moved by more than 0.6% (0.04 fJ), while qserl_inv_1's rise
+at the least slew and load rose from 6.284 to 6.567 fJ at tt. signoff's arcs check simulates
+that point, and its own ngspice gives 5.874 fJ for the rise plus fall energy, close to the old
+rule's 5.899 fJ. Our Liberty now gives 6.453 fJ there, 10% above signoff's figure and within its
+factor of 1.35.
+
+The creep goes on after the window. energy_qserl_inv_1_tt_y_rise_settled.sp runs the same rise
+for 20 us, by which time every supply current is within 1% of its settled value (PC settles after
+about 6 us). It gives 5.63 fJ, and the characteriser gives 5.69 fJ for the same 20 us window.
+Over the table's 20 ns window the characteriser gives 3.54 fJ, so the Liberty energy of a QSERL
+rise is the energy of its window, which is also the time that signoff gives a vector, and the
+rest of the creep (about 2.1 fJ here) is not in the tables. That case is kept as a listed miss in
+tests/cases/energy/. The transient runs at ngspice's gmin of 1e-12 S and the leakage groups at
+1e-15 S, and over 20 us that difference alone is 0.07 fJ. Over a table's window it is below
+0.0001 fJ.
 
 Pin capacitance is the charge that the input's own source delivers over an edge at the least slew
 and load, less its standing current, divided by the input's swing. The rise and fall values are
@@ -170,9 +208,10 @@ must fail. A transistor-level aoi21 in tests/cases/characterise/ runs the side-s
 real, once as it stands and once with every pair split into one group a state.
 
 tests/test_characterise_decks.py runs one ngspice deck for each kind of figure, written for that
-point alone with its own ``.meas`` lines, ``.lib`` models and a 5 ps step, and holds the
-characteriser to it (delay and slew within 3%, energy and capacitance within 5%, leakage within
-3%). At d2955cf they gave:
+point alone with its own measurements, ``.lib`` models and a 5 ps step (20 ns in the 20 us run),
+and holds the characteriser to it (delay and slew within 3%, energy and capacitance within 5%,
+leakage within 3%, inv_1's energy within 1% and the 20 us run within 2%). The energy rows are
+from ENERGYCOMMIT and the others from d2955cf:
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +226,14 @@ characteriser to it (delay and slew within 3%, energy and capacitance within 5%,
      - 97.29, 46.63
      - 97.30, 46.69
    * - qserl_inv_1 tt, 0.1 ns, 5 fF: rise, fall energy (fJ)
-     - 2.841, -0.279
-     - 2.833, -0.280
+     - 3.548, -0.052
+     - 3.541, -0.053
+   * - qserl_inv_1 tt, 0.1 ns, 5 fF, 20 us window: rise energy (fJ)
+     - 5.629
+     - 5.688
+   * - inv_1 tt, 0.1 ns, 5 fF: rise energy (fJ)
+     - 7.792
+     - 7.796
    * - qserl_inv_1 tt, A, 0.1 ns, 1 fF: rise, fall capacitance (fF)
      - 3.454, 3.437
      - 3.453, 3.437

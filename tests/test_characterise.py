@@ -183,9 +183,14 @@ def test_crossings_and_charge_by_hand():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     assert list(crossings(time, np.array([0.0, 1.0, 0.0, 1.0]), 0.5, True)) == [0.5, 2.5]
     assert list(crossings(time, np.array([0.0, 1.0, 0.0, 1.0]), 0.5, False)) == [1.5]
-    # 2 A for 1 s over a standing 1 A: 1 C
+    # 2 A above the 1 A flowing at the end, ramped in and out over 0.5 s each: 3 C
     amperes = np.array([1.0, 3.0, 3.0, 1.0])
-    assert charge(np.array([0.0, 0.5, 1.5, 2.0]), amperes, 0.0, 2.0) == pytest.approx(3.0)
+    steps = np.array([0.0, 0.5, 1.5, 2.0])
+    assert charge(steps, amperes, 0.0, 2.0) == pytest.approx(3.0)
+
+    # a given standing current in place of the current at the end: 5 C in all, less 1.5 A for 2 s
+    assert charge(steps, amperes, 0.0, 2.0, standing=0.0) == pytest.approx(5.0)
+    assert charge(steps, amperes, 0.0, 2.0, standing=1.5) == pytest.approx(2.0)
     with pytest.raises(PointError):
         charge(time, amperes, 0.5, 0.6)
 

@@ -1,5 +1,6 @@
 import json
 import subprocess
+import tomllib
 
 import pytest
 
@@ -14,6 +15,8 @@ PLAUSIBLE = {
     "timing_inv_1_tt_y_rise.sp": {"delay_ns": (0.03, 0.3), "slew_ns": (0.015, 0.3)},
     "energy_qserl_inv_1_tt_y_rise.sp": {"energy_pj": (0.001, 0.01)},
     "energy_qserl_inv_1_tt_y_fall.sp": {"energy_pj": (-0.002, 0.002)},
+    "energy_qserl_inv_1_tt_y_rise_settled.sp": {"energy_pj": (0.002, 0.02)},
+    "energy_inv_1_tt_y_rise.sp": {"energy_pj": (0.002, 0.02)},
     "capacitance_qserl_inv_1_tt_a_rise.sp": {"capacitance_pf": (0.0015, 0.007)},
     "capacitance_qserl_inv_1_tt_a_fall.sp": {"capacitance_pf": (0.0015, 0.007)},
     "leakage_qserl_inv_1_ss_a1.sp": {"leakage_nw": (2.0, 30.0)},
@@ -29,6 +32,8 @@ ENERGY = [
     ("energy_qserl_inv_1_tt_y_rise.sp", "rise"),
     ("energy_qserl_inv_1_tt_y_fall.sp", "fall"),
 ]
+
+SETTLING = sorted((ROOT / "tests" / "cases" / "energy").glob("*.toml"))
 
 LEAKAGE = [
     ("leakage_qserl_inv_1_ss_a1.sp", "qserl_inv_1", "ss", "A=1"),
@@ -163,6 +168,45 @@ def test_energy_matches_the_characteriser(deck, edge, decks):
         "--slew", "0.1", "--load", "0.005", "--window", "20",
     )
     agree(f"qserl_inv_1 tt Y {edge} energy", energy, figure(result, "energy_pj"), "pJ", 0.05, 2e-4)
+
+
+def test_creep_counts_as_switching_energy(decks):
+    # qserl_inv_1's Y still creeps when its window ends, so the current then is well above the
+    # settled leakage; taking it as standing current would leave out a fifth of the rise energy
+    figures = decks("energy_qserl_inv_1_tt_y_rise.sp", ["energy_pj", "energy_end_pj"])
+    assert figures["energy_pj"] > 1.1 * figures["energy_end_pj"] > 0, figures
+
+
+def test_settled_cell_energy_keeps_its_definition(decks):
+    # inv_1 settles well inside its window, so the settled leakage and the current at the end
+    # of the window must give the same energy
+    figures = decks("energy_inv_1_tt_y_rise.sp", ["energy_pj", "energy_end_pj"])
+    agree("inv_1 tt Y rise energy by both definitions", figures["energy_end_pj"], figures["energy_pj"], "pJ", 0.01)
+    result = characterise(
+        "point", "--cell", "inv_1", "--corner", "tt", "--related", "A", "--pin", "Y", "--edge", "rise",
+        "--slew", "0.1", "--load", "0.005", "--window", "2",
+    )
+    agree("inv_1 tt Y rise energy", figures["energy_end_pj"], figure(result, "energy_pj"), "pJ", 0.01)
+
+
+@pytest.mark.parametrize("path", SETTLING, ids=[path.stem for path in SETTLING])
+def test_energy_against_a_settled_run(path, decks):
+    case = tomllib.loads(path.read_text())
+    figures = decks(case["deck"], ["energy_pj", "unsettled_vpwr_pct", "unsettled_vpb_pct", "unsettled_pc_pct"])
+    for supply in ("vpwr", "vpb", "pc"):
+        assert figures[f"unsettled_{supply}_pct"] <= 1.0, (
+            f"{case['deck']}: {supply} is {figures[f'unsettled_{supply}_pct']:.3g}% from its settled current at the end")
+    result = characterise(
+        "point", "--cell", case["cell"], "--corner", case["corner"], "--related", "A", "--pin", "Y",
+        "--edge", case["edge"], "--slew", str(case["slew_ns"]), "--load", str(case["load_pf"]),
+        "--window", str(case["window_ns"]),
+    )
+    settled, found = figures["energy_pj"], figure(result, "energy_pj")
+    within = abs(found - settled) <= 0.02 * abs(settled)
+    if "miss" in case:
+        assert not within, f"{path.stem} now agrees ({found:.6g} against {settled:.6g} pJ), so it must come off the list of misses"
+    else:
+        assert within, f"{path.stem}: characteriser {found:.6g} pJ, settled run {settled:.6g} pJ (allowed 2%)"
 
 
 def test_capacitance_matches_the_characteriser(decks):

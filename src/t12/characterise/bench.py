@@ -89,6 +89,7 @@ class Bench:
         self.deck.write_text("\n".join(lines) + "\n")
         self.session = Session(self.deck)
         self.runs = 0
+        self.settled = {}
 
     def close(self):
         self.session.close()
@@ -152,12 +153,23 @@ class Bench:
             reference = Thresholds.of(0.0, vdd, self.points)
         delay, slew = output_edge(time, output, rising, (start_s, end_s), edge_s, reference,
                                   self.band(arc.pin), self.points.slew_derate, what)
-        delivered = [self.supplies[port] * -charge(time, table[:, 4 + at], start_s, end_s)
+        # A QSERL output still creeps at the end of any usable window, and the current then is
+        # switching current, so what comes off is the settled leakage of the final state.
+        delivered = [self.supplies[port] * -charge(time, table[:, 4 + at], start_s, end_s, standing=0.0)
                      for at, port in enumerate(self.supplies)]
+        final = dict(arc.side) | {arc.related: after}
+        standing = self.settled_watts(final) * (end_s - start_s)
         # the load's C vdd^2 comes off the output's rise, as power tools add it back once a cycle
-        energy = sum(delivered) - (load_pf * 1e-12 * vdd ** 2 if rising else 0.0)
+        energy = sum(delivered) - standing - (load_pf * 1e-12 * vdd ** 2 if rising else 0.0)
         into_input = -charge(time, table[:, 3], start_s, end_s)
         return Edge(delay * 1e9, slew * 1e9, energy * 1e12, into_input * 1e12, window_ns)
+
+    def settled_watts(self, state):
+        """The leakage of a state, as its leakage group holds it, run once a state."""
+        key = tuple(sorted(state.items()))
+        if key not in self.settled:
+            self.settled[key] = self.leakage(state) * 1e-9
+        return self.settled[key]
 
     def leakage(self, state):
         """Power from every source, the inputs' own too, with the inputs held at the state, in nW."""

@@ -18,12 +18,13 @@ def crossings(time, volts, level, rising):
     return time[at] + (time[at + 1] - time[at]) * over[at] / (over[at] - over[at + 1])
 
 
-def charge(time, amperes, start, end):
-    """What a source delivers between start and end, less its standing current at end."""
+def charge(time, amperes, start, end, standing=None):
+    """What a source delivers between start and end, less a standing current (by default its
+    current at end)."""
     inside = (time >= start) & (time <= end)
     if inside.sum() < 2:
         raise PointError(f"fewer than two samples between {start:.4g} and {end:.4g} s")
-    base = np.interp(end, time, amperes)
+    base = np.interp(end, time, amperes) if standing is None else standing
     current = amperes[inside] - base
     return float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(time[inside])))
 

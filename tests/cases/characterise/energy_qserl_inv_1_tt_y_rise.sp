@@ -3,43 +3,53 @@
 .temp 25
 .include qserl_inv_1.spice
 
-* A between 0.23 and 0.905 of vdd, load in F
-.param vdd=1.8 lo={0.23*vdd} hi={0.905*vdd} load=5f
-
-* static-mode supplies
-VVPWR vpwr 0 {vdd}
-VVPB vpb 0 {vdd}
-VPC pc 0 {vdd}
+* static-mode supplies at 1.8 V
+VVPWR vpwr 0 1.8
+VVPB vpb 0 1.8
+VPC pc 0 1.8
 VVGND vgnd 0 0
 VVNB vnb 0 0
 VPCB pcb 0 0
 
 X1 a pc pcb vgnd vnb vpb vpwr y qserl_inv_1
-CY y 0 {load}
+CY y 0 5f
 
-* A settled at its DC operating point, then falls from 0.225 to 0.475 ns
-VA a 0 PWL(0 {hi} 0.225n {hi} 0.475n {lo})
+* A between 0.23 and 0.905 of vdd (0.414 and 1.629 V), settled high, then falls from 0.225 to 0.475 ns
+VA a 0 PWL(0 1.629 0.225n 1.629 0.475n 0.414)
 
-.options reltol=1e-4
-* run 100 ps past the window so that the reads at its end fall inside the run
-.tran 1p 20.7n 0 5p
-
-* charge from 0 to the end of the window (20.6 ns), less the current left flowing at its
-* end; VGND, VNB and PCB sit at 0 V and add nothing. A source's current is positive into
-* its + node, so the charge it delivers is the negative of the integral.
-.meas tran q_vpwr integ i(vvpwr) from=0 to=20.6n
-.meas tran q_vpb integ i(vvpb) from=0 to=20.6n
-.meas tran q_pc integ i(vpc) from=0 to=20.6n
-.meas tran i_vpwr find i(vvpwr) at=20.6n
-.meas tran i_vpb find i(vvpb) at=20.6n
-.meas tran i_pc find i(vpc) at=20.6n
-.meas tran delivered_pj param='-1e12*vdd*((q_vpwr - 20.6e-9*i_vpwr) + (q_vpb - 20.6e-9*i_vpb) + (q_pc - 20.6e-9*i_pc))'
-* the load's C vdd^2 comes off the output's rise
-.meas tran energy_pj param='delivered_pj - 1e12*load*vdd*vdd'
+.options reltol=1e-4 method=gear
 
 .control
 set num_threads=1
-run
+
+* leakage of the final state, A held low, as the leakage groups take it at a gmin of 1e-15 S
+alter @va[pwl] = [ 0 0.414 1 0.414 ]
+option gmin=1e-15
+op
+let leakage_w = -(1.8*i(vvpwr) + 1.8*i(vvpb) + 1.8*i(vpc) + 0.414*i(va))
+option gmin=1e-12
+alter @va[pwl] = [ 0 1.629 0.225n 1.629 0.475n 0.414 ]
+
+* run 100 ps past the window so that the reads at its end fall inside the run
+tran 1p 20.7n 0 5p
+
+* charge from 0 to the end of the window (20.6 ns); VGND, VNB and PCB sit at 0 V and add
+* nothing. A source's current is positive into its + node, so the charge it delivers is the
+* negative of the integral.
+meas tran q_vpwr integ i(vvpwr) from=0 to=20.6n
+meas tran q_vpb integ i(vvpb) from=0 to=20.6n
+meas tran q_pc integ i(vpc) from=0 to=20.6n
+meas tran i_vpwr find i(vvpwr) at=20.6n
+meas tran i_vpb find i(vvpb) at=20.6n
+meas tran i_pc find i(vpc) at=20.6n
+let delivered_pj = -1e12*1.8*(q_vpwr + q_vpb + q_pc)
+
+* less the settled leakage over the window, and the load's C vdd^2 off the output's rise
+let energy_pj = delivered_pj - 1e12*op1.leakage_w*20.6e-9 - 1e12*5e-15*1.8^2
+
+* less each supply's own current at the end of the window instead, as the characteriser did before
+let energy_end_pj = delivered_pj + 1e12*1.8*20.6e-9*(i_vpwr + i_vpb + i_pc) - 1e12*5e-15*1.8^2
+print energy_pj energy_end_pj
 quit
 .endc
 
