@@ -211,7 +211,7 @@ tests/test_characterise_decks.py runs one ngspice deck for each kind of figure, 
 point alone with its own measurements, ``.lib`` models and a 5 ps step (20 ns in the 20 us run),
 and holds the characteriser to it (delay and slew within 3%, energy and capacitance within 5%,
 leakage within 3%, inv_1's energy within 1% and the 20 us run within 2%). The energy rows are
-from ENERGYCOMMIT and the others from d2955cf:
+from 1d0cceb and the others from d2955cf:
 
 .. list-table::
    :header-rows: 1
