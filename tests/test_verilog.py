@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -328,6 +329,24 @@ def test_garbled_liberty_fails(tmp_path, cells_dir, capsys, fault):
     error = capsys.readouterr().err
     assert error.startswith("t12.verilog: error: ") and message in error
     assert not (tmp_path / "out").exists()
+
+
+LIBERTY_CASES = sorted((ROOT / "tests" / "cases" / "liberty").glob("*.toml"))
+
+
+@pytest.mark.parametrize("path", LIBERTY_CASES, ids=[path.stem for path in LIBERTY_CASES])
+def test_liberty_case(path):
+    case = tomllib.loads(path.read_text())
+    text = library(TT, inverter())
+    assert case["old"] in text, f"{path.stem}: the test library has no {case['old']!r}"
+    text = text.replace(case["old"], case["new"], 1)
+    try:
+        read_liberty_text(text, TT)
+    except LibertyReadError as error:
+        assert "miss" not in case, f"{path.stem} now fails ({error}), so it must come off the list of misses"
+        assert case["error"] in str(error)
+    else:
+        assert "miss" in case, f"{path.stem}: the reader took the file"
 
 
 @pytest.mark.parametrize("good, bad", [
