@@ -230,3 +230,84 @@ are built, and the others are held by the locked rows of the commands that they 
      - medium
      - nwell gets its own recorded form, compared exactly by usher wells.
      - ``usher:command:wells`` and ``fault:usher_wells:nwell_pulled_back``
+
+Findings at the review of the first three cells
+-----------------------------------------------
+
+The review after qserl_inv_1, its characterisation and usher grid and lefdiff had landed ran the
+project from a clean clone, planted random faults in copies of the three cells, placed and routed
+inv_1 and qserl_inv_1, and read the sizing study and *Characterisation*. It found F1 to F5. The
+last row is not a finding of that review: the hand-written Liberty reader of the Verilog writer
+was replaced by a maintained package at the same time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or rule for the part
+     - Covered by
+   * - F1
+     - qserl_inv_1's Y rise at tt into 5 fF took each supply's current at the end of its window
+       as standing current (29.5 nA from PC, against 55 pA settled), so part of the switching
+       energy was left out of the Liberty.
+     - medium
+     - An edge's energy is what the supplies give less the settled leakage of the final state,
+       the figure of its leakage group (*Characterisation*, Energy, capacitance and leakage). The
+       Liberty and Verilog views were rebuilt, and signoff's arcs and rebuilt checks pass on them.
+     - ``tests/test_characterise_decks.py``: ``test_energy_matches_the_characteriser`` (the deck
+       gives 3.548 fJ by the new rule and 2.839 fJ by the old one, the characteriser 3.541 fJ),
+       ``test_creep_counts_as_switching_energy``, ``test_settled_cell_energy_keeps_its_definition``
+       (inv_1 within 1% by both rules) and ``test_energy_against_a_settled_run`` (a 20 us window
+       within 2% of a run in which every supply current has settled). The same rise over the
+       table's 20 ns window against the settled run is a listed miss in tests/cases/energy/,
+       because the creep after the window is not in the tables.
+   * - F2
+     - A tap copy with its PC label removed gave "pin PC has no label" at (0, 0), far from the pin.
+     - low
+     - A missing label is reported at the centre of the pin's first port rectangle, the one with
+       the least bottom and then left edge. lefdiff's other findings with no layout point are
+       placed at a corner of the boundary or of the LEF SIZE.
+     - ``tests/test_usher_lefdiff.py::test_pc_label_dropped_from_tap`` (the finding lies inside
+       PC's met2 port), the cases ``pin_unlabelled``, ``pin_unlabelled_lowest`` and
+       ``pin_unlabelled_leftmost`` in either rectangle order, and ``test_layout_without_macro``,
+       ``test_macro_without_layout`` and ``test_no_boundary_to_set_size_against``. usher grid
+       still reports a cell with none of its boundary sources at (0, 0).
+   * - F3
+     - pdngen builds no PC or PCB rail, so PC and PCB are open wherever placement leaves a gap.
+     - high
+     - The block flow draws each row's PC and PCB rails itself, and the tap fills the gaps.
+     - Not built: held by ``t12:routed``.
+   * - F4
+     - At T = 2.5 ns no size of qserl_inv_1 holds its levels when fed its own held levels.
+     - high
+     - A result, not a plan fault. The binding row stays pending with its measured figure, and
+       each bench reports the least T at which the cell works.
+     - The listed misses ``tt_T2p5`` and ``ss_T2p5`` in tests/cases/adiabatic/. The bench is held
+       by ``t12:spec:qserl_inv_1_*``.
+   * - F5
+     - KLayout's LEF reader reads a MACRO with an unknown statement as if the line were absent, so
+       usher exited 0 where it must exit 2.
+     - medium
+     - A syntax pass through the Si2 LEF parser (the lefdef package) in a child process, before
+       KLayout reads any LEF, in every command. Any message from the parser, a signal or a missing
+       macro list exits 2 (*usher*, LEF syntax).
+     - tests/cases/usher/unknown_statement.toml, no longer a listed miss (exit 2 naming line 17
+       and the token FOO), ``tests/test_usher_lefsyntax.py`` (every t12 LEF passes, truncated,
+       empty and warning LEFs fail) and ``tests/test_usher_kit.py::test_lef_syntax`` and
+       ``test_truncated_kit_lef`` on the kit's own LEF files.
+   * - Liberty reader
+     - The Verilog writer read Liberty through our own small parser, which knew only the syntax
+       that our writer produces.
+     - low
+     - liberty-parser 0.0.29 reads the files. The table shapes against their index or template,
+       a comment left open and the one library group stay our own checks in
+       ``t12.liberty_tables``. The package gives no line numbers for groups, and it reports an
+       unclosed group and a stray brace alike, as a file that ends too early.
+     - ``tests/test_verilog.py``: ``test_garbled_liberty_fails`` (unclosed group, stray brace,
+       unparsed line, unclosed head, short table, long row, bad number, open comment, no or two
+       libraries), ``test_unparsed_line_is_located``, ``test_missing_liberty_files_fail``,
+       ``test_tables_take_their_index_from_the_template`` and ``test_a_cell_missing_from_one_corner_fails``.
+       A simple attribute without its ``;`` is read as whole, a listed miss in tests/cases/liberty/.

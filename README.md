@@ -12,6 +12,7 @@ is routed, whether standard cells abut, connect and abstract cleanly.
 | tech/t12.toml | every number of the template: site, tracks, rails, power-clock rails, wells, implants |
 | src/t12/tech/ | the laygo2 technology module: rule and layer readers, template loader, grids and templates, GDS export |
 | src/t12/lef.py, src/t12/liberty.py, src/t12/verilog.py | the LEF, Liberty and Verilog writers |
+| src/t12/cdl.py, src/t12/function.py, src/t12/liberty_tables.py | the readers of CDL ports, Liberty functions and Liberty files (through liberty-parser) that the writers share |
 | src/t12/characterise/ | the ngspice characteriser that the Liberty files come from (doc/characterisation.rst) |
 | src/usher/ | the usher QA kit, one module a command |
 | tech/sky130_fd_sc_hd.toml | how usher reads the kit's sky130_fd_sc_hd library |
