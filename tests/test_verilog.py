@@ -298,6 +298,8 @@ def test_missing_liberty_files_fail(tmp_path, cells_dir, capsys):
 
 
 # the package names neither the group left open nor the stray brace, only where the file ends
+INDEX_2 = 'index_2 ("0.001, 0.002, 0.003");\n'
+
 GARBLED = {
     "unclosed": (lambda text: text.rstrip()[:-1], f"{TT}: the file ends where '(' | ':' is expected"),
     "extra_brace": (lambda text: text + "}\n", f"{TT}: the file ends where '(' | ':' is expected"),
@@ -312,6 +314,8 @@ GARBLED = {
     "long_row": (lambda text: text.replace('"0.1, 0.2, 0.3"', '"0.1, 0.2, 0.3, 0.4"', 1),
                  "has 10 values in 3 rows"),
     "bad_number": (lambda text: text.replace('"0.1, 0.2, 0.3"', '"0.1, x, 0.3"', 1), "not a list of numbers"),
+    "index_twice": (lambda text: text.replace(INDEX_2, INDEX_2 + "                    " + INDEX_2, 1),
+                    "cell_rise: index_2 is given 2 times"),
     "open_comment": (lambda text: text + "/* unclosed\n", "comment is not closed"),
 }
 

@@ -25,12 +25,18 @@ def name_of(group):
     return str(plain(group.args[0])) if group.args else ""
 
 
-def attribute(group, key, where):
-    """Text of the one simple attribute key of a group, or None."""
+def single(group, key, where):
+    """The one value of attribute key of a group, or None."""
     found = group.get_attributes(key)
     if len(found) > 1:
         raise LibertyReadError(f"{where}: {key} is given {len(found)} times")
-    return str(plain(found[0])) if found else None
+    return found[0] if found else None
+
+
+def attribute(group, key, where):
+    """Text of the one simple attribute key of a group, or None."""
+    found = single(group, key, where)
+    return None if found is None else str(plain(found))
 
 
 def syntax_error(error, source):
@@ -48,13 +54,6 @@ def syntax_error(error, source):
         return f"{source}: the file ends where {expected} is expected"
     found = cause.actual if isinstance(cause.actual, str) else "".join(cause.actual)
     return f"{source}:{line}: expected {expected}, found '{found}'"
-
-
-def single(group, key, what):
-    found = group.get_attributes(key)
-    if len(found) > 1:
-        raise LibertyReadError(f"{what} gives {key} {len(found)} times")
-    return found[0] if found else None
 
 
 def numbers(args, what):
