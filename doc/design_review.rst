@@ -102,10 +102,10 @@ signoff/pending that holds that part is named instead, and the finding stays ope
        the shared rail. The rail-edge strips were added when the 7-site qserl_inv_1 put a tap
        across the VGND rail from another tap one cell along, and KLayout's nsdm.1, nsdm.2,
        psdm.1 and psdm.2 fired at that corner in signoff's abutment rows.
-     - ``tests/test_geometry.py`` (bands, lvtn clearances and gate clearance, each with a case
-       just past its limit, and ``tap_rail_strip_short`` for the rail-edge strip), and
-       signoff's drc and abutment on every pair and flip of tapvpwrvgnd_1, inv_1 and
-       qserl_inv_1. usher wells is held by ``usher:command:wells``.
+     - ``usher wells``, through the cases of ``tests/test_usher_template.py`` (bands, lvtn
+       clearances and gate clearance, each with a case just past its limit and one at it, and
+       ``tap_rail_strip_short`` for the rail-edge strip), and signoff's drc and abutment on every
+       pair and flip of tapvpwrvgnd_1, inv_1 and qserl_inv_1.
    * - R10
      - A best saving of 72% did not follow from the C times swing times diode drop loss model, a
        simulated minimum inverter lost about twice that model's energy, and signoff does not check
@@ -159,13 +159,13 @@ that holds that part is named.
        is 0.20 um from its mirror in the row above, against lvtn.2 (0.38 um).
      - high
      - The template now records lvtn's clearance from the top and bottom edges too
-       (``implants.lvtn.end_clearance``, 0.19 um), which the geometry check holds every cell to.
+       (``implants.lvtn.end_clearance``, 0.19 um), which usher wells holds every cell to.
        signoff's abutment already builds rows that share rails, each cell meeting itself and a
        sample of others above and below. usher abut and wells must pair flipped rows across both
        rails at every distinct site offset.
-     - Template: ``tests/test_geometry.py``, with qserl_inv_1's own lvtn just past and at the
-       limit on every edge (``qserl_lvtn_*``). usher: ``usher:command:abut`` and
-       ``usher:command:wells``.
+     - usher wells: ``tests/test_usher_template.py``, with qserl_inv_1's own lvtn just past and
+       at the limit on every edge (``qserl_lvtn_*``) and inv_1 with lvtn 0.185 and 0.19 um inside
+       the top edge (``lvtn_top_past``, ``lvtn_top_at_limit``). usher abut: ``usher:command:abut``.
    * - 5
      - usher pins counts met1 tracks 1 and 2 towards a pin's two tracks, though neither can take
        a via1 past the power-clock rail.
@@ -178,8 +178,9 @@ Cases from the review of the usher part
 ---------------------------------------
 
 A review of the usher part of *usher-rows architecture* found five more cases, P1 to P5, with probes
-on inv_1, the tap cell and the kit's GDS and LEF. P2 and P4 concern usher grid and lefdiff, which
-are built, and the others are held by the locked rows of the commands that they concern.
+on inv_1, the tap cell and the kit's GDS and LEF. P2, P4 and P5 concern usher grid, lefdiff and
+wells, which are built, and the others are held by the locked rows of the commands that they
+concern.
 
 .. list-table::
    :header-rows: 1
@@ -228,8 +229,15 @@ are built, and the others are held by the locked rows of the commands that they 
      - t12's nwell overhangs both side edges by 0.19 um. Pulled back 0.1 um inside the right edge,
        it still merges with the neighbour's overhang, so neither continuity nor DRC sees it.
      - medium
-     - nwell gets its own recorded form, compared exactly by usher wells.
-     - ``usher:command:wells`` and ``fault:usher_wells:nwell_pulled_back``
+     - nwell gets its own recorded form, from ``wells.well_boundary_um`` to 0.19 um past the top
+       edge and 0.19 um past both side edges, compared exactly by usher wells.
+     - The fault ``nwell_pulled_back`` in signoff's faults check (inv_1's nwell 0.1 um inside its
+       right edge, reported as missing nwell). In ``tests/test_usher_template.py``: nwell 0.005 um
+       short of its extension past the right edge and past the top edge, 0.005 um above the well
+       boundary (``nwell_short_of_right_extension``, ``nwell_short_of_top_extension``,
+       ``nwell_bottom_raised``), and pulled back 0.19 and 0.195 um inside the right edge, where
+       the second no longer joins a neighbour's overhang and is also reported as a break
+       (``nwell_right_at_overlap``, ``nwell_right_past_overlap``).
 
 Findings at the review of the first three cells
 -----------------------------------------------

@@ -4,18 +4,21 @@ usher
 usher answers one question about a standard-cell library before a block is routed: will these cells
 abut, connect and abstract cleanly? It reads the GDS with klayout.db and the LEF with KLayout's LEF
 reader, after the Si2 LEF parser has passed the same LEF, and takes everything it needs to know
-about the library from a tech file. Today it has two checks, ``grid`` and ``lefdiff``, and ``all``
-runs every check that exists.
+about the library from a tech file. Today it has four checks, ``grid``, ``lefdiff``, ``wells`` and
+``rails``, and ``all`` runs every check that exists.
 
 .. code-block:: text
 
    usher grid LIB [--tech T] [--cell NAME]... [--report F]
    usher lefdiff LIB_OR_CELL_FOLDER [--tech T] [--cell NAME]... [--report F]
+   usher wells LIB [--tech T] [--cell NAME]... [--report F]
+   usher rails LIB [--tech T] [--cell NAME]... [--report F]
    usher all LIB [--tech T] [--cell NAME]... [--report F]
 
 The tech file defaults to the checkout's tech/t12.toml. Each finding is one line with the check,
 the cell, a point in um and a message, and ``--report F`` writes the same lines to ``F`` and a JSON
-copy beside it. The exit status is 0 when nothing is found, 1 on any finding and 2 when the check
+copy beside it. A few lines that are not findings may come first, such as the library's farthest
+tap distance, and the report keeps them as comment lines. The exit status is 0 when nothing is found, 1 on any finding and 2 when the check
 cannot run, with one line on stderr that says why. A missing, empty or unreadable GDS, LEF or
 tech file, a LEF that the Si2 parser does not pass, a tech file whose kit is not installed under
 ``$PDK_ROOT``, a build record missing when ``all`` needs it, and a crash all exit 2. None of them
@@ -123,11 +126,102 @@ decide. A layout with no LEF macro is reported at the lower left corner of its b
 everything it draws when it has none. A macro with no layout, and a layout with no boundary to set
 the LEF SIZE against, are reported at the lower left corner of the LEF SIZE.
 
+wells
+-----
+
+``usher wells`` holds every cell to the forms that the tech file records for the wells and the
+implant and threshold layers. These are the shapes that meet a neighbour at the side edges and the
+flipped row across the top and bottom rails, so they decide whether two cells abut cleanly.
+
+* nwell must be exactly one rectangle from the well boundary (``wells.well_boundary_um``) to
+  ``wells.nwell_extension`` past the top edge, and the same extension past both side edges. It is
+  compared exactly, because an nwell pulled back 0.1 um from an edge still merges with the
+  neighbour's 0.19 um overhang, so neither DRC nor a continuity test sees it.
+* A layer of the ``band`` form (nsdm and psdm in t12) must cover exactly ``[bottom, top]`` from
+  side edge to side edge, and ``end_extension`` past a top or bottom edge that the band reaches
+  (the kit's bands run 0.19 um past). In a cell that draws tap, nsdm and psdm swap under the taps
+  but keep a strip at each end of each band, as tall as the larger of nsdm.2 and psdm.2 (0.38 um).
+* A layer of the ``inset`` form (lvtn in t12) must stay ``side_clearance`` inside both side edges
+  and ``end_clearance`` inside the top and bottom edges. Two neighbours are then 0.38 um apart,
+  which is lvtn.2, beside each other and across a shared rail.
+* Every gate (poly over diff) must be at least ``gates.edge_clearance`` (0.21 um) from both side
+  edges, so that two neighbours clear Magic's lvtn.3a and lvtn.3b between FETs. The kit's tech
+  file records no gate clearance, and a kit run says so in one line.
+
+Differences are reported as the pieces that are missing or that lie outside the form, each at its
+middle, for example:
+
+.. code-block:: text
+
+   wells inv_1 (1.425, 3.155) nwell is missing over (1.28, 2.04)-(1.57, 4.27); the recorded nwell runs from y 2.04 um to 0.19 um past the top edge and 0.19 um past both side edges
+
+Continuity is checked on junctions. For each cell we cut the nwell within one site width of each
+side edge, and within one site width of the top edge in site columns. A right strip and a left
+strip are set side by side, and a top column against a column mirrored about the shared rail, for
+every distinct pair of strips in the library, so that a library whose edges repeat runs only a
+few junctions. A piece of the joined nwell that holds the nwell of only one of the two cells is a
+break, reported at the first cell of the library that has that strip.
+
+Tap distance uses the latchup rules LU.2 (N-diff to P-tap) and LU.3 (P-diff to N-tap), whose
+distance is read from their messages in the kit's Magic tech file (15.0 um). Magic grows the
+tap's licon by square steps, so the distance is measured in the same way, as the larger of the x
+and y distances from the centre of a licon on tap. The row that we model has a tap cell
+(``taps.cell``) at x = 0 and another at ``taps.pitch``, and the cell is placed at every site
+between them. For each placement, each nsdm diffusion is measured to the nearer p-tap contact
+column and each psdm diffusion to the nearer n-tap column, and the worst over all placements is
+the cell's distance. A cell whose distance passes the rule is not reported, and the farthest
+distance in the library is printed once:
+
+.. code-block:: text
+
+   tap distance: the farthest diffusion lies 13.8 um from a tap contact, in inv_1 (LU.2, taps every 27.6 um)
+
+The t12 pitch is 27.6 um (60 sites), so in an inner row no diffusion lies farther than half a pitch
+from a contact column. The kit's tech file records the same 27.6 um, which is where
+``tapcell -distance 14`` of the flow scripts' sky130hd platform puts the taps of an inner row in
+OpenROAD 26Q2 on this machine (30 sites between taps in a checkerboard, alternate rows shifted by
+half). Only the two taps of the cell's own row count. Taps in the rows above and below, which the
+checkerboard relies on near the ends of a row, would only make the distance shorter. The model
+also assumes that the pwell and nwell bands run unbroken from the tap to the cell, which the form
+checks above hold. A tap cell with no licon on p-tap or n-tap is a finding, and no distance is
+measured then. A missing tap cell, a tap cell whose contacts of one kind lie in more than one
+column, and a Magic tech file whose LU.2 or LU.3 message is missing or gives no distance all exit
+2. A diffusion under neither nsdm nor psdm has no latchup rule and is a finding too.
+
+rails
+-----
+
+``usher rails`` checks the rails that run through every cell and join along a row by abutment.
+
+* Each supply rail of the tech file (``rails.VGND`` and ``rails.VPWR``, met1, 0.48 um) must be
+  drawn across the whole cell at its recorded height, and the full-width met1 around its centre
+  must be exactly the recorded width. Each rail needs a label of its name on its layer over the
+  rail.
+* Each power clock (``power_clock.PC`` and ``power_clock.PCB``, met2, 0.28 um) must be drawn the
+  same way on its own met1 track (10 and 1), with a met2 label on it, and its LEF pin must have a
+  met2 port that covers the whole rail.
+* No label of a power clock may lie off its rail, and no label of any rail may lie on another
+  rail. No shape of a power-clock net may lie over a supply rail, and a power clock must not be
+  the same net as a supply. Nets are traced as in ``lefdiff``.
+
+On a library with no power clocks, such as the kit's, the supply rails are checked and the run
+says in one line that there are no power clocks to check.
+
 Limits
 ------
 
 The syntax pass finds only what the Si2 parser checks. END LIBRARY is optional, so a LEF cut off
 just after the END of a macro still passes, with fewer macros. ``grid`` reports a cell with none
 of its boundary sources at (0, 0). The LEF is read at 0.001 um, so an offset finer than that is
-rounded before the grid check sees it. ``lefdiff`` reads GDS at 0.001 um only and exits 2 on any
-other database unit.
+rounded before the grid check sees it. ``lefdiff`` and ``rails`` read GDS at 0.001 um only and
+exit 2 on any other database unit. ``rails`` does not read a pin's USE from the LEF, because
+KLayout's reader drops it and the lefdef package (0.6.0) stops with a segmentation fault when its
+pin records are read, so a power clock whose LEF pin is marked as a signal is not found
+(``tests/cases/usher/pc_use_signal.toml``, a listed miss).
+
+``wells`` measures a cell against its first boundary source only. The kit's two-row isowell cells
+draw 236/0 over their bottom row alone, so their upper row is reported as outside the forms, and
+the nwell that runs through their middle rail gives top-rail breaks for junctions that no placement
+can make. The tap form is t12's (a 0.38 um strip of each band kept at both ends), while the kit's
+tap cells keep the other implant only in the 0.19 um beside each rail, so every kit tap cell has
+four findings against it. Both are counted in the kit report, and neither is a fault of the kit.

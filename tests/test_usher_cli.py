@@ -40,9 +40,10 @@ def _one_error(result):
     return result.status == 2 and len(result.err) == 1 and result.err[0].startswith("usher: error:")
 
 
+@pytest.mark.parametrize("command", ["grid", "wells", "rails"])
 @pytest.mark.parametrize("view", VIEWS)
 @pytest.mark.parametrize("damage", DAMAGE)
-def test_unreadable_input(view, damage, library, tmp_path, capfd):
+def test_unreadable_input(command, view, damage, library, tmp_path, capfd):
     tech = shutil.copy(probe.TECH, tmp_path / "t12.toml")
     path = tech if view == "tech" else library / probe.CELL / f"{probe.CELL}.{view}"
     if damage == "missing":
@@ -52,7 +53,7 @@ def test_unreadable_input(view, damage, library, tmp_path, capfd):
     else:
         _garble(path, view)
 
-    result = probe.run(capfd, tmp_path, "grid", library, "--tech", tech)
+    result = probe.run(capfd, tmp_path, command, library, "--tech", tech)
     assert _one_error(result), result.err
 
 
@@ -83,7 +84,7 @@ def test_crash(library, tmp_path, capfd, monkeypatch):
     def broken(cell):
         raise ZeroDivisionError("probe")
 
-    monkeypatch.setitem(cli.CHECKS, "grid", broken)
+    monkeypatch.setattr(cli.grid, "check_cell", broken)
     result = probe.run(capfd, tmp_path, "grid", library)
     assert _one_error(result), result.err
     assert "crashed: ZeroDivisionError" in result.err[0]
@@ -121,7 +122,9 @@ def test_all_on_built_library(tmp_path):
     usher = Path(sys.executable).parent / "usher"
     result = subprocess.run([str(usher), "all", str(probe.ROOT / "lib" / "t12")], capture_output=True, text=True,
                             env=_clean_env(tmp_path), cwd=tmp_path, timeout=120)
-    assert (result.returncode, result.stdout, result.stderr) == (0, "gdstk fallback: none\n", "")
+    notes = ["gdstk fallback: none", "tap distance: the farthest diffusion lies 13.8 um from a tap contact, "
+             "in inv_1 (LU.2, taps every 27.6 um)"]
+    assert (result.returncode, result.stdout.splitlines(), result.stderr) == (0, notes, "")
 
 
 def test_garbled_gds_prints_nothing(library, tmp_path):

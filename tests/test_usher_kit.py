@@ -28,6 +28,15 @@ EF_FILL = "sky130_ef_sc_hd__fill_2"
 CELLS = [HD + name for name in ("inv_1", "nand2_1", "mux2_1", "fa_1", "conb_1", "dfxtp_1", "dfrtp_1",
                                 "tapvpwrvgnd_1", "fill_1", "decap_4")] + [EF_FILL]
 
+NOTES = {
+    "grid": [],
+    "lefdiff": [],
+    "wells": ["tap distance: the farthest diffusion lies 13.8 um from a tap contact, in sky130_ef_sc_hd__fill_2 "
+              "(LU.2, taps every 27.6 um)",
+              "wells: the tech file records no gate clearance, so gates were not checked"],
+    "rails": ["rails: this library has no power clocks to check"],
+}
+
 FINDING = re.compile(r"(?P<check>\S+) (?P<cell>\S+) \((?P<x>-?\d+(?:\.\d+)?), (?P<y>-?\d+(?:\.\d+)?)\) (?P<message>\S.*)")
 
 
@@ -65,8 +74,8 @@ def _cells(kit, tech, names):
     return {cell.name: cell for cell in open_library(kit, load_tech(tech), names).cells}
 
 
-# usher grid and lefdiff on the listed cells
-@pytest.mark.parametrize("check", ["grid", "lefdiff"])
+# each check on the listed cells
+@pytest.mark.parametrize("check", ["grid", "lefdiff", "wells", "rails"])
 def test_listed_cells(check, kit, tmp_path):
     report = tmp_path / "out" / f"{check}.txt"
     cells = [word for name in CELLS for word in ("--cell", name)]
@@ -74,16 +83,18 @@ def test_listed_cells(check, kit, tmp_path):
 
     assert result.returncode in (0, 1), result.stderr
     assert result.stderr == ""
-    lines = result.stdout.splitlines()
+    printed = result.stdout.splitlines()
+    lines = [line for line in printed if FINDING.fullmatch(line)]
+    notes = [line for line in printed if not FINDING.fullmatch(line)]
+    assert notes == NOTES[check]
     assert result.returncode == (1 if lines else 0)
     found = [FINDING.fullmatch(line) for line in lines]
-    assert all(found), [line for line, match in zip(lines, found) if not match]
     assert {match["check"] for match in found} <= {check}
     assert {match["cell"] for match in found} <= set(CELLS)
 
     text = report.read_text().splitlines()
     assert text[0].startswith(f"# usher {check} {kit} --tech ")
-    assert text[1:-1] == lines
+    assert text[1:-1] == [f"# {note}" for note in notes] + lines
     assert text[-1] == f"# {len(lines)} findings in {len(CELLS)} cells"
 
     record = json.loads(report.with_suffix(".json").read_text())

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -36,10 +37,10 @@ def reversed_order(case):
     return dict(case, layout=layout, lef=lef)
 
 
-def write_gds(case, path):
+def write_gds(case, path, name=CELL):
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell(CELL)
+    cell = layout.create_cell(name)
     for name, *box in case["layout"]["boxes"]:
         cell.shapes(layout.layer(*layer(name))).insert(db.DBox(*box))
     for name, text, x, y in case["layout"].get("labels", []):
@@ -51,11 +52,11 @@ def _rect(layer_name, left, bottom, right, top):
     return f"      LAYER {layer_name} ;\n        RECT {left:.3f} {bottom:.3f} {right:.3f} {top:.3f} ;\n"
 
 
-def lef_text(case):
+def lef_text(case, cell=CELL):
     lef = case["lef"]
     width, height = lef["size"]
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
-             f"MACRO {CELL}", "  CLASS CORE ;", f"  FOREIGN {CELL} ;", "  ORIGIN 0.000 0.000 ;",
+             f"MACRO {cell}", "  CLASS CORE ;", f"  FOREIGN {cell} ;", "  ORIGIN 0.000 0.000 ;",
              f"  SIZE {width:.3f} BY {height:.3f} ;"]
     for name, rects in lef.get("pins", {}).items():
         ports = "".join(_rect(*rect) for rect in rects)
@@ -63,18 +64,21 @@ def lef_text(case):
     if lef.get("obs"):
         lines.append("  OBS\n" + "".join(_rect(*rect) for rect in lef["obs"]) + "  END")
     lines += [f"  {statement}" for statement in lef.get("statements", [])]
-    lines += [f"END {CELL}", "", "END LIBRARY", ""]
+    lines += [f"END {cell}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 
 
-def build(case, library):
-    """The probe as library/probe/probe.{gds,lef,build.json}; returns the library folder."""
-    folder = library / CELL
+def build(case, library, name=CELL):
+    """The probe as library/NAME/NAME.{gds,lef,build.json}; returns the library folder."""
+    folder = library / name
     folder.mkdir(parents=True)
-    write_gds(case, folder / f"{CELL}.gds")
-    (folder / f"{CELL}.lef").write_text(lef_text(case))
-    (folder / f"{CELL}.build.json").write_text(json.dumps({"cell": CELL, "gdstk_fallback_shapes": 0}))
+    write_gds(case, folder / f"{name}.gds", name)
+    (folder / f"{name}.lef").write_text(lef_text(case, name))
+    (folder / f"{name}.build.json").write_text(json.dumps({"cell": name, "gdstk_fallback_shapes": 0}))
     return library
+
+
+FINDING = re.compile(r"\S+ \S+ \(-?\d+(?:\.\d+)?, -?\d+(?:\.\d+)?\) \S")
 
 
 @dataclass
@@ -82,21 +86,27 @@ class Run:
     status: int
     out: list[str]
     err: list[str]
+    notes: list[str]
 
 
 def run(capfd, folder, *arguments):
     """usher.cli.main in this process, its output read at the file descriptors so that KLayout's own lines count.
 
-    The findings on stdout must equal those of the --report text.
+    Lines that are not findings are the run's notes. The findings on stdout must equal those of
+    the --report text, and the notes its comment lines.
     """
     report = folder / "report.txt"
     capfd.readouterr()
     status = main([*map(str, arguments), "--report", str(report)])
     captured = capfd.readouterr()
-    out = [line for line in captured.out.splitlines() if not line.startswith("gdstk fallback:")]
+    lines = captured.out.splitlines()
+    out = [line for line in lines if FINDING.match(line)]
+    notes = [line for line in lines if not FINDING.match(line)]
     if report.exists():
-        assert [line for line in report.read_text().splitlines() if not line.startswith("#")] == out
-    return Run(status, out, captured.err.splitlines())
+        text = report.read_text().splitlines()
+        assert [line for line in text if not line.startswith("#")] == out
+        assert [line[2:] for line in text[1:-1] if line.startswith("# ")] == notes
+    return Run(status, out, captured.err.splitlines(), notes)
 
 
 def run_case(case, folder, capfd):

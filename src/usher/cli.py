@@ -7,12 +7,19 @@ from pathlib import Path
 from t12.tech.layers import LayerError
 from t12.tech.rules import RuleError
 
-from usher import grid, lefdiff
+from usher import grid, lefdiff, rails, wells
 from usher.library import open_library
 from usher.report import UsherError, write_report
 from usher.tech import DEFAULT_TECH, load_tech
 
-CHECKS = {"grid": grid.check_cell, "lefdiff": lefdiff.check_cell}
+CHECKS = {"grid": grid, "lefdiff": lefdiff, "wells": wells, "rails": rails}
+
+
+def _check(module, library):
+    """Findings and notes of one check over the library."""
+    if hasattr(module, "check_library"):
+        return module.check_library(library)
+    return [finding for cell in library.cells for finding in module.check_cell(cell)], []
 
 
 def _fallback_note(library):
@@ -32,10 +39,11 @@ def run(command, path, tech_path=None, cells=(), report=None, stream=None):
     library = open_library(path, tech, cells)
     checks = list(CHECKS) if command == "all" else [command]
     findings = []
-    for cell in library.cells:
-        for check in checks:
-            findings += CHECKS[check](cell)
     notes = [_fallback_note(library)] if command == "all" else []
+    for check in checks:
+        found, said = _check(CHECKS[check], library)
+        findings += found
+        notes += said
 
     for note in notes:
         print(note, file=stream)

@@ -215,6 +215,19 @@ class Library:
     tech: object
     cells: list[Cell]
 
+    def cell(self, name):
+        """A cell of the library by name, read when it is not one of the cells being checked."""
+        for cell in self.cells:
+            if cell.name == name:
+                return cell
+        if self.tech.layout == "merged":
+            [cell] = _merged_library(self.tech, self.path, [name])
+            return cell
+        if not (self.path / self.tech.gds.format(cell=name)).is_file():
+            raise UsherError(f"no cell {name} in {self.path}")
+        [cell] = _folder_library(self.tech, self.path, [name])
+        return cell
+
 
 def _read_record(path):
     try:

@@ -17,6 +17,23 @@ def number(value: float) -> str:
     return f"{value + 0.0:.4f}".rstrip("0").rstrip(".")
 
 
+def span(box) -> str:
+    """A box in nm as (left, bottom)-(right, top) in um."""
+    left, bottom, right, top = (number(value / 1000) for value in (box.left, box.bottom, box.right, box.top))
+    return f"({left}, {bottom})-({right}, {top})"
+
+
+def middle(box):
+    """The exact middle of a box in nm, which may fall on a half nanometre."""
+    return (box.left + box.right) / 2, (box.bottom + box.top) / 2
+
+
+def pieces(region):
+    """Bounding boxes of a region's merged pieces by (bottom, left), so that findings do not follow shape order."""
+    return sorted((polygon.bbox() for polygon in region.merged().each()),
+                  key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+
 @dataclass(frozen=True, order=True)
 class Finding:
     check: str

@@ -1,15 +1,16 @@
-"""A library's tech file: kit, grid, site, tracks and where usher finds the cells."""
+"""A library's tech file: kit, grid, site, tracks, the recorded forms and where usher finds the cells."""
 
 from dataclasses import dataclass
 from pathlib import Path
 
 from t12.tech.layers import LayerError, LayerMap, read_layers
 from t12.tech.rules import RuleError, Rules, kit_decks, kit_root, read_rules
-from t12.tech.template import TemplateError, nm, read_toml
+from t12.tech.template import TemplateError, nm, read_toml, um
 
 from usher.report import UsherError
 
 LAYOUTS = ("folders", "merged")
+FORMS = ("band", "inset")
 LEF_SIZE = "lef"
 DEFAULT_TECH = Path(__file__).resolve().parents[2] / "tech" / "t12.toml"
 
@@ -23,6 +24,43 @@ class Tracks:
         """Track centres from low to high inclusive, in nm."""
         first = self.offset + max(0, -(-(low - self.offset) // self.pitch)) * self.pitch
         return list(range(first, high + 1, self.pitch))
+
+
+@dataclass(frozen=True)
+class Wells:
+    """nwell from the well boundary to the top edge, extension past the top and both side edges."""
+
+    boundary: int
+    extension: int
+
+
+@dataclass(frozen=True)
+class Implant:
+    """A band spans [bottom, top] from side edge to side edge, and end_extension past a top or
+    bottom edge that it reaches; an inset layer keeps its clearances from every edge."""
+
+    layer: str
+    form: str
+    bottom: int = 0
+    top: int = 0
+    end_extension: int = 0
+    side_clearance: int = 0
+    end_clearance: int = 0
+
+
+@dataclass(frozen=True)
+class Rail:
+    name: str
+    layer: str
+    y: int
+    width: int
+    track: int | None = None
+
+
+@dataclass(frozen=True)
+class Taps:
+    cell: str
+    pitch: int
 
 
 @dataclass(frozen=True, eq=False)
@@ -51,6 +89,20 @@ class Tech:
     cut_by: dict
     layers: LayerMap
     rules: Rules
+    magic: Path | None = None
+    wells: Wells | None = None
+    implants: dict | None = None
+    gate_clearance: int | None = None
+    rails: dict | None = None
+    power_clocks: dict | None = None
+    taps: Taps | None = None
+
+    def need(self, section, check):
+        """A section that a check cannot run without."""
+        value = getattr(self, section)
+        if value is None:
+            raise UsherError(f"usher {check}: tech file {self.path} records no [{section}]")
+        return value
 
     def layer(self, name, purpose="drawing"):
         try:
@@ -85,6 +137,81 @@ def _tracks(reader, layer):
     return Tracks(nm(reader.length(f"tracks.{layer}.offset")), nm(reader.length(f"tracks.{layer}.pitch", True)))
 
 
+def _band_edge(reader, key, site_height, boundary):
+    value = reader.get(key)
+    if value == "well":
+        if boundary is None:
+            reader.fail(f"{key} = 'well' but the tech file records no [wells]")
+        return boundary
+    if value == "top":
+        return site_height
+    if isinstance(value, str):
+        reader.fail(f"{key} = {value!r} is neither a length nor 'well' or 'top'")
+    return nm(reader.length(key))
+
+
+def _optional_length(reader, key, section):
+    return nm(reader.length(key)) if key.rsplit(".", 1)[1] in section else 0
+
+
+def _recorded_forms(reader, site_height):
+    """The optional sections of wells, implants, gates, rails, power clocks and taps."""
+    data = reader.data
+    forms = {}
+    boundary = None
+    if "wells" in data:
+        boundary = nm(reader.length("wells.well_boundary_um", True))
+        if boundary >= site_height:
+            reader.fail(f"wells.well_boundary_um = {um(boundary)} um is not inside the site")
+        forms["wells"] = Wells(boundary, nm(reader.length("wells.nwell_extension")))
+
+    if "implants" in data:
+        implants = {}
+        for layer in reader.table("implants"):
+            key = f"implants.{layer}"
+            section = reader.table(key)
+            form = reader.text(f"{key}.form", FORMS)
+            if form == "band":
+                bottom = _band_edge(reader, f"{key}.bottom", site_height, boundary)
+                top = _band_edge(reader, f"{key}.top", site_height, boundary)
+                if not 0 <= bottom < top <= site_height:
+                    reader.fail(f"{key} band from {um(bottom)} to {um(top)} um is not inside the site")
+                implants[layer] = Implant(layer, form, bottom=bottom, top=top,
+                                          end_extension=_optional_length(reader, f"{key}.end_extension", section))
+            else:
+                implants[layer] = Implant(layer, form,
+                                          side_clearance=nm(reader.length(f"{key}.side_clearance")),
+                                          end_clearance=nm(reader.length(f"{key}.end_clearance")))
+        forms["implants"] = implants
+
+    if "gates" in data:
+        forms["gate_clearance"] = nm(reader.length("gates.edge_clearance"))
+
+    if "rails" in data:
+        rails = {}
+        for name in reader.table("rails"):
+            key = f"rails.{name}"
+            reader.table(key)
+            rails[name] = Rail(name, reader.text(f"{key}.layer"), nm(reader.length(f"{key}.y")),
+                               nm(reader.length(f"{key}.width", True)))
+        forms["rails"] = rails
+
+    clocks = {}
+    for name in reader.table("power_clock") if "power_clock" in data else ():
+        key = f"power_clock.{name}"
+        reader.table(key)
+        track = reader.integer(f"{key}.met1_track", low=0)
+        y = nm(reader.length("tracks.met1.offset")) + nm(reader.length("tracks.met1.pitch", True)) * track
+        if y >= site_height:
+            reader.fail(f"{key}.met1_track = {track} lies outside the site")
+        clocks[name] = Rail(name, reader.text(f"{key}.layer"), y, nm(reader.length(f"{key}.width", True)), track)
+    forms["power_clocks"] = clocks
+
+    if "taps" in data:
+        forms["taps"] = Taps(reader.text("taps.cell"), nm(reader.length("taps.pitch", True)))
+    return forms
+
+
 def load_tech(path=None, pdk_root=None) -> Tech:
     path = DEFAULT_TECH if path is None else Path(path)
     try:
@@ -117,6 +244,8 @@ def load_tech(path=None, pdk_root=None) -> Tech:
             cut_by=dict(cut_by),
         )
         layer_name = reader.text("decks.layers")
+        magic_name = reader.text("decks.magic") if "magic" in reader.table("decks") else None
+        fields.update(_recorded_forms(reader, fields["site_height"]))
     except TemplateError as error:
         raise UsherError(error) from None
 
@@ -129,9 +258,13 @@ def load_tech(path=None, pdk_root=None) -> Tech:
         pin_width = nm(rules.value(fields["pin_width_rule"]))
     except (RuleError, LayerError, KeyError) as error:
         raise UsherError(f"tech file {path}: {error}") from None
+    magic = None if magic_name is None else root / "libs.tech" / magic_name
 
-    tech = Tech(path=path, kit_root=root, pin_width=pin_width, layers=layers, rules=rules, **fields)
-    names = {fields["pin_layer"], *fields["metals"], "nwell", *(name for pair in fields["connect"] for name in pair),
+    tech = Tech(path=path, kit_root=root, pin_width=pin_width, layers=layers, rules=rules, magic=magic,
+                **fields)
+    rails = [*(fields.get("rails") or {}).values(), *fields["power_clocks"].values()]
+    names = {fields["pin_layer"], *fields["metals"], "nwell", *(fields.get("implants") or {}),
+             *(rail.layer for rail in rails), *(name for pair in fields["connect"] for name in pair),
              *fields["cut_by"], *fields["cut_by"].values()}
     for name in sorted(names):
         tech.layer(name)

@@ -1,16 +1,0 @@
-# of two lvtn shapes the lower one is 0.185 um and the upper 0.2 um inside the left edge
-cell = "inv_1"
-
-[[edit]]
-action = "add"
-layer = "lvtn"
-box = [0.185, 0.3, 1.0, 1.5]
-
-[[edit]]
-action = "add"
-layer = "lvtn"
-box = [0.2, 2.5, 1.0, 3.7]
-
-[[expect]]
-rule = "lvtn.inset"
-at = [0.185, 0.9]

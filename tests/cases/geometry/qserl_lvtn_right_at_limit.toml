@@ -1,10 +1,0 @@
-# the n diode's lvtn stretched to exactly side_clearance inside the right edge
-cell = "qserl_inv_1"
-expect = []
-
-[[edit]]
-action = "edge"
-layer = "lvtn"
-select = [0.3, 0.2, 2.0, 1.4]
-edge = "right"
-by = 0.895

@@ -1,10 +1,0 @@
-# the p diode's lvtn exactly end_clearance below the top edge
-cell = "qserl_inv_1"
-expect = []
-
-[[edit]]
-action = "edge"
-layer = "lvtn"
-select = [0.3, 2.6, 2.0, 3.8]
-edge = "top"
-by = 0.005

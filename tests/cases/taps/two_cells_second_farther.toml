@@ -1,0 +1,18 @@
+# the same two cells with their diffusions swapped, so the note names beta
+pitch = 0.92
+findings = []
+notes = ["tap distance: the farthest diffusion lies 0.615 um from a tap contact, in beta (LU.2, taps every 0.92 um)"]
+
+[probe.alpha]
+boxes = [
+    ["prBoundary.boundary", 0, 0, 0.46, 4.08],
+    ["nsdm", 0, 0, 0.46, 2.04],
+    ["diff", 0.1, 0.3, 0.2, 0.4],
+]
+
+[probe.beta]
+boxes = [
+    ["prBoundary.boundary", 0, 0, 0.46, 4.08],
+    ["nsdm", 0, 0, 0.46, 2.04],
+    ["diff", 0.1, 0.1, 0.2, 0.2],
+]

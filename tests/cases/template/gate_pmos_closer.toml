@@ -1,0 +1,19 @@
+# the nmos gate 0.215 um and the pmos gate 0.205 um from the left edge, so the diffusion beyond them hangs past that edge
+cell = "inv_1"
+command = "wells"
+findings = [
+    "wells inv_1 (0.205, 2.97) gate (0.205, 2.47)-(0.355, 3.47) is 0.205 um from the left edge, below the recorded 0.21 um",
+    "wells inv_1 (-0.025, 0.59) diff (-0.05, 0.265)-(0, 0.915) lies under neither nsdm nor psdm, so no latchup rule applies to it",
+]
+
+[[edit]]
+action = "move"
+layer = ["poly", "diff"]
+select = [0, 0, 1.38, 1.8]
+dx = -0.4
+
+[[edit]]
+action = "move"
+layer = ["poly", "diff"]
+select = [0, 2.7, 1.38, 4.08]
+dx = -0.41

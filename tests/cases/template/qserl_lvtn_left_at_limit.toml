@@ -1,0 +1,10 @@
+# both diodes' lvtn exactly their 0.19 um side clearance inside the left edge
+cell = "qserl_inv_1"
+command = "wells"
+findings = []
+
+[[edit]]
+action = "edge"
+layer = "lvtn"
+edge = "left"
+by = -0.075
