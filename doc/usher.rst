@@ -92,7 +92,8 @@ grid
 * Every vertex of every GDS shape and every LEF shape lies on the manufacturing grid. One finding
   is given for each layer that has off-grid vertices, at the first of them by x and then y, with
   the count and the distance to the grid.
-* The boundary and the LEF SIZE are a whole number of sites wide and high.
+* The boundary and the LEF SIZE are a whole number of sites wide and high, and as many rows tall
+  as ``usher.rows`` allows where the tech file gives it (one row in t12).
 * Each signal pin's LEF port on the pin layer holds a strip of li1 width (li.1, 0.17 um), at least
   as tall as it is wide, centred on a vertical li1 track. When no track has one, the finding names
   the track nearest to a position where the strip would fit and how far away that position is.

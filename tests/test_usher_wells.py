@@ -150,3 +150,21 @@ def test_no_recorded_form(section, tmp_path, capfd):
                                                                                         "bottom = 2.04"))
     result = probe.run(capfd, tmp_path, "wells", _library({"cells": ["inv_1"]}, tmp_path), "--tech", tech)
     assert _stops(result, f"records no [{section}]"), result.err
+
+
+@pytest.mark.parametrize("command, old, new, says", [
+    ("wells", 'form = "inset"', 'form = "ring"', "implants.lvtn.form"),
+    ("wells", "well_boundary_um = 2.04", "well_boundary_um = 4.08", "well_boundary_um"),
+    ("wells", "pitch = 27.6", "pitch = -27.6", "taps.pitch"),
+    ("wells", "end_clearance = 0.19", "end_clearance = 0.1925", "off the 0.005 um manufacturing grid"),
+    ("rails", "met1_track = 10", "met1_track = 12", "power_clock.PC.met1_track"),
+    ("grid", "rows = [1]", "rows = [0]", "usher.rows"),
+    ("rails", "width = 0.28\n\n[pins]", 'width = "wide"\n\n[pins]', "power_clock.PC.width"),
+])
+def test_garbled_section(command, old, new, says, tmp_path, capfd):
+    text = probe.TECH.read_text()
+    assert text.count(old) == 1, old
+    tech = tmp_path / "t12.toml"
+    tech.write_text(text.replace(old, new))
+    result = probe.run(capfd, tmp_path, command, _library({"cells": ["inv_1"]}, tmp_path), "--tech", tech)
+    assert _stops(result, says), result.err

@@ -69,6 +69,11 @@ def _whole_sites(cell, what, box):
             message = (f"{what} {axis} {number(um(size))} um is not a whole number of "
                        f"{number(um(site))} um sites ({number(um(over))} um over {size // site})")
             findings.append(Finding(CHECK, cell.name, um(box.right), um(box.top), message))
+    rows = box.height() // tech.site_height
+    if tech.rows and not box.height() % tech.site_height and rows not in tech.rows:
+        allowed = " or ".join(map(str, tech.rows))
+        findings.append(Finding(CHECK, cell.name, um(box.right), um(box.top),
+                                f"{what} is {rows} rows tall, and the tech file allows {allowed}"))
     return findings
 
 

@@ -96,6 +96,7 @@ class Tech:
     rails: dict | None = None
     power_clocks: dict | None = None
     taps: Taps | None = None
+    rows: tuple[int, ...] | None = None
 
     def need(self, section, check):
         """A section that a check cannot run without."""
@@ -246,6 +247,8 @@ def load_tech(path=None, pdk_root=None) -> Tech:
         layer_name = reader.text("decks.layers")
         magic_name = reader.text("decks.magic") if "magic" in reader.table("decks") else None
         fields.update(_recorded_forms(reader, fields["site_height"]))
+        if "rows" in reader.table("usher"):
+            fields["rows"] = reader.integers("usher.rows", 1, 100)
     except TemplateError as error:
         raise UsherError(error) from None
 
