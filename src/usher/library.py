@@ -214,15 +214,17 @@ class Library:
     path: Path
     tech: object
     cells: list[Cell]
+    merged: dict | None = None
 
     def cell(self, name):
         """A cell of the library by name, read when it is not one of the cells being checked."""
         for cell in self.cells:
             if cell.name == name:
                 return cell
-        if self.tech.layout == "merged":
-            [cell] = _merged_library(self.tech, self.path, [name])
-            return cell
+        if self.merged is not None:
+            if name not in self.merged:
+                raise UsherError(f"no cell {name} in {self.path}")
+            return self.merged[name]
         if not (self.path / self.tech.gds.format(cell=name)).is_file():
             raise UsherError(f"no cell {name} in {self.path}")
         [cell] = _folder_library(self.tech, self.path, [name])
@@ -267,16 +269,12 @@ def _merged_library(tech, root, wanted):
                 raise UsherError(f"macro {cell.name} is defined in more than one LEF of {root}")
             macros[cell.name] = layout
     names = {cell.name for cell in gds.top_cells()} | set(macros)
-    if wanted:
-        unknown = sorted(set(wanted) - names)
-        if unknown:
-            raise UsherError(f"no cell {', '.join(unknown)} in {root}")
-        names = set(wanted)
-    cells = []
-    for name in sorted(names):
-        layout = gds if gds.cell(name) is not None else None
-        cells.append(Cell(name, tech, layout, macros.get(name)))
-    return cells
+    unknown = sorted(set(wanted) - names)
+    if unknown:
+        raise UsherError(f"no cell {', '.join(unknown)} in {root}")
+    every = {name: Cell(name, tech, gds if gds.cell(name) is not None else None, macros.get(name))
+             for name in sorted(names)}
+    return [every[name] for name in sorted(set(wanted) or names)], every
 
 
 def open_library(path, tech, wanted=()) -> Library:
@@ -285,7 +283,8 @@ def open_library(path, tech, wanted=()) -> Library:
     if not path.is_dir():
         raise UsherError(f"no library folder at {path}")
     if tech.layout == "merged":
-        return Library(path, tech, _merged_library(tech, path, wanted))
+        cells, every = _merged_library(tech, path, wanted)
+        return Library(path, tech, cells, every)
 
     if any((path.parent / pattern.format(cell=path.name)).is_file() for pattern in [tech.gds, *tech.lef]):
         root, names = path.parent, [path.name]

@@ -109,10 +109,10 @@ def _apart(cell, box, clocks, supplies):
                 band = _band(box, rail)
                 findings.append(Finding(CHECK, cell.name, *map(um, middle(band)),
                                         f"{rail.name} is the same net as {name}"))
-        for supply in supplies:
-            band = _band(box, supply)
-            for layer in cell.tech.metals:
-                over = nets.shapes(clock_nets.values(), layer) & db.Region(band)
+        for layer in cell.tech.metals:
+            shapes = nets.shapes(clock_nets.values(), layer)
+            for supply in supplies:
+                over = shapes & db.Region(_band(box, supply))
                 for piece in pieces(over)[:1]:
                     findings.append(Finding(CHECK, cell.name, *map(um, middle(piece)),
                                             f"{layer} of {rail.name} lies over the {supply.name} rail, "
