@@ -38,11 +38,15 @@ build/t12_site.lef: $(SOURCES) $(VENV)/installed
 	@mkdir -p $(@D)
 	$(PY) -m t12.lef --site $@
 
-# the netlists that characterisation and signoff simulate
+# the netlists that characterisation and signoff simulate, and the kit cells that the adiabatic
+# benches set beside ours, extracted from the kit's GDS in the same way
+KIT_REFERENCE := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__fa_1
+
 extract: build/extracted/extracted.stamp
 
 build/extracted/extracted.stamp: $(GDS) $(wildcard lib/t12/*/*.cdl) signoff/t12.toml
 	$(SIGNOFF) extract signoff/t12.toml
+	$(SIGNOFF) extract signoff/t12.toml $(KIT_REFERENCE)
 	touch $@
 
 characterise: build/charz/characterised.stamp
