@@ -63,8 +63,12 @@ signoff/pending that holds that part is named instead, and the finding stays ope
      - The sizing study of qserl_inv_1, its results in ``benches/sizing/results/``, and
        ``tests/test_listed_cases.py`` (the drawn size at T = 25 ns at tt and ss). At T = 2.5 ns no
        size works at its own held levels, kept as the listed misses
-       ``tests/cases/adiabatic/*_T2p5.toml``. Still open: ``study:qserl_sizing:ss`` for
-       qserl_nand2_1 and qserl_fa_1, and the ``t12:spec:qserl_*`` rows.
+       ``tests/cases/adiabatic/*_T2p5.toml``. The adiabatic bench of the extracted cell
+       (``adiabatic_qserl_inv_1`` in ``signoff run``, *Adiabatic-mode bench*) scores held outputs
+       over the whole cycle at both corners and prints a saving only where errors are zero. It
+       passes every binding row of the cell but ``qserl_inv_1_function_T2p5``, which stays pending
+       with its figures. Still open: ``study:qserl_sizing:ss`` for qserl_nand2_1 and qserl_fa_1,
+       and the ``t12:spec:qserl_*`` rows of the other cells.
    * - R6
      - Full 7 by 7 tables of qserl_fa_1 with both side states take about 30 minutes in one
        process.
@@ -111,16 +115,19 @@ signoff/pending that holds that part is named instead, and the finding stays ope
        simulated minimum inverter lost about twice that model's energy, and signoff does not check
        how a bench measures energy.
      - medium
-     - No saving is promised ahead of measurement. Each bench will measure energy twice.
-     - Not built: ``bench:energy_balance:second_measure`` and ``test:ramp_loss:notes_formula``.
+     - No saving is promised ahead of measurement. Each bench measures energy twice at one T.
+     - The bench's second measure at tt and 12.5 ns (device terminals and stored energy, within 5%
+       of the supplies, 1.2% apart in the run at c9bd93a), ``tests/test_ramp_loss.py`` (the notes'
+       formula against its derivation and an ngspice R-C ramp), and the load-energy cases of
+       ``tests/test_adiabatic_decks.py``. The measured saving of qserl_inv_1 is 40.4% at 12.5 ns
+       and tt (*Adiabatic-mode bench*).
 
 Cases from a second review
 --------------------------
 
-A second review of *usher-rows architecture* and the locked specification found five more cases. Nothing was simulated
-for them here, because none of the parts they concern is built yet, except the template of case 4.
-Each rule below is part of the description of the part it concerns, and the locked pending row
-that holds that part is named.
+A second review of *usher-rows architecture* and the locked specification found five more cases, S1
+to S5. Each rule below is part of the description of the part it concerns. Where that part is built,
+the test or run that covers it is named, and otherwise the locked pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -130,23 +137,29 @@ that holds that part is named.
      - Failing case
      - Severity
      - Rule for the part
-     - Held by
-   * - 1
+     - Covered by
+   * - S1
      - In the full adder, going from 000 to 011 while PC is low lets SUM_N discharge through the
        stale COUT_N device, so the held 0 on SUM rises as PC rises. An every-vector bench in
        counting order never makes that move.
      - high
      - The adder's adiabatic bench applies every ordered pair of input vectors (56 moves) and
        scores every output whose value must not change, through the PC rise as well.
-     - ``t12:spec:qserl_fa_1_*``
-   * - 2
+     - ``t12:spec:qserl_fa_1_*``. The bench that the adder will use (``src/t12/adiabatic.py``)
+       scores every held output over its whole cycle, and for a cell of one or two inputs walks
+       every ordered triple, so each pair is scored after a hold and after a change. For
+       qserl_inv_1 that walk fails at 5 ns, where a held output follows a change.
+   * - S2
      - Adiabatic benches driven by 0 to vdd sources pass a cell whose held 1 is 0.55 vdd at
        ss and 12.5 ns, which the next QSERL stage cannot use.
      - high
      - Each adiabatic bench drives its inputs from an extracted QSERL cell, or at the worst held
        levels measured at that T and corner, repeated until the levels agree.
-     - ``t12:spec:qserl_*`` rows
-   * - 3
+     - For qserl_inv_1: ``adiabatic_qserl_inv_1`` in ``signoff run`` (held-level iteration at every
+       T and both corners, and a copy driven by an extracted qserl_inv_1 at 2.5, 12.5 and 25 ns),
+       and the iteration cases of ``tests/test_adiabatic.py``. The other cells: their
+       ``t12:spec:qserl_*`` rows.
+   * - S3
      - Liberty delays between QSERL cells come from an ideal ramp between the stated levels,
        while a real QSERL output creeps over its last few hundred millivolts, so chains are timed
        too fast, and the arcs check repeats the same ramp.
@@ -154,7 +167,7 @@ that holds that part is named.
      - An extracted QSERL chain is simulated at both corners and its path delay compared with
        Liberty's. The measured derate goes into the datasheets and the block's timing.
      - ``t12:arcs:qserl_*`` rows and the ``doc:datasheet:*`` rows
-   * - 4
+   * - S4
      - Only side edges were paired for abutment. An lvtn shape 0.10 um below a cell's top edge
        is 0.20 um from its mirror in the row above, against lvtn.2 (0.38 um).
      - high
@@ -166,7 +179,7 @@ that holds that part is named.
      - usher wells: ``tests/test_usher_template.py``, with qserl_inv_1's own lvtn just past and
        at the limit on every edge (``qserl_lvtn_*``) and inv_1 with lvtn 0.185 and 0.19 um inside
        the top edge (``lvtn_top_past``, ``lvtn_top_at_limit``). usher abut: ``usher:command:abut``.
-   * - 5
+   * - S5
      - usher pins counts met1 tracks 1 and 2 towards a pin's two tracks, though neither can take
        a via1 past the power-clock rail.
      - medium
@@ -293,8 +306,10 @@ was replaced by a maintained package at the same time.
      - high
      - A result, not a plan fault. The binding row stays pending with its measured figure, and
        each bench reports the least T at which the cell works.
-     - The listed misses ``tt_T2p5`` and ``ss_T2p5`` in tests/cases/adiabatic/. The bench is held
-       by ``t12:spec:qserl_inv_1_*``.
+     - The listed misses ``tt_T2p5`` and ``ss_T2p5`` in tests/cases/adiabatic/, and the bench
+       ``adiabatic_qserl_inv_1``, which prints ``least_t_ns`` (12.5 ns at both corners) with its
+       energy and saving. ``t12:spec:qserl_inv_1_function_T2p5`` stays pending with 3 errors at tt
+       and 5 at ss.
    * - F5
      - KLayout's LEF reader reads a MACRO with an unknown statement as if the line were absent, so
        usher exited 0 where it must exit 2.

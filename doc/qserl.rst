@@ -290,7 +290,7 @@ The rise is the slower edge, as in a static inverter with equal pfet and nfet wi
 Adiabatic mode
 ~~~~~~~~~~~~~~
 
-The adiabatic bench drives PC with a trapezoid from 0 to vdd in four equal phases of length T
+The study's adiabatic deck drives PC with a trapezoid from 0 to vdd in four equal phases of length T
 (rising, high, falling, low) and PCB with its complement. VPWR and VPB are at vdd, VGND and VNB at
 0. A changes with a 50 ps ramp in the middle of the PC-low phase and follows 0 0 0 1 1 1 0 0 1 0,
 one bit a cycle, so that after two warm-up cycles every move of the input (0 to 0, 0 to 1, 1 to 1
@@ -364,7 +364,8 @@ no errors, but a 2.5 ns cycle leaves a change short of its level (the drawn size
 33% at ss), and fed those levels the next change does not finish either. The iteration then ends
 between stuck states or at a fixed point whose levels are inverted. Wider devices do not help,
 and the 30% held-0 stretch row fails even from the rails. This is kept as two listed misses (see
-below) and is left to the adiabatic benches, whose spec rows for this cell are still pending.
+below). The adiabatic bench of the extracted cell, which signoff runs, finds the same at 2.5 ns, and
+its least working T is 12.5 ns at both corners (*Adiabatic-mode bench*).
 
 The choice
 ~~~~~~~~~~

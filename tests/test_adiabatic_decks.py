@@ -182,6 +182,37 @@ def test_qserl_load_energy_is_below_half_c_vdd_squared_a_cycle(qserl):
         f"the extra load takes {ratio:.3f} of C vdd^2 / 2")
 
 
+# hand-coded logic of the kit's two-input and three-input references, apart from their Liberty functions
+KIT_LOGIC = {
+    "sky130_fd_sc_hd__nand2_1": lambda a, b: {"Y": int(not (a and b))},
+    "sky130_fd_sc_hd__fa_1": lambda a, b, cin: {"COUT": int(a + b + cin >= 2), "SUM": (a + b + cin) % 2},
+}
+
+
+@pytest.mark.parametrize("cell", sorted(KIT_LOGIC))
+def test_kit_cell_load_energy_follows_its_output_rises(cell, tmp_path):
+    """An extra 10 fF on every output adds 10 fF vdd^2 for each output rise of the energy cycles."""
+    logic = KIT_LOGIC[cell]
+    energies = {}
+    for load in (LOAD_F, LOAD_F + EXTRA_LOAD_F):
+        with pytest.MonkeyPatch.context() as patch:
+            outside_signoff(patch, load)
+            header, vdd, _ = header_lines("tt", pdk_root())
+            part = kit_part(cell, EXTRACTED, pdk_root())
+            sequence = Sequence.of(part.inputs)
+            energies[load] = kit_point((part, sequence, KIT_PHASE_NS, vdd, header, tmp_path / f"{load * 1e15:g}fF"))
+
+    width = len(part.inputs)
+    values = [logic(*((vector >> (width - 1 - bit)) & 1 for bit in range(width))) for vector in sequence.vectors]
+    energy_cycles = range(sequence.energy_from, len(sequence))
+    rises = sum(values[index][pin] > values[index - 1][pin] for index in energy_cycles for pin in values[0])
+    expected = rises / len(energy_cycles) * EXTRA_LOAD_F * VDD ** 2
+    difference = energies[LOAD_F + EXTRA_LOAD_F] - energies[LOAD_F]
+    assert abs(difference / expected - 1) <= 0.03, (
+        f"{cell} tt T = 12.5 ns: {rises} output rises in {len(energy_cycles)} cycles, the extra load takes "
+        f"{difference * 1e15:.4f} fJ a cycle against {expected * 1e15:.4f} fJ")
+
+
 # missing and garbled inputs
 
 def test_a_missing_figure_line_fails(tmp_path):

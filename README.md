@@ -14,6 +14,7 @@ is routed, whether standard cells abut, connect and abstract cleanly.
 | src/t12/lef.py, src/t12/liberty.py, src/t12/verilog.py | the LEF, Liberty and Verilog writers |
 | src/t12/cdl.py, src/t12/function.py, src/t12/liberty_tables.py | the readers of CDL ports, Liberty functions and Liberty files (through liberty-parser) that the writers share |
 | src/t12/characterise/ | the ngspice characteriser that the Liberty files come from (doc/characterisation.rst) |
+| src/t12/adiabatic.py | the adiabatic-mode bench of a QSERL cell, which signoff runs as a command, with the kit's matching cell beside it (doc/adiabatic.rst) |
 | src/usher/ | the usher QA kit, one module a command |
 | tech/sky130_fd_sc_hd.toml | how usher reads the kit's sky130_fd_sc_hd library |
 | lib/t12/CELL/ | one folder a cell: CDL schematic, generator, LEF and Verilog (GDS is built there, never committed) |
@@ -33,8 +34,8 @@ The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is s
 ## Commands
 
 ```
-make          # venv, every cell's GDS and LEF, signoff extract, characterisation, Liberty and
-              # Verilog under build/, then usher all lib/t12
+make          # venv, every cell's GDS and LEF, signoff extract (our cells and the kit's reference
+              # cells), characterisation, Liberty and Verilog under build/, then usher all lib/t12
 make test     # pytest, then signoff run signoff/t12.toml, whole
 make views    # copy the rebuilt LEF, Liberty and Verilog views over the committed ones
 ```
