@@ -67,36 +67,33 @@ def stored(capacitance, across_start, across_stop):
 
 # input sequences
 
-def circuit(count, repeats):
-    """A closed walk through the vectors 0 .. count-1 that takes every ordered pair once, with the
-    pairs of a vector and itself only where repeats is set."""
-    if count < 2:
-        raise BenchError("a cell needs at least one input")
-    pending = {vector: [other for other in reversed(range(count)) if repeats or other != vector]
-               for vector in range(count)}
-    stack, walk = [0], []
-    while stack:
-        vector = stack[-1]
-        if pending[vector]:
-            stack.append(pending[vector].pop())
-        else:
-            walk.append(stack.pop())
-    return walk[::-1]
-
-
-def triples(count):
-    """A closed walk that takes every ordered triple of vectors once (a de Bruijn sequence), so
-    that each pair is scored both after a hold and after a change."""
-    pending = {(first, second): [(second, third) for third in reversed(range(count))]
-               for first in range(count) for second in range(count)}
-    stack, walk = [(0, 0)], []
+def closed_walk(start, following):
+    """Hierholzer's walk from start that takes every edge of following (node: next nodes) once."""
+    pending = {node: list(reversed(nodes)) for node, nodes in following.items()}
+    stack, walk = [start], []
     while stack:
         node = stack[-1]
         if pending[node]:
             stack.append(pending[node].pop())
         else:
             walk.append(stack.pop())
-    walk.reverse()
+    return walk[::-1]
+
+
+def circuit(count, repeats):
+    """A closed walk through the vectors 0 .. count-1 that takes every ordered pair once, with the
+    pairs of a vector and itself only where repeats is set."""
+    if count < 2:
+        raise BenchError("a cell needs at least one input")
+    return closed_walk(0, {vector: [other for other in range(count) if repeats or other != vector]
+                           for vector in range(count)})
+
+
+def triples(count):
+    """A closed walk that takes every ordered triple of vectors once (a de Bruijn sequence), so
+    that each pair is scored both after a hold and after a change."""
+    walk = closed_walk((0, 0), {(first, second): [(second, third) for third in range(count)]
+                                for first in range(count) for second in range(count)})
     return [walk[0][0]] + [node[1] for node in walk]
 
 
