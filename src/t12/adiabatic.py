@@ -363,6 +363,12 @@ def build_deck(part, sequence, phase, vdd, header, levels, driver=None, referenc
     def place(instance, cell, nets):
         lines.append(f"x{instance} {' '.join(nets[port] for port in cell.ports)} {cell.name}")
 
+    def loads(group, name, cell, nets):
+        for pin in cell.outputs:
+            nets[pin] = f"y_{name}_{pin.lower()}"
+            lines.append(f"cload_{name}_{pin.lower()} {nets[pin]} 0 {LOAD_F:.6g}")
+            group.outputs[pin] = nets[pin]
+
     # the cell at the held levels
     if own:
         group = Group()
@@ -371,10 +377,7 @@ def build_deck(part, sequence, phase, vdd, header, levels, driver=None, referenc
             nets[pin] = f"a_own_{pin.lower()}"
             lines.append(f"vin_own_{pin.lower()} {nets[pin]} 0 {pwl(held, bits[pin], phase)}")
             group.inputs.append((f"vin_own_{pin.lower()}", nets[pin]))
-        for pin in part.outputs:
-            nets[pin] = f"y_own_{pin.lower()}"
-            lines.append(f"cload_own_{pin.lower()} {nets[pin]} 0 {LOAD_F:.6g}")
-            group.outputs[pin] = nets[pin]
+        loads(group, "own", part, nets)
         if probed:
             flat = flatten(part, nets, "own")
             lines += flat.lines
@@ -395,10 +398,7 @@ def build_deck(part, sequence, phase, vdd, header, levels, driver=None, referenc
             place(f"driver_{pin.lower()}", driver, driver_nets | {"A": into, "Y": out})
             nets[pin] = out
             driven.inputs.append((None, out))
-        for pin in part.outputs:
-            nets[pin] = f"y_driven_{pin.lower()}"
-            lines.append(f"cload_driven_{pin.lower()} {nets[pin]} 0 {LOAD_F:.6g}")
-            driven.outputs[pin] = nets[pin]
+        loads(driven, "driven", part, nets)
         place("driven", part, nets)
         groups["driven"] = driven
 
@@ -409,10 +409,7 @@ def build_deck(part, sequence, phase, vdd, header, levels, driver=None, referenc
         for pin in reference.inputs:
             nets[pin] = f"a_kit_{pin.lower()}"
             lines.append(f"vin_kit_{pin.lower()} {nets[pin]} 0 {pwl(rails, bits[pin], phase)}")
-        for pin in reference.outputs:
-            nets[pin] = f"y_kit_{pin.lower()}"
-            lines.append(f"cload_kit_{pin.lower()} {nets[pin]} 0 {LOAD_F:.6g}")
-            kit.outputs[pin] = nets[pin]
+        loads(kit, "kit", reference, nets)
         place("kit", reference, nets)
         groups["kit"] = kit
 
