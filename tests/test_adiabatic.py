@@ -345,6 +345,7 @@ def test_read_waves_reads_a_whole_run(tmp_path):
     "time v(a)\n0 0\n5e-10 0.9\n",
     "time v(b)\n0 0\n5e-10 0.9\n1e-9 1.8\n",
     "time v(a)\n0 0\n5e-10 nan\n1e-9 1.8\n",
+    "time v(a)\n0 0\n5e-10 0.9\n4e-10 1.0\n1e-9 1.8\n",
 ])
 def test_read_waves_refuses_a_garbled_or_short_run(tmp_path, text):
     path = tmp_path / "waves.txt"

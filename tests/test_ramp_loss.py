@@ -1,16 +1,12 @@
 """Loss of a capacitor charged through a resistor by a ramp (Adiabatic Switching Concept, equation 7.4)."""
 
 import math
-import os
-import subprocess
 from functools import cache
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from t12.adiabatic import delivered, stored
-from t12.ngspice import ERROR
+from t12.adiabatic import BenchError, Deck, delivered, read_waves, simulate, stored
 
 R = 1e3
 C = 100e-15
@@ -22,10 +18,6 @@ SIMULATED = [float(ratio) for ratio in np.logspace(-2, 2, 9)]
 PROBES = ["time", "v(src)", "i(vsrc)", "v(cap)"]
 SETTLING = 30
 STEPS = 50
-
-
-class WaveError(Exception):
-    pass
 
 
 # the notes' result and the two terms of its derivation
@@ -76,42 +68,13 @@ def integrated(ratio):
     return tuple(parts)
 
 
-# ngspice
+# ngspice, through the bench's own runner and reader
 
-def read_waves(path, stop):
-    try:
-        with Path(path).open() as stream:
-            names = stream.readline().split()
-            table = np.loadtxt(stream, ndmin=2)
-    except (OSError, ValueError) as problem:
-        raise WaveError(f"cannot read {path}: {problem}") from None
-    if names != PROBES or table.shape[1] != len(PROBES):
-        raise WaveError(f"{path}: columns {names}, expected {PROBES}")
-    if table.shape[0] < 2 or not np.isfinite(table).all() or not (np.diff(table[:, 0]) > 0).all():
-        raise WaveError(f"{path}: {table.shape[0]} rows, not a run with finite values and rising time")
-    if abs(table[-1, 0] - stop) > 1e-6 * stop:
-        raise WaveError(f"{path}: the run stops at {table[-1, 0]:.6g} s, not {stop:.6g} s")
-    return dict(zip(PROBES, table.T))
+def run(folder, deck):
+    return simulate(deck, folder)
 
 
-def run(folder, deck, stop):
-    (folder / "ramp.sp").write_text(deck)
-    (folder / "waves.txt").unlink(missing_ok=True)
-    done = subprocess.run(
-        ["ngspice", "-b", "ramp.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-        capture_output=True, text=True,
-    )
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    complaints = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if complaints:
-        raise WaveError(f"{folder / 'ramp.sp'}: " + "\n".join(complaints[:10]))
-    if done.returncode != 0:
-        raise WaveError(f"{folder / 'ramp.sp'}: ngspice exited with {done.returncode}")
-    return read_waves(folder / "waves.txt", stop)
-
-
-def deck(ramp, probes="v(src) i(vsrc) v(cap)"):
+def deck(ramp, probes=PROBES[1:]):
     # Every step is capped at a fiftieth of the shorter of T and RC, so that the trapezoid sums
     # below stay far inside the 2% window even at T = RC/100.
     step = min(ramp, RC) / STEPS
@@ -127,11 +90,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran {step:.6g} {stop:.9g} 0 {step:.6g}
-wrdata waves.txt {probes}
+wrdata waves.txt {' '.join(probes)}
 .endc
 .end
 """
-    return text, stop
+    return Deck(text, list(probes), {}, stop)
 
 
 def within(name, value, expected, relative):
@@ -175,7 +138,7 @@ def test_fast_ramp_loses_half_cv_squared():
 @pytest.mark.parametrize("ratio", SIMULATED, ids=lambda ratio: f"T/RC={ratio:.3g}")
 def test_ngspice_ramp_loses_what_equation_7_4_gives(ratio, tmp_path):
     ramp = ratio * RC
-    waves = run(tmp_path, *deck(ramp))
+    waves = run(tmp_path, deck(ramp))
     time, volts, amperes, across = (waves[name] for name in PROBES)
     expected = loss(ratio)
 
@@ -192,13 +155,13 @@ def test_ngspice_ramp_loses_what_equation_7_4_gives(ratio, tmp_path):
 # broken runs and files
 
 def test_a_deck_that_prints_an_error_fails(tmp_path):
-    with pytest.raises(WaveError, match="no such vector"):
-        run(tmp_path, *deck(RC, "v(src) i(vsrc) v(nowhere)"))
+    with pytest.raises(BenchError, match="no such vector"):
+        run(tmp_path, deck(RC, ["v(src)", "i(vsrc)", "v(nowhere)"]))
 
 
 def test_a_missing_wave_file_fails(tmp_path):
-    with pytest.raises(WaveError, match="cannot read"):
-        read_waves(tmp_path / "waves.txt", 1e-9)
+    with pytest.raises(BenchError, match="cannot read"):
+        read_waves(tmp_path / "waves.txt", Deck("", PROBES[1:], {}, 1e-9))
 
 
 @pytest.mark.parametrize("row", [
@@ -210,12 +173,12 @@ def test_a_missing_wave_file_fails(tmp_path):
 def test_a_garbled_row_fails(row, tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text(f"{' '.join(PROBES)}\n0 0 0 0\n3e-10 1.08 -1e-4 0.98\n{row}\n1e-9 1.8 0 1.8\n")
-    with pytest.raises(WaveError):
-        read_waves(path, 1e-9)
+    with pytest.raises(BenchError):
+        read_waves(path, Deck("", PROBES[1:], {}, 1e-9))
 
 
 def test_a_short_run_fails(tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text(f"{' '.join(PROBES)}\n0 0 0 0\n5e-10 1.8 -1e-6 1.79\n")
-    with pytest.raises(WaveError, match="stops at"):
-        read_waves(path, 1e-9)
+    with pytest.raises(BenchError, match="stops at"):
+        read_waves(path, Deck("", PROBES[1:], {}, 1e-9))

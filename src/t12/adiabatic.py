@@ -475,6 +475,8 @@ def read_waves(path, deck):
         raise BenchError(f"{path}: the columns are not the {len(expected)} that the bench wrote")
     if not np.isfinite(table).all():
         raise BenchError(f"{path}: a value is not a number")
+    if not (np.diff(table[:, 0]) > 0).all():
+        raise BenchError(f"{path}: time does not rise through every row")
     if table.shape[0] < 2 or abs(table[-1, 0] - deck.stop) > 1e-6 * deck.stop:
         raise BenchError(f"{path}: the run stops at {table[-1, 0]:.6g} s, not {deck.stop:.6g} s")
     columns = {"time": table[:, 0]}
