@@ -317,7 +317,7 @@ was replaced by a maintained package at the same time.
      - A syntax pass through the Si2 LEF parser (the lefdef package) in a child process, before
        KLayout reads any LEF, in every command. Any message from the parser, a signal or a missing
        macro list exits 2 (*usher*, LEF syntax).
-     - tests/cases/usher/unknown_statement.toml, no longer a listed miss (exit 2 naming line 17
+     - tests/cases/usher/unknown_statement.toml, no longer a listed miss (exit 2 naming line 18
        and the token FOO), ``tests/test_usher_lefsyntax.py`` (every t12 LEF passes, truncated,
        empty and warning LEFs fail) and ``tests/test_usher_kit.py::test_lef_syntax`` and
        ``test_truncated_kit_lef`` on the kit's own LEF files.
@@ -334,3 +334,53 @@ was replaced by a maintained package at the same time.
        libraries), ``test_unparsed_line_is_located``, ``test_missing_liberty_files_fail``,
        ``test_tables_take_their_index_from_the_template`` and ``test_a_cell_missing_from_one_corner_fails``.
        A simple attribute without its ``;`` is read as whole, a listed miss in tests/cases/liberty/.
+
+Findings at the review after the sixth landing
+----------------------------------------------
+
+The review after usher wells and rails, the repairs and the adiabatic bench had landed planted 40
+random faults in copies of lib/t12, read sampled kit findings against the kit's GDS and LEF, ran
+usher on sky130_fd_sc_hdll and studied what limits qserl_inv_1's ramp time. It found F6 to F12.
+The rows below are those whose parts have landed. F6 to F8 belong to usher on the kit's libraries,
+F10 stays with the locked row ``t12:spec:qserl_inv_1_function_T2p5``, and F12 with
+``t12:spec:qserl_inv_1_chain_*``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or rule for the part
+     - Covered by
+   * - F9
+     - A draw of 40 random faults over copies of lib/t12 caught 37 at the fault's point. The tap
+       cell with both p-tap contacts removed was reported at its corner (0, 0), 0.75 um or more
+       from them. qserl_inv_1 with the lvtn of its n clamp diode removed passed every command. The
+       tap cell with one of its two n-tap contacts removed passed every command, and breaks no rule.
+     - medium
+     - A tap kind without licon is reported at the middle of its own tap diffusion, and only a tap
+       cell with no such diffusion at its corner. usher wells holds every gate of a diode-connected
+       transistor to the threshold layer that the tech file records for clamp diodes
+       (``gates.diode_threshold``, lvtn in t12), found from the traced nets and never from the
+       cell's name. The one-contact tap stays a case that must pass.
+     - Cases of ``tests/test_usher_template.py``, each a copy of a built cell run through grid,
+       lefdiff, wells, rails and all: ``tap_ptap_contacts_removed`` (the finding at (0.23, 0.885)
+       on the p tap), ``qserl_diode_lvtn_removed`` (both fingers of the n diode),
+       ``tap_ntap_contact_removed`` (no finding, farthest diffusion 13.8 um), lvtn 0.005 um short of
+       a diode gate and exactly at it (``qserl_diode_lvtn_left_past``, ``_left_at_gate``,
+       ``_bottom_past``, ``_bottom_at_gate``), ``test_diode_gates_of_built_cells`` (the four clamp
+       fingers and no logic gate) and ``test_diode_threshold_unusable``. In
+       ``tests/test_usher_wells.py``: ``test_tap_cell_without_contacts`` and
+       ``test_uncontacted_taps_lowest_first`` in both shape orders.
+   * - F11
+     - Tests and the Si2 LEF child stopped a run after a number of seconds (120 s in the usher CLI
+       and kit tests, 300 s in the LEF child, 600 s in the deck runner, 1800 s in the characteriser
+       test), so a slow shared machine could fail a run that the next one passes.
+     - low
+     - Every time-out in seconds is gone from src/ and tests/. The runs that remain are finite by
+       count (one parse, one ngspice deck, one characterisation), and the adiabatic bench already
+       stops its held-level iteration after 10 runs. CI's own limit covers a hang.
+     - ``tests/test_time_limits.py``: no ``timeout=``, ``TimeoutExpired``, ``signal.alarm`` or shell
+       ``timeout N`` under src/ or tests/, and each of those forms planted in a file is found.

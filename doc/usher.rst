@@ -33,12 +33,13 @@ of that folder. The kit keeps one merged GDS and one or more merged LEF files un
 ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd``, and ``--cell`` picks cells from it. The kit's
 library is read where it lies and never copied.
 
-The ``[usher]`` section of a tech file gives the layout, the file names, the supply pins, the
-conductors that nets are traced through and the boundary sources. A cell's boundary is the first
-source in the list that the cell draws (a layer such as ``235/4``, or ``lef`` for the LEF SIZE at
-the origin). t12 draws prBoundary on 235/4. The kit draws none there: most of its cells draw
-236/0, and its taps and fills draw only areaid.sc on 81/4, so tech/sky130_fd_sc_hd.toml lists
-235/4, 236/0, 81/4 and then the LEF SIZE. A cell with none of its sources is a finding.
+The ``[usher]`` section of a tech file gives the layout, the file names, the supply pins by the USE
+that their LEF pins must carry (``power`` and ``ground``), the conductors that nets are traced
+through and the boundary sources. A cell's boundary is the first source in the list that the cell
+draws (a layer such as ``235/4``, or ``lef`` for the LEF SIZE at the origin). t12 draws prBoundary
+on 235/4. The kit draws none there: most of its cells draw 236/0, and its taps and fills draw only
+areaid.sc on 81/4, so tech/sky130_fd_sc_hd.toml lists 235/4, 236/0, 81/4 and then the LEF SIZE. A
+cell with none of its sources is a finding.
 
 The kit's site (unithd, 0.46 by 2.72 um) and manufacturing grid come from its technology LEF, and
 its li1 and met1 tracks from libs.tech/openlane/sky130_fd_sc_hd/tracks.info. Its supply pins
@@ -56,14 +57,25 @@ exits 2, for example a probe LEF with ``FOO bar ;`` inside its macro:
 
 .. code-block:: text
 
-   usher: error: LEF lib/probe/probe.lef line 17, token FOO: Si2 LEF parser error LEFPARS-1: Lef parser has encountered an error
+   usher: error: LEF lib/probe/probe.lef line 18, token FOO: Si2 LEF parser error LEFPARS-1: Lef parser has encountered an error
 
 The parser aborts the whole process on its first error, so it runs in a child process
-(``python -m usher.lefsyntax FILE``), which prints the macro names it read as one JSON line. The
-child also works in a temporary folder of its own, because the parser writes its warnings to
-lefRWarning.log in the working folder and deletes a log that is already there. A non-zero exit, a
-signal, a message from the parser, a missing macro list and a child that has not finished after
-300 s all exit 2. The 300 s is only a guard against a hang.
+(``python -m usher.lefsyntax FILE``), which prints the macros it read, with each pin's DIRECTION and
+USE, as one JSON line. The child also works in a temporary folder of its own, because the parser
+writes its warnings to lefRWarning.log in the working folder and deletes a log that is already
+there. A non-zero exit, a signal, a message from the parser, a missing macro list and a garbled pin
+record all exit 2. No time limit is set on the child.
+
+KLayout's LEF reader drops a pin's DIRECTION and USE, so usher takes both from the parser's records
+in the same child. The lefdef package keeps those records in the reader's memory and frees them
+with the reader, so a record read after the reader is dropped, as in ``C_LefReader().read(path)``,
+ends in a segmentation fault. With the reader kept until the last pin is read, it gives every pin
+of the t12 LEF files, the kit's two hd LEF files and its sky130_fd_sc_hdll LEF exactly as their text
+states it. We kept lefdef for that, so one parse of each LEF gives both the syntax verdict and the
+pins. OpenROAD's odb reads the same two fields (``openroad -python``, ``odb.read_lef``), but needs
+the OpenROAD binary and a second child, which took about 1.2 s for the tap cell's LEF against about
+0.1 s for the lefdef child. sc-leflib on PyPI wraps the same Si2 parser and would add a compiled
+dependency. Note that lefdef has had no release since 0.6.0 (October 2023).
 
 The pass costs little next to the checks. The times below include starting the child. Each is
 the range of the best of 11 runs over several calls of ``python -m timeit -n 1 -r 11 -s "from
@@ -111,6 +123,9 @@ drawn conductors (diffusion less its gates, tap, poly, li1 and the metals, joine
 and vias) from the labels of the top cell. The check asks:
 
 * whether the LEF SIZE at the origin equals the boundary;
+* whether each supply pin carries the USE that the tech file records for it (``usher.power`` and
+  ``usher.ground``), and no other pin is marked USE POWER or USE GROUND. Power clocks are left to
+  ``rails``;
 * whether every LEF pin has a label in the layout, and every label a LEF pin;
 * whether each port shape on a metal lies on drawn metal of its own net, each port of VPB on a
   well layer inside the drawn nwell, and each port of VNB outside it;
@@ -146,8 +161,22 @@ flipped row across the top and bottom rails, so they decide whether two cells ab
   and ``end_clearance`` inside the top and bottom edges. Two neighbours are then 0.38 um apart,
   which is lvtn.2, beside each other and across a shared rail.
 * Every gate (poly over diff) must be at least ``gates.edge_clearance`` (0.21 um) from both side
-  edges, so that two neighbours clear Magic's lvtn.3a and lvtn.3b between FETs. The kit's tech
-  file records no gate clearance, and a kit run says so in one line.
+  edges, so that two neighbours clear Magic's lvtn.3a and lvtn.3b between FETs.
+* Every gate of a diode-connected transistor must lie wholly under the layer that
+  ``gates.diode_threshold`` records (lvtn in t12). These transistors are the clamp diodes of the
+  QSERL cells, which are low-threshold devices. A transistor counts as diode-connected when its
+  gate is on the same net as a source or drain piece beside it, with nets traced as in ``lefdiff``
+  and diffusion cut by poly, so the cell's name plays no part. Each gate that reaches outside the
+  layer is reported at its middle, for example a qserl_inv_1 whose n clamp diode has lost its lvtn:
+
+  .. code-block:: text
+
+     wells qserl_inv_1 (0.885, 0.82) gate (0.71, 0.37)-(1.06, 1.27) of a diode-connected transistor is not wholly under lvtn, the threshold layer recorded for clamp diodes
+
+  A tech file that sets the key but does not cut diff by poly exits 2.
+
+The kit's tech file records neither a gate clearance nor a threshold layer for clamp diodes, and a
+kit run says so in one line for each.
 
 Differences are reported as the pieces that are missing or that lie outside the form, each at its
 middle, for example:
@@ -184,10 +213,14 @@ OpenROAD 26Q2 on this machine (30 sites between taps in a checkerboard, alternat
 half). Only the two taps of the cell's own row count. Taps in the rows above and below, which the
 checkerboard relies on near the ends of a row, would only make the distance shorter. The model
 also assumes that the pwell and nwell bands run unbroken from the tap to the cell, which the form
-checks above hold. A tap cell with no licon on p-tap or n-tap is a finding, and no distance is
-measured then. A missing tap cell, a tap cell whose contacts of one kind lie in more than one
-column, and a Magic tech file whose LU.2 or LU.3 message is missing or gives no distance all exit
-2. A diffusion under neither nsdm nor psdm has no latchup rule and is a finding too.
+checks above hold. A tap cell with no licon on its p tap or its n tap is a finding, and no
+distance is measured then. Each kind is reported at the middle of its tap diffusion, the lowest
+piece where there are several, and only a tap cell that draws no tap under that implant at all is
+reported at the lower left corner of its boundary. A tap that keeps one of its two licon is
+measured from the one left. With the upper n-tap licon of the t12 tap cell removed, the farthest
+diffusion still lies 13.8 um from a contact, so that tap cell passes. A missing tap cell, a tap
+cell whose contacts of one kind lie in more than one column, and a Magic tech file whose LU.2 or
+LU.3 message is missing or gives no distance all exit 2. A diffusion under neither nsdm nor psdm has no latchup rule and is a finding too.
 
 rails
 -----
@@ -200,7 +233,8 @@ rails
   rail.
 * Each power clock (``power_clock.PC`` and ``power_clock.PCB``, met2, 0.28 um) must be drawn the
   same way on its own met1 track (10 and 1), with a met2 label on it, and its LEF pin must have a
-  met2 port that covers the whole rail.
+  met2 port that covers the whole rail. The pin must be a power or ground pin, of the USE that the
+  tech file records (PC USE POWER, PCB USE GROUND), or a router takes it for a signal.
 * No label of a power clock may lie off its rail, and no label of any rail may lie on another
   rail. No shape of a power-clock net may lie over a supply rail, and a power clock must not be
   the same net as a supply. Nets are traced as in ``lefdiff``.
@@ -215,10 +249,7 @@ The syntax pass finds only what the Si2 parser checks. END LIBRARY is optional, 
 just after the END of a macro still passes, with fewer macros. ``grid`` reports a cell with none
 of its boundary sources at (0, 0). The LEF is read at 0.001 um, so an offset finer than that is
 rounded before the grid check sees it. ``lefdiff`` and ``rails`` read GDS at 0.001 um only and
-exit 2 on any other database unit. ``rails`` does not read a pin's USE from the LEF, because
-KLayout's reader drops it and the lefdef package (0.6.0) stops with a segmentation fault when its
-pin records are read, so a power clock whose LEF pin is marked as a signal is not found
-(``tests/cases/usher/pc_use_signal.toml``, a listed miss).
+exit 2 on any other database unit. A pin's DIRECTION is read but not yet judged by any check.
 
 ``wells`` measures a cell against its first boundary source only. The kit's two-row isowell cells
 draw 236/0 over their bottom row alone, so their upper row is reported as outside the forms, and
@@ -226,3 +257,7 @@ the nwell that runs through their middle rail gives top-rail breaks for junction
 can make. The tap form is t12's (a 0.38 um strip of each band kept at both ends), while the kit's
 tap cells keep the other implant only in the 0.19 um beside each rail, so every kit tap cell has
 four findings against it. Both are counted in the kit report, and neither is a fault of the kit.
+
+A clamp diode is found by its connection, so a diode whose gate no longer reaches its drain is not
+held to the threshold layer, and any other diode-connected transistor would be held to it too. Like ``lefdiff``, the clamp-diode rule reads GDS at 0.001 um only and
+exits 2 on any other database unit.

@@ -7,7 +7,8 @@ for folder in (ROOT / "src", ROOT / "benches" / "sizing"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-LISTED = [ROOT / "tests" / "cases" / folder for folder in ("adiabatic", "cold", "energy", "liberty", "usher")]
+LISTED = [ROOT / "tests" / "cases" / folder
+          for folder in ("adiabatic", "cold", "energy", "liberty", "template", "usher")]
 
 
 def pytest_terminal_summary(terminalreporter):

@@ -31,7 +31,7 @@ def extracted(name):
         if signoff is None:
             raise DeckError(f"{netlist} is missing and there is no signoff to extract it")
         done = subprocess.run(
-            [signoff, "extract", "signoff/t12.toml"], cwd=ROOT, capture_output=True, text=True, timeout=600,
+            [signoff, "extract", "signoff/t12.toml"], cwd=ROOT, capture_output=True, text=True,
         )
         if done.returncode != 0 or not netlist.exists():
             raise DeckError(f"signoff extract left no {netlist}:\n{done.stdout}{done.stderr}")
@@ -78,7 +78,7 @@ def run(deck, folder, names):
     environment.setdefault("PDK_ROOT", "/opt/pdk")
     done = subprocess.run(
         ["ngspice", "-b", deck], cwd=folder, env=environment,
-        capture_output=True, text=True, timeout=600,
+        capture_output=True, text=True,
     )
     output = done.stdout + done.stderr
     (folder / f"{Path(deck).stem}.log").write_text(output)

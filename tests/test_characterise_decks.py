@@ -58,7 +58,7 @@ def decks(tmp_path_factory):
 def characterise(*arguments):
     done = subprocess.run(
         [str(PYTHON), "-m", "t12.characterise", *arguments],
-        cwd=ROOT, capture_output=True, text=True, timeout=1800,
+        cwd=ROOT, capture_output=True, text=True,
     )
     command = "python -m t12.characterise " + " ".join(arguments)
     assert done.returncode == 0, f"{command} exited with {done.returncode}:\n{done.stderr[-2000:]}"

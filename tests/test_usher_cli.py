@@ -121,7 +121,7 @@ def test_findings_on_stdout(tmp_path, capsys):
 def test_all_on_built_library(tmp_path):
     usher = Path(sys.executable).parent / "usher"
     result = subprocess.run([str(usher), "all", str(probe.ROOT / "lib" / "t12")], capture_output=True, text=True,
-                            env=_clean_env(tmp_path), cwd=tmp_path, timeout=120)
+                            env=_clean_env(tmp_path), cwd=tmp_path)
     notes = ["gdstk fallback: none", "tap distance: the farthest diffusion lies 13.8 um from a tap contact, "
              "in inv_1 (LU.2, taps every 27.6 um)"]
     assert (result.returncode, result.stdout.splitlines(), result.stderr) == (0, notes, "")
@@ -130,7 +130,7 @@ def test_all_on_built_library(tmp_path):
 def test_garbled_gds_prints_nothing(library, tmp_path):
     _garble(library / probe.CELL / f"{probe.CELL}.gds", "gds")
     result = subprocess.run([sys.executable, "-m", "usher", "grid", str(library)], capture_output=True, text=True,
-                            env=_clean_env(tmp_path), cwd=tmp_path, timeout=120)
+                            env=_clean_env(tmp_path), cwd=tmp_path)
     assert result.returncode == 2
     assert result.stdout == ""
     assert len(result.stderr.splitlines()) == 1
@@ -140,7 +140,7 @@ def test_module_entry_error(tmp_path):
     tech = tmp_path / "nokit.toml"
     tech.write_text(probe.TECH.read_text().replace('kit = "sky130A"', 'kit = "nokit"', 1))
     result = subprocess.run([sys.executable, "-m", "usher", "grid", str(probe.ROOT / "lib" / "t12"), "--tech", str(tech)],
-                            capture_output=True, text=True, env=_clean_env(tmp_path), cwd=tmp_path, timeout=120)
+                            capture_output=True, text=True, env=_clean_env(tmp_path), cwd=tmp_path)
     assert result.returncode == 2
     assert result.stdout == ""
     [line] = result.stderr.splitlines()

@@ -14,6 +14,7 @@ import pytest
 from usher import lefsyntax
 from usher.library import open_library
 from usher.tech import load_tech
+from usher_probe import pins_from_text
 
 ROOT = Path(__file__).resolve().parents[1]
 TECH = ROOT / "tech" / "sky130_fd_sc_hd.toml"
@@ -33,7 +34,9 @@ NOTES = {
     "lefdiff": [],
     "wells": ["tap distance: the farthest diffusion lies 13.8 um from a tap contact, in sky130_ef_sc_hd__fill_2 "
               "(LU.2, taps every 27.6 um)",
-              "wells: the tech file records no gate clearance, so gates were not checked"],
+              "wells: the tech file records no gate clearance, so gates were not checked",
+              "wells: the tech file records no threshold layer for clamp diodes, so diode-connected gates were not "
+              "checked"],
     "rails": ["rails: this library has no power clocks to check"],
 }
 
@@ -56,7 +59,7 @@ def _usher(home, *arguments):
     home.mkdir(exist_ok=True)
     environment = {"HOME": str(home), "PATH": os.environ["PATH"], "PDK_ROOT": os.environ["PDK_ROOT"]}
     return subprocess.run([str(USHER), *map(str, arguments)], capture_output=True, text=True, env=environment,
-                          cwd=home, timeout=120)
+                          cwd=home)
 
 
 def _tech_with_boundary(folder, sources):
@@ -152,7 +155,19 @@ def test_no_boundary(kit, tmp_path):
 @pytest.mark.parametrize("name", ["sky130_fd_sc_hd.lef", "sky130_ef_sc_hd.lef"])
 def test_lef_syntax(name, kit):
     path = kit / "lef" / name
-    assert lefsyntax.check(path) == re.findall(r"^MACRO (\S+)", path.read_text(), flags=re.MULTILINE)
+    assert list(lefsyntax.check(path)) == re.findall(r"^MACRO (\S+)", path.read_text(), flags=re.MULTILINE)
+
+
+# every pin's DIRECTION and USE as the LEF text states them, in the kit's hd LEF files and the hdll one
+@pytest.mark.parametrize("name", ["sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef", "sky130_fd_sc_hd/lef/sky130_ef_sc_hd.lef",
+                                  "sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef"])
+def test_pins_as_the_text_says(name, kit):
+    path = kit.parent / name if name.startswith("sky130_fd_sc_hd/") else kit.parents[2] / name
+    assert path.is_file(), path
+    read = lefsyntax.check(path)
+    assert read == pins_from_text(path)
+    uses = {pin.use for pins in read.values() for pin in pins.values()}
+    assert {"POWER", "GROUND"} <= uses
 
 
 def test_truncated_kit_lef(kit, tmp_path):

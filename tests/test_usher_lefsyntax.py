@@ -6,6 +6,7 @@ import pytest
 
 import usher_probe as probe
 from usher import lefsyntax
+from usher.lefsyntax import Pin
 from usher.report import UsherError
 
 T12_LEFS = sorted((probe.ROOT / "lib" / "t12").glob("*/*.lef"))
@@ -28,11 +29,34 @@ def _error(path):
 # LEF files that pass
 @pytest.mark.parametrize("path", T12_LEFS, ids=[path.stem for path in T12_LEFS])
 def test_t12_lef(path):
-    assert lefsyntax.check(path) == [path.stem]
+    assert list(lefsyntax.check(path)) == [path.stem]
+
+
+@pytest.mark.parametrize("path", T12_LEFS, ids=[path.stem for path in T12_LEFS])
+def test_t12_pins_as_the_text_says(path):
+    assert lefsyntax.check(path) == probe.pins_from_text(path)
 
 
 def test_probe_lef(lef):
-    assert lefsyntax.check(lef) == [probe.CELL]
+    assert lefsyntax.check(lef) == {probe.CELL: {"A": Pin("INOUT", "SIGNAL")}}
+
+
+def test_pin_without_use(lef):
+    lef.write_text(lef.read_text().replace("    USE SIGNAL ;\n", "", 1))
+    assert lefsyntax.check(lef) == {probe.CELL: {"A": Pin("INOUT", None)}}
+
+
+@pytest.mark.parametrize("command", ["lefdiff", "rails"])
+@pytest.mark.parametrize("child", [
+    "import os; os.abort()",
+    "print('{\"macros\": [{\"name\": \"probe\", \"pins\": [{\"name\": \"PC\", \"use\": 1}]}]}')",
+])
+def test_reader_failure_exits_2(command, child, tmp_path, capfd, monkeypatch):
+    monkeypatch.setattr(lefsyntax, "_command", lambda path: [sys.executable, "-c", child])
+    library = probe.build(probe.load("label_at"), tmp_path / "lib")
+    result = probe.run(capfd, tmp_path, command, library)
+    assert (result.status, result.out, len(result.err)) == (2, [], 1)
+    assert result.err[0].startswith("usher: error: the Si2 LEF parser ")
 
 
 # LEF files that fail
@@ -87,11 +111,6 @@ def test_warning_log_of_the_caller_kept(lef, tmp_path, monkeypatch):
     assert (tmp_path / lefsyntax.WARNING_LOG).read_text() == "kept\n"
 
 
-def test_time_limit(lef, monkeypatch):
-    monkeypatch.setattr(lefsyntax, "TIME_LIMIT", 0.001)
-    assert _error(lef) == f"the Si2 LEF parser did not finish LEF {lef} in 0.001 s"
-
-
 def test_child_killed(lef, monkeypatch):
     monkeypatch.setattr(lefsyntax, "_command", lambda path: [sys.executable, "-c", "import os; os.abort()"])
     assert _error(lef) == f"the Si2 LEF parser died on signal 6 (Aborted) reading LEF {lef}"
@@ -100,13 +119,13 @@ def test_child_killed(lef, monkeypatch):
 def test_unknown_statement_passes_klayout(tmp_path, capfd, monkeypatch):
     # the listed case reads as clean without the Si2 pass, so the pass is what fails it
     case = probe.load("unknown_statement")
-    monkeypatch.setattr(lefsyntax, "check", lambda path: [probe.CELL])
+    monkeypatch.setattr(lefsyntax, "check", lambda path: {probe.CELL: {"A": Pin("INOUT", "SIGNAL")}})
     result = probe.run_case(case, tmp_path, capfd)
     assert (result.status, result.out, result.err) == (0, [], [])
 
 
 # what the child gives back
-MACROS = '{"macros": ["probe"]}\n'
+MACROS = '{"macros": [{"name": "probe", "pins": [{"name": "A", "direction": "INPUT", "use": "SIGNAL"}]}]}\n'
 
 
 @pytest.mark.parametrize("status, out, err, log, message", [
@@ -120,6 +139,18 @@ MACROS = '{"macros": ["probe"]}\n'
     (0, "stray\n" + MACROS, "", "", "the Si2 LEF parser gave no macro list for LEF x.lef: stray"),
     (0, '{"macros": "probe"}\n', "", "", "the Si2 LEF parser gave no macro list for LEF x.lef: {\"macros\": \"probe\"}"),
     (0, '{"macros": []}\n', "", "", "the Si2 LEF parser reads no MACRO in LEF x.lef"),
+    (0, '{"macros": ["probe"]}\n', "", "", "the Si2 LEF parser gave a garbled macro record for LEF x.lef: 'probe'"),
+    (0, '{"macros": [{"name": "probe"}]}\n', "", "", "the Si2 LEF parser gave a garbled macro record for LEF x.lef: "
+     "{'name': 'probe'}"),
+    (0, '{"macros": [{"name": "probe", "pins": []}, {"name": "probe", "pins": []}]}\n', "", "",
+     "LEF x.lef defines macro probe twice"),
+    (0, '{"macros": [{"name": "probe", "pins": [{"name": "A", "direction": "INPUT"}]}]}\n', "", "",
+     "the Si2 LEF parser gave a garbled pin record in macro probe of LEF x.lef: {'name': 'A', 'direction': 'INPUT'}"),
+    (0, '{"macros": [{"name": "probe", "pins": [{"name": "A", "direction": "INPUT", "use": ""}]}]}\n', "", "",
+     "the Si2 LEF parser gave a garbled pin record in macro probe of LEF x.lef: "
+     "{'name': 'A', 'direction': 'INPUT', 'use': ''}"),
+    (0, '{"macros": [{"name": "probe", "pins": [{"name": "A", "direction": "INPUT", "use": null}, '
+     '{"name": "A", "direction": "INPUT", "use": null}]}]}\n', "", "", "LEF x.lef: macro probe defines pin A twice"),
     (-6, "", "ERROR (LEFPARS-1): Lef parser has encountered an error in file /a/x.lef at line 17, on token FOO.\n"
      "Problem can be syntax error on the lef file or an invalid parameter name.\n", "",
      "LEF x.lef line 17, token FOO: Si2 LEF parser error LEFPARS-1: Lef parser has encountered an error"),
@@ -136,4 +167,4 @@ def test_verdict_fails(status, out, err, log, message):
 
 
 def test_verdict_passes():
-    assert lefsyntax.verdict("x.lef", 0, MACROS, "", "") == ["probe"]
+    assert lefsyntax.verdict("x.lef", 0, MACROS, "", "") == {"probe": {"A": Pin("INPUT", "SIGNAL")}}

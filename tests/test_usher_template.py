@@ -9,7 +9,10 @@ import klayout.db as db
 import pytest
 
 import usher_probe as probe
-from usher.report import number
+from usher.library import open_library
+from usher.report import number, span
+from usher.tech import load_tech
+from usher.wells import diode_gates
 
 LIBRARY = probe.ROOT / "lib" / "t12"
 CASES = probe.ROOT / "tests" / "cases" / "template"
@@ -108,14 +111,24 @@ def test_built_library_is_clean(command, tmp_path, capfd):
     assert (result.status, result.out, result.err) == (0, [], [])
 
 
+def meets(case, results):
+    """Whether the runs give the case's findings in command order, and its notes where it lists them."""
+    found = [line for result in results for line in result.out]
+    notes = [note for result in results for note in result.notes]
+    return (all(result.err == [] and result.status == (1 if result.out else 0) for result in results)
+            and found == case["findings"] and notes == case.get("notes", notes))
+
+
 @pytest.mark.parametrize("case_file", CASE_FILES, ids=[path.stem for path in CASE_FILES])
 def test_case(case_file, tmp_path, capfd):
     case = tomllib.loads(case_file.read_text())
     results = run(case, tmp_path, capfd)
-    found = [line for result in results for line in result.out]
-    assert [result.err for result in results] == [[]] * len(results)
-    assert [result.status for result in results] == [1 if result.out else 0 for result in results]
-    assert found == case["findings"], "\n".join(found)
+    if "miss" in case:
+        assert not meets(case, results), f"{case_file.stem} now meets its expectation, so it must come off the " \
+                                         "list of misses"
+    else:
+        assert meets(case, results), "\n".join(f"exit {result.status}: {result.out} {result.notes} {result.err}"
+                                               for result in results)
 
 
 def _tech_copy(folder, old, new):
@@ -166,21 +179,27 @@ def test_finding_prints_on_one_line(tmp_path, capfd):
             assert line == f"{command} {finding['cell']} ({x}, {y}) {finding['message']}"
 
 
-def test_hierarchy_is_flattened(tmp_path, capfd):
-    """inv_1 with every drawn shape in a child cell is read with the child's shapes, and its own."""
-    library = edited_library({"cell": "inv_1", "edit": []}, tmp_path)
-    path = library / "inv_1" / "inv_1.gds"
+def _into_child(library, name, dx=0, dy=0):
+    """The cell's drawn shapes moved into a child cell placed at (dx, dy) nm, labels left in the top cell."""
+    path = library / name / f"{name}.gds"
     layout = db.Layout()
     layout.read(str(path))
-    top = layout.cell("inv_1")
-    child = layout.create_cell("inv_1_body")
+    top = layout.cell(name)
+    child = layout.create_cell(f"{name}_body")
     for index in layout.layer_indexes():
         for shape in list(top.shapes(index).each()):
             if not shape.is_text():
-                child.shapes(index).insert(shape)
+                child.shapes(index).insert(shape.polygon.moved(-dx, -dy))
                 top.shapes(index).erase(shape)
-    top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Vector(dx, dy))))
     layout.write(str(path))
+    return path, layout, top
+
+
+def test_hierarchy_is_flattened(tmp_path, capfd):
+    """inv_1 with every drawn shape in a child cell is read with the child's shapes, and its own."""
+    library = edited_library({"cell": "inv_1", "edit": []}, tmp_path)
+    path, layout, top = _into_child(library, "inv_1")
     for command in ("wells", "rails"):
         (tmp_path / command).mkdir()
         result = probe.run(capfd, tmp_path / command, command, library)
@@ -192,3 +211,69 @@ def test_hierarchy_is_flattened(tmp_path, capfd):
     result = probe.run(capfd, tmp_path / "lvtn", "wells", library)
     assert result.out == ["wells inv_1 (0.65, 3.895) lvtn (0.3, 0.5)-(1, 3.895) is 0.185 um inside the top edge, "
                           "below the recorded 0.19 um"]
+
+
+# clamp diodes
+TAP_NOTE = "tap distance: the farthest diffusion lies 13.8 um from a tap contact, in inv_1 (LU.2, taps every 27.6 um)"
+DIODE_NOTE = ("wells: the tech file records no threshold layer for clamp diodes, so diode-connected gates were "
+              "not checked")
+
+
+def test_diode_gates_of_built_cells():
+    # the four fingers of XDN and XDP; the logic gates at x 2.635 to 2.785 carry no lvtn and tie to no drain
+    cells = {cell.name: cell for cell in open_library(LIBRARY, load_tech(probe.TECH)).cells}
+    found = {name: [span(gate.bbox()) for gate in diode_gates(cell)] for name, cell in cells.items()}
+    assert found == {
+        "inv_1": [],
+        "qserl_inv_1": ["(0.71, 0.37)-(1.06, 1.27)", "(1.34, 0.37)-(1.69, 1.27)",
+                        "(0.71, 2.705)-(1.06, 3.705)", "(1.34, 2.705)-(1.69, 3.705)"],
+        "tapvpwrvgnd_1": [],
+    }
+
+
+def test_diode_gates_in_a_child_cell(tmp_path):
+    """qserl_inv_1 with every drawn shape in a child cell placed off the origin gives the same diode gates."""
+    library = edited_library({"cell": "qserl_inv_1", "edit": []}, tmp_path)
+    _into_child(library, "qserl_inv_1", 1000, 500)
+    [cell] = open_library(library, load_tech(probe.TECH), ["qserl_inv_1"]).cells
+    assert [span(gate.bbox()) for gate in diode_gates(cell)] == [
+        "(0.71, 0.37)-(1.06, 1.27)", "(1.34, 0.37)-(1.69, 1.27)", "(0.71, 2.705)-(1.06, 3.705)",
+        "(1.34, 2.705)-(1.69, 3.705)"]
+
+
+def test_diode_threshold_checked_on_built_library(tmp_path, capfd):
+    result = probe.run(capfd, tmp_path, "wells", LIBRARY)
+    assert (result.status, result.out, result.notes, result.err) == (0, [], [TAP_NOTE], [])
+
+
+def test_no_diode_threshold(tmp_path, capfd):
+    case = tomllib.loads((CASES / "qserl_diode_lvtn_removed.toml").read_text())
+    library = edited_library(case, tmp_path)
+    tech = _tech_copy(tmp_path, 'diode_threshold = "lvtn"\n', "")
+    result = probe.run(capfd, tmp_path, "wells", library, "--tech", tech)
+    assert (result.status, result.out, result.notes, result.err) == (0, [], [TAP_NOTE, DIODE_NOTE], [])
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('diode_threshold = "lvtn"', 'diode_threshold = "lvtx"', "lvtx"),
+    ('diode_threshold = "lvtn"', "diode_threshold = 0.19", "gates.diode_threshold"),
+    ('cut_by = {diff = "poly"}', "cut_by = {}", "diode_threshold needs"),
+])
+def test_diode_threshold_unusable(old, new, says, tmp_path, capfd):
+    tech = _tech_copy(tmp_path, old, new)
+    result = probe.run(capfd, tmp_path, "wells", LIBRARY, "--tech", tech)
+    assert (result.status, result.out, len(result.err)) == (2, [], 1)
+    assert result.err[0].startswith("usher: error:") and says in result.err[0], result.err
+
+
+def test_diode_nets_need_nanometre_gds(tmp_path, capfd):
+    library = edited_library({"cell": "qserl_inv_1", "edit": []}, tmp_path)
+    path = library / "qserl_inv_1" / "qserl_inv_1.gds"
+    layout = db.Layout()
+    layout.read(str(path))
+    layout.dbu = 0.0005
+    layout.transform(db.ICplxTrans(2))
+    layout.write(str(path))
+    result = probe.run(capfd, tmp_path, "wells", library)
+    assert (result.status, result.out, len(result.err)) == (2, [], 1)
+    assert "0.001 um only" in result.err[0], result.err

@@ -134,9 +134,28 @@ def test_tap_cell_without_contacts(tmp_path, capfd):
     probe.build({"layout": case["probe"][TAP], "lef": {"size": box[2:]}}, library, TAP)
     result = probe.run(capfd, tmp_path, "wells", library)
     assert (result.status, result.err) == (1, [])
-    assert f"wells {TAP} (0, 0) the tap cell has no licon on psdm or nsdm tap, so no tap distance can be " \
-           "measured" in result.out
+    assert [line for line in result.out if line.endswith("no tap distance can be measured")] == [
+        f"wells {TAP} (0.23, 0.85) the tap cell has no licon on its psdm tap (0.1, 0.5)-(0.36, 1.2), so no tap "
+        "distance can be measured",
+        f"wells {TAP} (0, 0) the tap cell draws no tap under nsdm, so no tap distance can be measured",
+    ]
     assert not [note for note in result.notes if note.startswith("tap distance:")]
+
+
+@pytest.mark.parametrize("order", ["lower first", "upper first"])
+def test_uncontacted_taps_lowest_first(order, tmp_path, capfd):
+    taps = [["tap", 0.1, 0.5, 0.36, 0.8], ["tap", 0.1, 1.0, 0.36, 1.3]]
+    boxes = [["prBoundary.boundary", 0, 0, 0.46, 4.08], ["psdm", 0, 0, 0.46, 2.04],
+             *(taps if order == "lower first" else taps[::-1])]
+    library = tmp_path / "lib"
+    shutil.copytree(LIBRARY / "inv_1", library / "inv_1")
+    probe.build({"layout": {"boxes": boxes}, "lef": {"size": [0.46, 4.08]}}, library, TAP)
+    result = probe.run(capfd, tmp_path, "wells", library)
+    assert [line for line in result.out if line.endswith("no tap distance can be measured")] == [
+        f"wells {TAP} (0.23, 0.65) the tap cell has no licon on its psdm tap (0.1, 0.5)-(0.36, 0.8) (first of 2 "
+        "pieces), so no tap distance can be measured",
+        f"wells {TAP} (0, 0) the tap cell draws no tap under nsdm, so no tap distance can be measured",
+    ]
 
 
 @pytest.mark.parametrize("section", ["wells", "implants"])

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "usher"
 TECH = ROOT / "tech" / "t12.toml"
 CELL = "probe"
+RECORDED = tomllib.loads(TECH.read_text())["usher"]
 LAYERS = read_layers(Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp")
 
 
@@ -52,6 +53,13 @@ def _rect(layer_name, left, bottom, right, top):
     return f"      LAYER {layer_name} ;\n        RECT {left:.3f} {bottom:.3f} {right:.3f} {top:.3f} ;\n"
 
 
+def _use(lef, name):
+    """The case's USE of a pin ("" for none), else the one that tech/t12.toml records."""
+    if name in lef.get("use", {}):
+        return lef["use"][name]
+    return "POWER" if name in RECORDED["power"] else "GROUND" if name in RECORDED["ground"] else "SIGNAL"
+
+
 def lef_text(case, cell=CELL):
     lef = case["lef"]
     width, height = lef["size"]
@@ -60,7 +68,9 @@ def lef_text(case, cell=CELL):
              f"  SIZE {width:.3f} BY {height:.3f} ;"]
     for name, rects in lef.get("pins", {}).items():
         ports = "".join(_rect(*rect) for rect in rects)
-        lines.append(f"  PIN {name}\n    DIRECTION INOUT ;\n    PORT\n{ports}    END\n  END {name}")
+        use = _use(lef, name)
+        statements = "".join(f"    {line}\n" for line in ["DIRECTION INOUT ;", *([f"USE {use} ;"] if use else [])])
+        lines.append(f"  PIN {name}\n{statements}    PORT\n{ports}    END\n  END {name}")
     if lef.get("obs"):
         lines.append("  OBS\n" + "".join(_rect(*rect) for rect in lef["obs"]) + "  END")
     lines += [f"  {statement}" for statement in lef.get("statements", [])]
@@ -142,3 +152,23 @@ def judge(name, case, result):
 
 def names(command):
     return sorted(path.stem for path in CASES.glob("*.toml") if load(path.stem)["command"] == command)
+
+
+def pins_from_text(path):
+    """{macro: {pin: Pin}} read from the LEF text line by line, to hold the Si2 parser's records to."""
+    from usher.lefsyntax import Pin
+
+    macros, macro, pin, found = {}, None, None, {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        # property definitions name MACRO too, indented and with a type
+        if line.startswith("MACRO ") and len(words) == 2:
+            macro = macros.setdefault(words[1], {})
+        elif words[:1] == ["PIN"] and macro is not None:
+            pin, found = words[1], {}
+        elif words[:1] in (["DIRECTION"], ["USE"]) and pin is not None:
+            found[words[0]] = words[1]
+        elif words[:2] == ["END", pin]:
+            macro[pin] = Pin(found.get("DIRECTION"), found.get("USE"))
+            pin = None
+    return macros

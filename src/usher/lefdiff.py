@@ -96,6 +96,35 @@ def _size_findings(cell):
                     f"({number(um(boundary.box.left))}, {number(um(boundary.box.bottom))})")]
 
 
+def _stated(use):
+    return f"USE {use}" if use else "no USE"
+
+
+def _use_findings(cell):
+    """Each supply pin's USE as the tech file records it, and no power or ground pin that it does not name.
+
+    Power clocks are left to usher rails.
+    """
+    tech = cell.tech
+    findings = []
+    for name, pin in sorted(cell.lef_pins.items()):
+        recorded = tech.use(name)
+        if name in (tech.power_clocks or {}) or pin.use == recorded:
+            continue
+        if recorded == "SIGNAL":
+            if pin.use not in ("POWER", "GROUND"):
+                continue
+            message = f"pin {name} is USE {pin.use} in the LEF, but the tech file records no supply of that name"
+        else:
+            message = f"supply pin {name} has {_stated(pin.use)} in the LEF, where the tech file records USE {recorded}"
+        if name in cell.pins:
+            where = _port_centre(cell.pins[name])
+        else:
+            where = um(cell.outline.left), um(cell.outline.bottom)
+        findings.append(Finding(CHECK, cell.name, *where, message))
+    return findings
+
+
 def _labels(cell):
     """Labels by name: (layer, x, y) on the metal and well layers."""
     tech = cell.tech
@@ -174,7 +203,7 @@ def check_cell(cell) -> list[Finding]:
         return [Finding(CHECK, cell.name, um(cell.outline.left), um(cell.outline.bottom),
                         "the LEF macro has no layout")]
 
-    findings = _size_findings(cell)
+    findings = _size_findings(cell) + _use_findings(cell)
     labels = _labels(cell)
     nets = Nets(cell)
     for name in sorted(cell.pins):

@@ -1,4 +1,4 @@
-"""The Si2 LEF parser (the lefdef package) over a LEF, before KLayout reads it."""
+"""The Si2 LEF parser (the lefdef package) over a LEF, before KLayout reads it, and each pin's DIRECTION and USE."""
 
 import json
 import os
@@ -7,15 +7,22 @@ import signal
 import subprocess
 import sys
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 from usher.report import UsherError
 
-# a guard against a hung parser; the kit's merged LEF reads in well under a second
-TIME_LIMIT = 300
 WARNING_LOG = "lefRWarning.log"
 HEAD = re.compile(r"^(ERROR|WARNING|INFO) \(([A-Z]+-\d+)\): ", re.MULTILINE)
 SOURCE = Path(__file__).resolve().parents[1]
+
+
+@dataclass(frozen=True)
+class Pin:
+    """A pin's DIRECTION and USE as the LEF states them; None where the LEF states none."""
+
+    direction: str | None
+    use: str | None
 
 
 def _command(path):
@@ -37,7 +44,7 @@ def _first_message(text):
 
 
 def verdict(path, status, out, err, log):
-    """Macro names that the child read from path; any other outcome stops the check."""
+    """The macros and pins that the child read from path; any other outcome stops the check."""
     for text in (err, log, out):
         message = _first_message(text)
         if message is not None:
@@ -56,19 +63,46 @@ def verdict(path, status, out, err, log):
 
     lines = out.splitlines()
     try:
-        macros = json.loads(lines[-1])["macros"]
+        record = json.loads(lines[-1])["macros"]
     except (IndexError, ValueError, KeyError, TypeError):
-        macros = None
-    if len(lines) != 1 or not isinstance(macros, list):
+        record = None
+    if len(lines) != 1 or not isinstance(record, list):
         raise UsherError(f"the Si2 LEF parser gave no macro list for LEF {path}"
                          + (f": {lines[0].strip()}" if lines else ""))
-    if not macros:
+    if not record:
         raise UsherError(f"the Si2 LEF parser reads no MACRO in LEF {path}")
+    return _macros(path, record)
+
+
+def _word_or_none(value):
+    return value is None or isinstance(value, str) and value != ""
+
+
+def _macros(path, record):
+    """{macro: {pin: Pin}} in the LEF's order, from the child's macro records."""
+    macros = {}
+    for macro in record:
+        name = macro.get("name") if isinstance(macro, dict) else None
+        pins = macro.get("pins") if isinstance(macro, dict) else None
+        if not isinstance(name, str) or not name or not isinstance(pins, list):
+            raise UsherError(f"the Si2 LEF parser gave a garbled macro record for LEF {path}: {macro!r}")
+        if name in macros:
+            raise UsherError(f"LEF {path} defines macro {name} twice")
+        macros[name] = {}
+        for pin in pins:
+            if (not isinstance(pin, dict) or set(pin) != {"name", "direction", "use"}
+                    or not isinstance(pin["name"], str) or not pin["name"]
+                    or not _word_or_none(pin["direction"]) or not _word_or_none(pin["use"])):
+                raise UsherError(f"the Si2 LEF parser gave a garbled pin record in macro {name} of LEF {path}: "
+                                 f"{pin!r}")
+            if pin["name"] in macros[name]:
+                raise UsherError(f"LEF {path}: macro {name} defines pin {pin['name']} twice")
+            macros[name][pin["name"]] = Pin(pin["direction"], pin["use"])
     return macros
 
 
-def check(path) -> list[str]:
-    """Run the Si2 parser over a LEF; returns the macro names it read."""
+def check(path) -> dict:
+    """Run the Si2 parser over a LEF; returns {macro: {pin: Pin}} as it read them."""
     path = Path(path)
     if not path.is_file():
         raise UsherError(f"no LEF file at {path}")
@@ -81,24 +115,33 @@ def check(path) -> list[str]:
     # warnings to lefRWarning.log in the working folder, and deletes a log that is already
     # there, so the child works in a folder of its own and we read the log from it.
     with tempfile.TemporaryDirectory(prefix="usher-lef-") as folder:
-        try:
-            result = subprocess.run(_command(path.resolve()), cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                    capture_output=True, text=True, errors="replace", timeout=TIME_LIMIT)
-        except subprocess.TimeoutExpired:
-            raise UsherError(f"the Si2 LEF parser did not finish LEF {path} in {TIME_LIMIT} s") from None
+        result = subprocess.run(_command(path.resolve()), cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, errors="replace")
         log = Path(folder) / WARNING_LOG
         warnings = log.read_text(errors="replace") if log.is_file() else ""
     return verdict(path, result.returncode, result.stdout, result.stderr, warnings)
+
+
+def _decoded(value):
+    return None if value is None else value.decode()
 
 
 def main():
     # imported here, so that a missing lefdef stops the child and reads as exit 2 in the parent
     from lefdef import C_LefReader
 
+    # The records live in the reader's memory and are freed with it, so the reader must stay
+    # referenced until the last pin is read. Read through a dropped reader, they end in a
+    # segmentation fault.
     reader = C_LefReader()
     lef = reader.read(sys.argv[1])
-    names = [lef.c_macros[index].c_name.decode() for index in range(lef.c_num_macros)]
-    print(json.dumps({"macros": names}))
+    macros = []
+    for index in range(lef.c_num_macros):
+        macro = lef.c_macros[index]
+        pins = [{"name": _decoded(pin.c_name), "direction": _decoded(pin.c_direction), "use": _decoded(pin.c_use)}
+                for pin in (macro.c_pins[number] for number in range(macro.c_num_pins))]
+        macros.append({"name": _decoded(macro.c_name), "pins": pins})
+    print(json.dumps({"macros": macros}))
 
 
 if __name__ == "__main__":

@@ -67,7 +67,8 @@ def _read_gds(path):
 
 
 def _read_lef(path):
-    lefsyntax.check(path)
+    """The LEF as KLayout reads it, and each macro's pins as the Si2 parser reads them."""
+    records = lefsyntax.check(path)
     layout = db.Layout()
     options = db.LoadLayoutOptions()
     config = options.lefdef_config
@@ -79,18 +80,23 @@ def _read_lef(path):
     _read(layout, path, "LEF", options)
     if layout.dbu != 0.001:
         raise UsherError(f"LEF {path} was read at {layout.dbu} um, not 0.001 um")
-    return layout
+    return layout, records
 
 
 class Cell:
-    """One cell: its GDS cell and LEF macro, either of which may be missing in a merged library."""
+    """One cell: its GDS cell and LEF macro, either of which may be missing in a merged library.
 
-    def __init__(self, name, tech, gds=None, lef=None, record_path=None):
+    KLayout's LEF reader drops a pin's DIRECTION and USE, so lef_pins holds them as the Si2
+    parser read them.
+    """
+
+    def __init__(self, name, tech, gds=None, lef=None, record_path=None, lef_pins=None):
         self.name = name
         self.tech = tech
         self.gds = gds
         self.lef = lef
         self.record_path = record_path
+        self.lef_pins = lef_pins or {}
 
     @cached_property
     def record(self):
@@ -249,31 +255,36 @@ def _folder_library(tech, root, names):
         gds = _read_gds(root / tech.gds.format(cell=name))
         if gds.cell(name) is None:
             raise UsherError(f"{root / tech.gds.format(cell=name)} has no cell {name}")
-        lef = None
+        lef, pins = None, None
         for pattern in tech.lef:
-            lef = _read_lef(root / pattern.format(cell=name))
-            if lef.cell(name) is None:
+            lef, records = _read_lef(root / pattern.format(cell=name))
+            if lef.cell(name) is None or name not in records:
                 raise UsherError(f"{root / pattern.format(cell=name)} defines no macro {name}")
+            pins = records[name]
         record = None if tech.build_record is None else root / tech.build_record.format(cell=name)
-        cells.append(Cell(name, tech, gds, lef, record))
+        cells.append(Cell(name, tech, gds, lef, record, pins))
     return cells
 
 
 def _merged_library(tech, root, wanted):
     gds = _read_gds(root / tech.gds)
-    lefs = [_read_lef(root / pattern) for pattern in tech.lef]
     macros = {}
-    for layout in lefs:
+    for pattern in tech.lef:
+        layout, records = _read_lef(root / pattern)
         for cell in layout.each_cell():
             if cell.name in macros:
                 raise UsherError(f"macro {cell.name} is defined in more than one LEF of {root}")
-            macros[cell.name] = layout
+            if cell.name not in records:
+                raise UsherError(f"the Si2 LEF parser read no macro {cell.name} in {root / pattern}")
+            macros[cell.name] = (layout, records[cell.name])
     names = {cell.name for cell in gds.top_cells()} | set(macros)
     unknown = sorted(set(wanted) - names)
     if unknown:
         raise UsherError(f"no cell {', '.join(unknown)} in {root}")
-    every = {name: Cell(name, tech, gds if gds.cell(name) is not None else None, macros.get(name))
-             for name in sorted(names)}
+    every = {}
+    for name in sorted(names):
+        lef, pins = macros.get(name, (None, None))
+        every[name] = Cell(name, tech, gds if gds.cell(name) is not None else None, lef, lef_pins=pins)
     return [every[name] for name in sorted(set(wanted) or names)], every
 
 

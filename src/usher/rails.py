@@ -74,14 +74,22 @@ def _rail(cell, box, rail, kind, bands):
 
 
 def _port(cell, box, rail):
-    """The LEF pin of a power clock covers its rail."""
+    """The LEF pin of a power clock carries its recorded USE and covers its rail."""
     ports = cell.pins.get(rail.name, {})
     port = ports.get(rail.layer)
     band = _band(box, rail)
-    if port is None:
-        return [Finding(CHECK, cell.name, *map(um, middle(band)),
-                        f"the LEF has no {rail.layer} port of {rail.name}")]
     findings = []
+    pin = cell.lef_pins.get(rail.name)
+    recorded = cell.tech.use(rail.name)
+    if pin is not None and pin.use not in ("POWER", "GROUND"):
+        findings.append(Finding(CHECK, cell.name, *map(um, middle(band)),
+                                f"the LEF pin {rail.name} is not a power or ground pin"))
+    elif pin is not None and pin.use != recorded:
+        findings.append(Finding(CHECK, cell.name, *map(um, middle(band)),
+                                f"the LEF pin {rail.name} is USE {pin.use}, where the tech file records USE {recorded}"))
+    if port is None:
+        return findings + [Finding(CHECK, cell.name, *map(um, middle(band)),
+                                   f"the LEF has no {rail.layer} port of {rail.name}")]
     for gap in pieces(db.Region(band) - port):
         findings.append(Finding(CHECK, cell.name, *map(um, middle(gap)),
                                 f"the LEF port of {rail.name} leaves {span(gap)} of its rail uncovered"))

@@ -81,7 +81,8 @@ class Tech:
     lef: tuple[str, ...]
     build_record: str | None
     boundary: tuple[object, ...]
-    supplies: tuple[str, ...]
+    power: tuple[str, ...]
+    ground: tuple[str, ...]
     inside_nwell: tuple[str, ...]
     outside_nwell: tuple[str, ...]
     metals: tuple[str, ...]
@@ -93,10 +94,19 @@ class Tech:
     wells: Wells | None = None
     implants: dict | None = None
     gate_clearance: int | None = None
+    diode_threshold: str | None = None
     rails: dict | None = None
     power_clocks: dict | None = None
     taps: Taps | None = None
     rows: tuple[int, ...] | None = None
+
+    @property
+    def supplies(self) -> tuple[str, ...]:
+        return self.power + self.ground
+
+    def use(self, pin):
+        """The LEF USE that the tech file records for a pin: POWER, GROUND, or SIGNAL for any other pin."""
+        return "POWER" if pin in self.power else "GROUND" if pin in self.ground else "SIGNAL"
 
     def need(self, section, check):
         """A section that a check cannot run without."""
@@ -187,6 +197,8 @@ def _recorded_forms(reader, site_height):
 
     if "gates" in data:
         forms["gate_clearance"] = nm(reader.length("gates.edge_clearance"))
+        if "diode_threshold" in reader.table("gates"):
+            forms["diode_threshold"] = reader.text("gates.diode_threshold")
 
     if "rails" in data:
         rails = {}
@@ -237,7 +249,8 @@ def load_tech(path=None, pdk_root=None) -> Tech:
             lef=reader.texts("usher.lef"),
             build_record=record,
             boundary=_boundary_sources(reader),
-            supplies=reader.texts("usher.supplies"),
+            power=reader.texts("usher.power"),
+            ground=reader.texts("usher.ground"),
             inside_nwell=reader.texts("usher.inside_nwell"),
             outside_nwell=reader.texts("usher.outside_nwell"),
             metals=reader.texts("usher.metals"),
@@ -247,6 +260,12 @@ def load_tech(path=None, pdk_root=None) -> Tech:
         layer_name = reader.text("decks.layers")
         magic_name = reader.text("decks.magic") if "magic" in reader.table("decks") else None
         fields.update(_recorded_forms(reader, fields["site_height"]))
+        both = sorted(set(fields["power"]) & set(fields["ground"]))
+        if both:
+            reader.fail(f"usher.power and usher.ground both name {', '.join(both)}")
+        for name in fields["power_clocks"]:
+            if name not in fields["power"] + fields["ground"]:
+                reader.fail(f"power clock {name} is in neither usher.power nor usher.ground")
         if "rows" in reader.table("usher"):
             fields["rows"] = reader.integers("usher.rows", 1, 100)
     except TemplateError as error:
@@ -269,6 +288,8 @@ def load_tech(path=None, pdk_root=None) -> Tech:
     names = {fields["pin_layer"], *fields["metals"], "nwell", *(fields.get("implants") or {}),
              *(rail.layer for rail in rails), *(name for pair in fields["connect"] for name in pair),
              *fields["cut_by"], *fields["cut_by"].values()}
+    if tech.diode_threshold is not None:
+        names.add(tech.diode_threshold)
     for name in sorted(names):
         tech.layer(name)
     return tech

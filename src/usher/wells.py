@@ -1,4 +1,5 @@
-"""usher wells: nwell and implants in their recorded forms, wells across abutment, gate clearance, tap distance."""
+"""usher wells: nwell and implants in their recorded forms, wells across abutment, gate clearance, clamp-diode
+threshold, tap distance."""
 
 import re
 from functools import lru_cache
@@ -8,6 +9,7 @@ import klayout.db as db
 from t12.tech.rules import RuleError, read_magic_rules
 from t12.tech.template import um
 
+from usher.lefdiff import Nets
 from usher.report import Finding, UsherError, middle, number, pieces, span
 
 CHECK = "wells"
@@ -147,6 +149,59 @@ def _gates(cell, box):
     return findings
 
 
+# clamp diodes
+def _beside(box):
+    """Strips 1 nm wide just outside each edge of a box, corners left out."""
+    return db.Region([db.Box(box.left - 1, box.bottom, box.left, box.top),
+                      db.Box(box.right, box.bottom, box.right + 1, box.top),
+                      db.Box(box.left, box.bottom - 1, box.right, box.bottom),
+                      db.Box(box.left, box.top, box.right, box.top + 1)])
+
+
+def _inner_point(polygon):
+    return middle(polygon.decompose_trapezoids()[0].bbox())
+
+
+def diode_gates(cell):
+    """Gates (poly over diff) whose net is also the net of a source or drain piece beside them."""
+    tech = cell.tech
+    gates = sorted((cell.region("poly") & cell.region("diff")).merged().each(),
+                   key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+    if not gates:
+        return []
+    conductors = {name for pair in tech.connect for name in pair}
+    if tech.cut_by.get("diff") != "poly" or not {"diff", "poly"} <= conductors:
+        raise UsherError(f"usher {CHECK}: gates.diode_threshold needs diff and poly among the conductors of "
+                         "usher.connect and diff cut by poly in usher.cut_by, so that source and drain are apart")
+    if cell.gds.dbu != 0.001:
+        raise UsherError(f"usher {CHECK} traces the nets of clamp diodes at 0.001 um only, and {cell.name} "
+                         f"is at {cell.gds.dbu} um")
+    nets = Nets(cell)
+    found = []
+    for gate in gates:
+        net = nets.probe("poly", *_inner_point(gate))
+        if net is None:
+            continue
+        for piece in nets.layers["diff"].interacting(_beside(gate.bbox())).each():
+            other = nets.probe("diff", *_inner_point(piece))
+            if other is not None and other.cluster_id == net.cluster_id:
+                found.append(gate)
+                break
+    return found
+
+
+def _diodes(cell):
+    layer = cell.tech.diode_threshold
+    threshold = cell.region(layer)
+    findings = []
+    for gate in diode_gates(cell):
+        if not (db.Region(gate) - threshold).is_empty():
+            findings.append(_finding(cell, gate.bbox(), f"gate {span(gate.bbox())} of a diode-connected transistor "
+                                                        f"is not wholly under {layer}, the threshold layer recorded "
+                                                        "for clamp diodes"))
+    return findings
+
+
 def check_cell(cell):
     """The recorded forms of one cell; a cell without a boundary has nothing to place them against."""
     tech = cell.tech
@@ -160,6 +215,8 @@ def check_cell(cell):
     findings = _nwell(cell, box) + _bands(cell, box) + _insets(cell, box)
     if tech.gate_clearance is not None:
         findings += _gates(cell, box)
+    if tech.diode_threshold is not None:
+        findings += _diodes(cell)
     return findings
 
 
@@ -322,6 +379,24 @@ def _tap_distance(cell, contacts, pitch, tap_width, site):
     return worst
 
 
+def _uncontacted(tap, missing):
+    """A finding for each kind of tap without licon, on its lowest tap diffusion, or at the corner if it has none."""
+    findings = []
+    for kind in missing:
+        implant = LATCHUP[kind][2]
+        diffusions = pieces(tap.region("tap") & tap.region(implant))
+        if not diffusions:
+            box = tap.boundary.box
+            findings.append(Finding(CHECK, tap.name, um(box.left), um(box.bottom),
+                                    f"the tap cell draws no tap under {implant}, so no tap distance can be measured"))
+            continue
+        first = diffusions[0]
+        more = f" (first of {len(diffusions)} pieces)" if len(diffusions) > 1 else ""
+        findings.append(_finding(tap, first, f"the tap cell has no licon on its {implant} tap {span(first)}{more}, "
+                                             "so no tap distance can be measured"))
+    return findings
+
+
 def _tap_findings(library, cells):
     tech = library.tech
     taps = tech.need("taps", CHECK)
@@ -332,10 +407,7 @@ def _tap_findings(library, cells):
     contacts = _contacts(tap)
     missing = [kind for kind in LATCHUP if kind not in contacts]
     if missing:
-        box = tap.boundary.box
-        implants = " or ".join(LATCHUP[kind][2] for kind in missing)
-        return [Finding(CHECK, tap.name, um(box.left), um(box.bottom),
-                        f"the tap cell has no licon on {implants} tap, so no tap distance can be measured")], []
+        return _uncontacted(tap, missing), []
     tap_width = tap.boundary.box.width()
     findings = []
     farthest = None
@@ -384,4 +456,7 @@ def check_library(library):
     notes += tap_notes
     if tech.gate_clearance is None:
         notes.append("wells: the tech file records no gate clearance, so gates were not checked")
+    if tech.diode_threshold is None:
+        notes.append("wells: the tech file records no threshold layer for clamp diodes, so diode-connected "
+                     "gates were not checked")
     return findings, notes

@@ -1,10 +1,9 @@
-# the LEF pins of PC and PCB carry no USE POWER or USE GROUND, so they read as signal pins
+# the LEF pins of PC and PCB are marked USE SIGNAL, so a router takes them for signal pins
 command = "rails"
 findings = [
     "rails probe (0.69, 0.51) the LEF pin PCB is not a power or ground pin",
     "rails probe (0.69, 3.57) the LEF pin PC is not a power or ground pin",
 ]
-miss = "usher rails does not read a pin's USE: KLayout's LEF reader drops it, and the lefdef package (0.6.0) stops with a segmentation fault when its pin records are read"
 
 [layout]
 boxes = [
@@ -23,4 +22,5 @@ labels = [
 
 [lef]
 size = [1.38, 4.08]
+use = { PCB = "SIGNAL", PC = "SIGNAL" }
 pins = { VGND = [["met1", 0, -0.24, 1.38, 0.24]], VPWR = [["met1", 0, 3.84, 1.38, 4.32]], PCB = [["met2", 0, 0.37, 1.38, 0.65]], PC = [["met2", 0, 3.43, 1.38, 3.71]] }

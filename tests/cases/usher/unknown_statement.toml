@@ -1,7 +1,7 @@
-# an unparsed statement inside the MACRO, at line 17 of the probe's LEF
+# an unparsed statement inside the MACRO, at line 18 of the probe's LEF
 command = "lefdiff"
 exit = 2
-error = "probe.lef line 17, token FOO: Si2 LEF parser error LEFPARS-1"
+error = "probe.lef line 18, token FOO: Si2 LEF parser error LEFPARS-1"
 
 [layout]
 boxes = [

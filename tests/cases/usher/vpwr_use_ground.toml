@@ -1,0 +1,19 @@
+# VPWR's LEF pin is marked USE GROUND, the other way round from vgnd_use_power
+command = "lefdiff"
+findings = ["lefdiff probe (0.69, 4.08) supply pin VPWR has USE GROUND in the LEF, where the tech file records USE POWER"]
+
+[layout]
+boxes = [
+    ["prBoundary.boundary", 0, 0, 1.38, 4.08],
+    ["met1", 0, -0.24, 1.38, 0.24],
+    ["met1", 0, 3.84, 1.38, 4.32],
+]
+labels = [
+    ["met1.label", "VGND", 0.69, 0],
+    ["met1.label", "VPWR", 0.69, 4.08],
+]
+
+[lef]
+size = [1.38, 4.08]
+use = { VPWR = "GROUND" }
+pins = { VGND = [["met1", 0, -0.24, 1.38, 0.24]], VPWR = [["met1", 0, 3.84, 1.38, 4.32]] }
