@@ -19,6 +19,10 @@ the report "usher grid and lefdiff on the kit's sky130_fd_sc_hd library". The co
 note lines and 652 findings. 233 of them come from grid and lefdiff and are read in that report, and
 419 come from wells.
 
+The same command at 35e3ce0, which added the USE checks of lefdiff and rails and the clamp-diode
+rule of wells, gives the same 652 findings, line for line, and one more note line, that the kit's
+tech file records no threshold layer for clamp diodes. No count in this report moved.
+
 The scripts below read an earlier run of the same code, made before one change to how a point is
 printed: a finding now sits at the exact middle of its piece, where that run rounded it down by
 half a nanometre. The two runs give the same 652 findings with the same messages, and 234 of the
