@@ -36,8 +36,10 @@ def test_clean_probe(tmp_path, capfd):
 
 
 @pytest.mark.parametrize("old, new, error", [
-    ('ground = ["VGND", "VNB", "PCB"]', 'ground = ["VGND", "VNB", "PCB", "VPWR"]', "usher.power and usher.ground both name VPWR"),
-    ('ground = ["VGND", "VNB", "PCB"]', 'ground = ["VGND", "VNB"]', "power clock PCB is in neither usher.power nor usher.ground"),
+    ('ground = ["VGND", "VNB", "PCB"]', 'ground = ["VGND", "VNB", "PCB", "VPWR"]',
+     "usher.power and usher.ground both name VPWR"),
+    ('ground = ["VGND", "VNB", "PCB"]', 'ground = ["VGND", "VNB"]',
+     "power clock PCB is in neither usher.power nor usher.ground"),
     ('power = ["VPWR", "VPB", "PC"]', 'power = []', "usher.power must be a non-empty list of strings"),
     ('power = ["VPWR", "VPB", "PC"]', '', "missing key usher.power"),
 ])

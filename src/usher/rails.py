@@ -86,7 +86,8 @@ def _port(cell, box, rail):
                                 f"the LEF pin {rail.name} is not a power or ground pin"))
     elif pin is not None and pin.use != recorded:
         findings.append(Finding(CHECK, cell.name, *map(um, middle(band)),
-                                f"the LEF pin {rail.name} is USE {pin.use}, where the tech file records USE {recorded}"))
+                                f"the LEF pin {rail.name} is USE {pin.use}, where the tech file records "
+                                f"USE {recorded}"))
     if port is None:
         return findings + [Finding(CHECK, cell.name, *map(um, middle(band)),
                                    f"the LEF has no {rail.layer} port of {rail.name}")]
