@@ -29,21 +29,93 @@ Libraries and tech files
 
 Two layouts of a library are read. t12 keeps a folder a cell, with ``CELL.gds``, ``CELL.lef`` and
 the build record ``CELL.build.json`` in it, and ``usher lefdiff lib/t12/inv_1`` checks the one cell
-of that folder. The kit keeps one merged GDS and one or more merged LEF files under
-``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd``, and ``--cell`` picks cells from it. The kit's
-library is read where it lies and never copied.
+of that folder. The kit keeps one merged GDS and one or more merged LEF files, and ``--cell``
+picks cells from them. tech/sky130_fd_sc_hd.toml reads the kit's sky130_fd_sc_hd under
+``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd`` and tech/sky130_fd_sc_hdll.toml reads
+sky130_fd_sc_hdll under ``$PDK_ROOT/sky130_fd_sc_hdll``. A kit library is read where it lies and
+never copied.
+
+.. code-block:: text
+
+   usher all $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd --tech tech/sky130_fd_sc_hd.toml
+   usher all $PDK_ROOT/sky130_fd_sc_hdll --tech tech/sky130_fd_sc_hdll.toml
+
+The cells of a merged library are the macros of its LEF files whose CLASS is CORE or ENDCAP, with
+any subclass (WELLTAP, SPACER, ANTENNACELL and so on). The merged GDS holds more than that. The
+hdll GDS has two top-level layouts, sky130_fd_sc_hdll__tap, a 2,064 um gallery of 657 instances,
+and sky130_fd_sc_hdll__muxb, and the hd GDS has sky130_ef_sc_hd__fill_2, none of them with a macro.
+Such layouts are left out, and one note line names them:
+
+.. code-block:: text
+
+   cells: 2 top-level layouts of gds/sky130_fd_sc_hdll.gds have no LEF macro and were left out: sky130_fd_sc_hdll__muxb, sky130_fd_sc_hdll__tap
+
+Macros of another class are left out with a note of the same kind. A cell macro that has no layout
+in the GDS is a finding of its own, ``library NAME (x, y) the LEF macro has no layout in GDS``,
+printed by every command. Both notes are printed only when no ``--cell`` is given. A tap cell is a
+macro of class CORE WELLTAP, or the cell that ``taps.cell`` names.
 
 The ``[usher]`` section of a tech file gives the layout, the file names, the supply pins by the USE
 that their LEF pins must carry (``power`` and ``ground``), the conductors that nets are traced
-through and the boundary sources. A cell's boundary is the first source in the list that the cell
-draws (a layer such as ``235/4``, or ``lef`` for the LEF SIZE at the origin). t12 draws prBoundary
-on 235/4. The kit draws none there: most of its cells draw 236/0, and its taps and fills draw only
-areaid.sc on 81/4, so tech/sky130_fd_sc_hd.toml lists 235/4, 236/0, 81/4 and then the LEF SIZE. A
-cell with none of its sources is a finding.
+through and the boundary sources (a layer such as ``235/4``, or ``lef`` for the LEF SIZE at the
+origin). A cell's boundary is the first source in the list that the cell draws and that covers the
+whole cell. A drawn source whose box lies inside the larger box of another drawn source covers
+only part of the cell and is passed over. The kit's seven two-row lpflow isowell cells draw 236/0
+over their bottom row alone and areaid.sc on 81/4 over both, so their boundary is the 81/4 box.
+The LEF SIZE serves only where the layout draws none of the sources. t12 draws prBoundary on
+235/4. The kit draws none there: most of its cells draw 236/0, and the hd taps and fills draw only
+81/4. A cell with none of its sources is a finding.
 
 The kit's site (unithd, 0.46 by 2.72 um) and manufacturing grid come from its technology LEF, and
-its li1 and met1 tracks from libs.tech/openlane/sky130_fd_sc_hd/tracks.info. Its supply pins
-include the lpflow cells' KAPWR, LOWLVPWR and VPWRIN, which the LEF marks as power pins.
+its li1 and met1 tracks from libs.tech/openlane/sky130_fd_sc_hd/tracks.info (hdll's tracks.info
+gives the same tracks). Its supply pins include the lpflow cells' KAPWR, LOWLVPWR and VPWRIN,
+which the LEF marks as power pins. hdll has VPWR, VPB, VGND and VNB only.
+
+Cells of more than one row
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A cell is as many rows tall as its boundary holds whole site heights. Its bottom row stands as
+the forms are recorded, with VGND at the bottom edge, and each row above it is mirrored about the
+edge that it shares with the row below, so the rail at each row edge alternates between VGND and
+VPWR. The kit's two-row cells (the seven hd isowell cells, and hdll's muxb8to1_4 and three
+muxb16to1 cells) all have VGND at both outer edges and VPWR in the middle. ``wells`` builds the
+nwell and implant forms in the bottom row and places them in every row, ``rails`` checks the rails
+of every row edge, and the tap distance measures each row's diffusion in its own row. A message
+about a form of such a cell ends with "in each of the cell's 2 rows, mirrored in turn".
+
+Each library's conventions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A check holds a library only to what its own tech file records, and every number there names its
+source. Where a tech file records nothing for a check, the run says so in one note line, and the
+check is never counted as passed.
+
+==========================  =====================================  =====================================
+Recorded in                 t12                                    the kit's hd and hdll
+==========================  =====================================  =====================================
+``[pins]``                  signal pins on li1 tracks              nothing: pins are reached from met1,
+                                                                   which is ``usher pins``' question
+``[taps]`` ``implants``     ``swapped``: nsdm and psdm swap        the bands that the kit's one-row
+                            under the taps, a 0.38 um strip kept   tap cells draw, read from those cells
+                            at each band end
+``[taps]`` ``row_shift``    not recorded (every cell is one row)   half the pitch, as OpenROAD's
+                                                                   tapcell staggers alternate rows
+``[gates]``                 gate clearance, clamp-diode lvtn       nothing
+``[power_clock]``           PC and PCB on met2                     nothing
+==========================  =====================================  =====================================
+
+The note lines of a kit run are these, each printed once:
+
+.. code-block:: text
+
+   grid: the tech file records no pin tracks, so signal pins were not checked on tracks
+   wells: the tech file records no gate clearance, so gates were not checked
+   wells: the tech file records no threshold layer for clamp diodes, so diode-connected gates were not checked
+   rails: this library has no power clocks to check
+
+A tech file without ``taps.implants`` leaves the nsdm and psdm of its tap cells unchecked and names
+them in a note, and one without ``taps.row_shift`` says that the rows of a taller cell were set
+against taps at the same places.
 
 LEF syntax
 ----------
@@ -106,12 +178,14 @@ grid
   the count and the distance to the grid.
 * The boundary and the LEF SIZE are a whole number of sites wide and high, and as many rows tall
   as ``usher.rows`` allows where the tech file gives it (one row in t12).
-* Each signal pin's LEF port on the pin layer holds a strip of li1 width (li.1, 0.17 um), at least
-  as tall as it is wide, centred on a vertical li1 track. When no track has one, the finding names
-  the track nearest to a position where the strip would fit and how far away that position is.
+* Where the tech file records ``[pins]``, each signal pin's LEF port on the pin layer holds a strip
+  of li1 width (li.1, 0.17 um), at least as tall as it is wide, centred on a vertical li1 track.
+  When no track has one, the finding names the track nearest to a position where the strip would
+  fit and how far away that position is.
 
-The pin rule is the t12 template's. Most kit pins are not centred on an li1 track, because the
-kit places its pins for OpenROAD's half-track access, so a kit run reports many of them.
+The pin rule is the t12 template's, and only tech/t12.toml records it. The kit reaches its pins
+from met1 at OpenROAD's access points, and some of its pins have only met1 ports, so its tech files
+record no pin tracks and a kit run prints the note instead of holding its pins to t12's tracks.
 
 lefdiff
 -------
@@ -138,9 +212,9 @@ and vias) from the labels of the top cell. The check asks:
 A pin with no label is reported at the centre of its first port rectangle, the one with the
 least bottom edge and then the least left edge. KLayout does not keep the LEF order of a pin's
 shapes (a POLYGON written after two RECTs comes back first), so the order of the file does not
-decide. A layout with no LEF macro is reported at the lower left corner of its boundary, or of
-everything it draws when it has none. A macro with no layout, and a layout with no boundary to set
-the LEF SIZE against, are reported at the lower left corner of the LEF SIZE.
+decide. A layout with no boundary to set the LEF SIZE against is reported at the lower left corner
+of the LEF SIZE. A macro with no layout is left to the library's own finding, so that it is
+reported once.
 
 wells
 -----
@@ -155,8 +229,12 @@ flipped row across the top and bottom rails, so they decide whether two cells ab
   neighbour's 0.19 um overhang, so neither DRC nor a continuity test sees it.
 * A layer of the ``band`` form (nsdm and psdm in t12) must cover exactly ``[bottom, top]`` from
   side edge to side edge, and ``end_extension`` past a top or bottom edge that the band reaches
-  (the kit's bands run 0.19 um past). In a cell that draws tap, nsdm and psdm swap under the taps
+  (the kit's bands run 0.19 um past).
+* A tap cell is held to the tap form that ``taps.implants`` records for the layers that it names,
+  and to the ordinary bands for the others. In t12 (``swapped``) nsdm and psdm swap under the taps
   but keep a strip at each end of each band, as tall as the larger of nsdm.2 and psdm.2 (0.38 um).
+  The kit's one-row tap cells draw nsdm from -0.19 to 0.19 um and from 1.395 to 2.53 um, and psdm
+  from 0.19 to 0.975 um and from 2.53 to 2.91 um, and its tech files record those bands.
 * A layer of the ``inset`` form (lvtn in t12) must stay ``side_clearance`` inside both side edges
   and ``end_clearance`` inside the top and bottom edges. Two neighbours are then 0.38 um apart,
   which is lvtn.2, beside each other and across a shared rail.
@@ -185,12 +263,25 @@ middle, for example:
 
    wells inv_1 (1.425, 3.155) nwell is missing over (1.28, 2.04)-(1.57, 4.27); the recorded nwell runs from y 2.04 um to 0.19 um past the top edge and 0.19 um past both side edges
 
-Continuity is checked on junctions. For each cell we cut the nwell within one site width of each
-side edge, and within one site width of the top edge in site columns. A right strip and a left
-strip are set side by side, and a top column against a column mirrored about the shared rail, for
-every distinct pair of strips in the library, so that a library whose edges repeat runs only a
-few junctions. A piece of the joined nwell that holds the nwell of only one of the two cells is a
-break, reported at the first cell of the library that has that strip.
+A piece that is not a rectangle is cut into horizontal slabs, and each slab is a finding of its
+own that says which part of the piece it is, so the box is exactly what is missing and the point
+lies inside the piece. An L-shaped piece gives two lines that end their box with ", rectangle 1 of
+2 of one piece" and ", rectangle 2 of 2 of one piece".
+
+Continuity is checked on junctions. For each row of each cell we cut the nwell within one site
+width of each side edge, with a mirrored row mirrored back, and along the cell's bottom and top
+edges we cut it within one site width of the edge in site columns. A right strip and a left strip
+are set side by side. An edge column is set against a column of another edge on the same rail,
+mirrored about that rail, for every distinct pair in the library, so that a library whose edges
+repeat runs only a few junctions. The rail of an edge follows from the cell's rows: the bottom edge
+is VGND, and the top edge is VPWR in a one-row cell and VGND in a two-row cell, so
+muxb16to1_1's top edge meets other cells' bottom edges and the flipped tops of two-row cells, never
+the top of a one-row cell. A piece of the joined nwell that holds the nwell of only one of the two
+cells is a break, reported at the first cell of the library that has that column:
+
+.. code-block:: text
+
+   wells inv_1 (0.23, 4.08) nwell does not join across the top rail (VPWR) under a flipped qserl_inv_1, over (0, -0.46)-(0.46, -0.195) of a site column
 
 Tap distance uses the latchup rules LU.2 (N-diff to P-tap) and LU.3 (P-diff to N-tap), whose
 distance is read from their messages in the kit's Magic tech file (15.0 um). Magic grows the
@@ -207,10 +298,15 @@ distance in the library is printed once:
    tap distance: the farthest diffusion lies 13.8 um from a tap contact, in inv_1 (LU.2, taps every 27.6 um)
 
 The t12 pitch is 27.6 um (60 sites), so in an inner row no diffusion lies farther than half a pitch
-from a contact column. The kit's tech file records the same 27.6 um, which is where
+from a contact column. The hd tech file records the same 27.6 um, which is where
 ``tapcell -distance 14`` of the flow scripts' sky130hd platform puts the taps of an inner row in
 OpenROAD 26Q2 on this machine (30 sites between taps in a checkerboard, alternate rows shifted by
-half). Only the two taps of the cell's own row count. Taps in the rows above and below, which the
+half). hdll has no platform in the flow scripts, so its pitch comes from the same OpenROAD run with
+the kit's OpenLane tap distance (``FP_TAPCELL_DIST`` 13) and the hdll tap cell: 25.76 um, alternate
+rows shifted by 12.88 um. A cell of more than one row must clear the taps of every row that it
+spans, those of alternate rows shifted by ``taps.row_shift``, and each row's diffusion is measured
+to the taps of its own row. A cell that fits nowhere between the taps is a finding. Only the taps
+of the row count. Taps in the rows above and below, which the
 checkerboard relies on near the ends of a row, would only make the distance shorter. The model
 also assumes that the pwell and nwell bands run unbroken from the tap to the cell, which the form
 checks above hold. A tap cell with no licon on its p tap or its n tap is a finding, and no
@@ -230,7 +326,7 @@ rails
 * Each supply rail of the tech file (``rails.VGND`` and ``rails.VPWR``, met1, 0.48 um) must be
   drawn across the whole cell at its recorded height, and the full-width met1 around its centre
   must be exactly the recorded width. Each rail needs a label of its name on its layer over the
-  rail.
+  rail. In a cell of more than one row this holds at every row edge, each row in its orientation.
 * Each power clock (``power_clock.PC`` and ``power_clock.PCB``, met2, 0.28 um) must be drawn the
   same way on its own met1 track (10 and 1), with a met2 label on it, and its LEF pin must have a
   met2 port that covers the whole rail. The pin must be a power or ground pin, of the USE that the
@@ -251,12 +347,12 @@ of its boundary sources at (0, 0). The LEF is read at 0.001 um, so an offset fin
 rounded before the grid check sees it. ``lefdiff`` and ``rails`` read GDS at 0.001 um only and
 exit 2 on any other database unit. A pin's DIRECTION is read but not yet judged by any check.
 
-``wells`` measures a cell against its first boundary source only. The kit's two-row isowell cells
-draw 236/0 over their bottom row alone, so their upper row is reported as outside the forms, and
-the nwell that runs through their middle rail gives top-rail breaks for junctions that no placement
-can make. The tap form is t12's (a 0.38 um strip of each band kept at both ends), while the kit's
-tap cells keep the other implant only in the 0.19 um beside each rail, so every kit tap cell has
-four findings against it. Both are counted in the kit report, and neither is a fault of the kit.
+Rows alternate from an upright bottom row. A library whose taller cells start with a mirrored row
+would need its own record of that, which no tech file has yet. The tap distance of a taller cell
+assumes the taps of alternate rows are shifted by exactly ``taps.row_shift``. The kit's hd isowell
+cells are held to the forms of an ordinary cell, and the six of them that the LEF marks as CORE
+WELLTAP to the tap form of the one-row tap cells, although their wells are isolated on purpose, so
+their findings are counted apart in the kit reports.
 
 A clamp diode is found by its connection, so a diode whose gate no longer reaches its drain is not
 held to the threshold layer, and any other diode-connected transistor would be held to it too. Like ``lefdiff``, the clamp-diode rule reads GDS at 0.001 um only and

@@ -24,15 +24,17 @@ HD = "sky130_fd_sc_hd__"
 INV = HD + "inv_1"
 TAP = HD + "tapvpwrvgnd_1"
 EF_FILL = "sky130_ef_sc_hd__fill_2"
+EF_FILL_4 = "sky130_ef_sc_hd__fill_4"
+ISOWELL = HD + "lpflow_lsbuf_lh_isowell_4"
 
 # conb_1 is also placed inside macro_sparecell, so it is not a top cell of the kit GDS
 CELLS = [HD + name for name in ("inv_1", "nand2_1", "mux2_1", "fa_1", "conb_1", "dfxtp_1", "dfrtp_1",
-                                "tapvpwrvgnd_1", "fill_1", "decap_4")] + [EF_FILL]
+                                "tapvpwrvgnd_1", "fill_1", "decap_4")] + [EF_FILL_4]
 
 NOTES = {
-    "grid": [],
+    "grid": ["grid: the tech file records no pin tracks, so signal pins were not checked on tracks"],
     "lefdiff": [],
-    "wells": ["tap distance: the farthest diffusion lies 13.8 um from a tap contact, in sky130_ef_sc_hd__fill_2 "
+    "wells": ["tap distance: the farthest diffusion lies 13.8 um from a tap contact, in sky130_ef_sc_hd__fill_4 "
               "(LU.2, taps every 27.6 um)",
               "wells: the tech file records no gate clearance, so gates were not checked",
               "wells: the tech file records no threshold layer for clamp diodes, so diode-connected gates were not "
@@ -40,7 +42,8 @@ NOTES = {
     "rails": ["rails: this library has no power clocks to check"],
 }
 
-FINDING = re.compile(r"(?P<check>\S+) (?P<cell>\S+) \((?P<x>-?\d+(?:\.\d+)?), (?P<y>-?\d+(?:\.\d+)?)\) (?P<message>\S.*)")
+FINDING = re.compile(r"(?P<check>\S+) (?P<cell>\S+) \((?P<x>-?\d+(?:\.\d+)?), (?P<y>-?\d+(?:\.\d+)?)\) "
+                     r"(?P<message>\S.*)")
 
 
 @pytest.fixture(scope="module")
@@ -109,14 +112,26 @@ def test_listed_cells(check, kit, tmp_path):
         (pytest.approx(float(match["x"])), pytest.approx(float(match["y"]))) for match in found]
 
 
-def test_ef_fill_has_no_macro(kit, tmp_path):
-    cell = _cells(kit, TECH, [EF_FILL])[EF_FILL]
-    assert cell.gds_cell is not None
-    assert cell.lef is None
+# the cells are the LEF macros; ef fill_2 is a top-level layout of the GDS without one
+def test_layout_without_macro_left_out(kit, tmp_path):
+    library = open_library(kit, load_tech(TECH))
+    assert EF_FILL not in [cell.name for cell in library.cells]
+    assert library.notes == [f"cells: 1 top-level layouts of gds/sky130_fd_sc_hd.gds have no LEF macro and were "
+                             f"left out: {EF_FILL}"]
+    assert library.findings == []
+    assert len(library.cells) == 445
 
     result = _usher(tmp_path / "home", "lefdiff", kit, "--tech", TECH, "--cell", EF_FILL)
-    assert (result.returncode, result.stderr) == (1, "")
-    assert result.stdout == f"lefdiff {EF_FILL} (0, 0) the layout has no LEF macro\n"
+    assert (result.returncode, result.stdout) == (2, "")
+    assert result.stderr == f"usher: error: no cell {EF_FILL} among the LEF macros of {kit}\n"
+
+
+# the seven isowell cells are two rows tall, and only 81/4 covers both
+def test_two_row_boundary(kit):
+    cell = _cells(kit, TECH, [ISOWELL])[ISOWELL]
+    assert (cell.boundary.source, cell.boundary.box) == ("81/4", db.Box(0, 0, 7360, 5440))
+    assert cell.rows == 2
+    assert cell.numbered_region((236, 0)).merged().bbox() == db.Box(0, 0, 7360, 2720)
 
 
 # boundary sources, in the tech file's order
@@ -166,7 +181,7 @@ def test_pins_as_the_text_says(name, kit):
     assert path.is_file(), path
     read = lefsyntax.check(path)
     assert read == pins_from_text(path)
-    uses = {pin.use for pins in read.values() for pin in pins.values()}
+    uses = {pin.use for macro in read.values() for pin in macro.pins.values()}
     assert {"POWER", "GROUND"} <= uses
 
 
@@ -187,3 +202,46 @@ def test_truncated_kit_lef(kit, tmp_path):
     line = text[:cut].count("\n") + 1
     assert re.fullmatch(rf"usher: error: LEF {library}/lef/sky130_fd_sc_hd.lef line {line}, token \S+: "
                         rf"Si2 LEF parser error LEFPARS-1: .*\n", result.stderr)
+
+
+# the README's commands on both kit libraries, whole
+README_NOTES = {
+    "sky130_fd_sc_hd": [
+        "cells: 1 top-level layouts of gds/sky130_fd_sc_hd.gds have no LEF macro and were left out: "
+        "sky130_ef_sc_hd__fill_2",
+    ],
+    "sky130_fd_sc_hdll": [
+        "cells: 2 top-level layouts of gds/sky130_fd_sc_hdll.gds have no LEF macro and were left out: "
+        "sky130_fd_sc_hdll__muxb, sky130_fd_sc_hdll__tap",
+    ],
+}
+
+
+def _readme_commands():
+    lines = (ROOT / "README.md").read_text().splitlines()
+    return [line.split() for line in lines if line.startswith("usher all $PDK_ROOT/")]
+
+
+@pytest.mark.parametrize("words", _readme_commands(), ids=lambda words: words[4].split("/")[-1])
+def test_readme_kit_command(words, kit, tmp_path):
+    library = words[2].replace("$PDK_ROOT", os.environ["PDK_ROOT"])
+    tech = ROOT / words[4]
+    name = tomllib.loads(tech.read_text())["name"]
+    report = tmp_path / "out" / "kit.txt"
+    result = _usher(tmp_path / "home", "all", library, "--tech", tech, "--report", report)
+    assert (result.returncode, result.stderr) == (1, "")
+
+    record = json.loads(report.with_suffix(".json").read_text())
+    macros = set()
+    for pattern in tomllib.loads(tech.read_text())["usher"]["lef"]:
+        macros |= set(re.findall(r"^MACRO (\S+)", (Path(library) / pattern).read_text(), flags=re.MULTILINE))
+    assert set(record["cells"]) == macros
+    assert {finding["cell"] for finding in record["findings"]} <= macros
+    assert record["notes"][0] == README_NOTES[name][0]
+    assert "grid: the tech file records no pin tracks, so signal pins were not checked on tracks" in record["notes"]
+    assert not any(finding["check"] == "grid" and "track" in finding["message"] for finding in record["findings"])
+
+
+def test_readme_names_both_kit_libraries():
+    assert sorted(words[4] for words in _readme_commands()) == ["tech/sky130_fd_sc_hd.toml",
+                                                                 "tech/sky130_fd_sc_hdll.toml"]

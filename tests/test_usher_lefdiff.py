@@ -110,9 +110,8 @@ def test_layout_without_macro(boxes, corner):
 
 
 def test_macro_without_layout():
-    [finding] = lefdiff.check_cell(_cell(outline=(0.46, 0.34, 1.84, 4.42)))
-    assert finding.message == "the LEF macro has no layout"
-    assert (finding.x, finding.y) == pytest.approx((0.46, 0.34))
+    # the library reports a macro without layout once, for every command
+    assert lefdiff.check_cell(_cell(outline=(0.46, 0.34, 1.84, 4.42))) == []
 
 
 def test_no_boundary_to_set_size_against():

@@ -6,7 +6,7 @@ import pytest
 
 import usher_probe as probe
 from usher import lefsyntax
-from usher.lefsyntax import Pin
+from usher.lefsyntax import Macro, Pin
 from usher.report import UsherError
 
 T12_LEFS = sorted((probe.ROOT / "lib" / "t12").glob("*/*.lef"))
@@ -38,12 +38,12 @@ def test_t12_pins_as_the_text_says(path):
 
 
 def test_probe_lef(lef):
-    assert lefsyntax.check(lef) == {probe.CELL: {"A": Pin("INOUT", "SIGNAL")}}
+    assert lefsyntax.check(lef) == {probe.CELL: Macro("CORE", {"A": Pin("INOUT", "SIGNAL")})}
 
 
 def test_pin_without_use(lef):
     lef.write_text(lef.read_text().replace("    USE SIGNAL ;\n", "", 1))
-    assert lefsyntax.check(lef) == {probe.CELL: {"A": Pin("INOUT", None)}}
+    assert lefsyntax.check(lef) == {probe.CELL: Macro("CORE", {"A": Pin("INOUT", None)})}
 
 
 @pytest.mark.parametrize("command", ["lefdiff", "rails"])
@@ -119,13 +119,14 @@ def test_child_killed(lef, monkeypatch):
 def test_unknown_statement_passes_klayout(tmp_path, capfd, monkeypatch):
     # the listed case reads as clean without the Si2 pass, so the pass is what fails it
     case = probe.load("unknown_statement")
-    monkeypatch.setattr(lefsyntax, "check", lambda path: {probe.CELL: {"A": Pin("INOUT", "SIGNAL")}})
+    monkeypatch.setattr(lefsyntax, "check", lambda path: {probe.CELL: Macro("CORE", {"A": Pin("INOUT", "SIGNAL")})})
     result = probe.run_case(case, tmp_path, capfd)
     assert (result.status, result.out, result.err) == (0, [], [])
 
 
 # what the child gives back
-MACROS = '{"macros": [{"name": "probe", "pins": [{"name": "A", "direction": "INPUT", "use": "SIGNAL"}]}]}\n'
+MACROS = ('{"macros": [{"name": "probe", "class": "CORE", "pins": [{"name": "A", "direction": "INPUT", '
+          '"use": "SIGNAL"}]}]}\n')
 
 
 @pytest.mark.parametrize("status, out, err, log, message", [
@@ -137,19 +138,26 @@ MACROS = '{"macros": [{"name": "probe", "pins": [{"name": "A", "direction": "INP
     (0, "", "", "", "the Si2 LEF parser gave no macro list for LEF x.lef"),
     (0, "macros\n", "", "", "the Si2 LEF parser gave no macro list for LEF x.lef: macros"),
     (0, "stray\n" + MACROS, "", "", "the Si2 LEF parser gave no macro list for LEF x.lef: stray"),
-    (0, '{"macros": "probe"}\n', "", "", "the Si2 LEF parser gave no macro list for LEF x.lef: {\"macros\": \"probe\"}"),
+    (0, '{"macros": "probe"}\n', "", "",
+     "the Si2 LEF parser gave no macro list for LEF x.lef: {\"macros\": \"probe\"}"),
     (0, '{"macros": []}\n', "", "", "the Si2 LEF parser reads no MACRO in LEF x.lef"),
     (0, '{"macros": ["probe"]}\n', "", "", "the Si2 LEF parser gave a garbled macro record for LEF x.lef: 'probe'"),
     (0, '{"macros": [{"name": "probe"}]}\n', "", "", "the Si2 LEF parser gave a garbled macro record for LEF x.lef: "
      "{'name': 'probe'}"),
-    (0, '{"macros": [{"name": "probe", "pins": []}, {"name": "probe", "pins": []}]}\n', "", "",
-     "LEF x.lef defines macro probe twice"),
-    (0, '{"macros": [{"name": "probe", "pins": [{"name": "A", "direction": "INPUT"}]}]}\n', "", "",
+    (0, '{"macros": [{"name": "probe", "pins": []}]}\n', "", "", "the Si2 LEF parser gave a garbled macro record for "
+     "LEF x.lef: {'name': 'probe', 'pins': []}"),
+    (0, '{"macros": [{"name": "probe", "class": "", "pins": []}]}\n', "", "", "the Si2 LEF parser gave a garbled "
+     "macro record for LEF x.lef: {'name': 'probe', 'class': '', 'pins': []}"),
+    (0, '{"macros": [{"name": "probe", "class": 4, "pins": []}]}\n', "", "", "the Si2 LEF parser gave a garbled "
+     "macro record for LEF x.lef: {'name': 'probe', 'class': 4, 'pins': []}"),
+    (0, '{"macros": [{"name": "probe", "class": null, "pins": []}, {"name": "probe", "class": null, "pins": []}]}\n',
+     "", "", "LEF x.lef defines macro probe twice"),
+    (0, '{"macros": [{"name": "probe", "class": null, "pins": [{"name": "A", "direction": "INPUT"}]}]}\n', "", "",
      "the Si2 LEF parser gave a garbled pin record in macro probe of LEF x.lef: {'name': 'A', 'direction': 'INPUT'}"),
-    (0, '{"macros": [{"name": "probe", "pins": [{"name": "A", "direction": "INPUT", "use": ""}]}]}\n', "", "",
-     "the Si2 LEF parser gave a garbled pin record in macro probe of LEF x.lef: "
+    (0, '{"macros": [{"name": "probe", "class": null, "pins": [{"name": "A", "direction": "INPUT", "use": ""}]}]}\n',
+     "", "", "the Si2 LEF parser gave a garbled pin record in macro probe of LEF x.lef: "
      "{'name': 'A', 'direction': 'INPUT', 'use': ''}"),
-    (0, '{"macros": [{"name": "probe", "pins": [{"name": "A", "direction": "INPUT", "use": null}, '
+    (0, '{"macros": [{"name": "probe", "class": null, "pins": [{"name": "A", "direction": "INPUT", "use": null}, '
      '{"name": "A", "direction": "INPUT", "use": null}]}]}\n', "", "", "LEF x.lef: macro probe defines pin A twice"),
     (-6, "", "ERROR (LEFPARS-1): Lef parser has encountered an error in file /a/x.lef at line 17, on token FOO.\n"
      "Problem can be syntax error on the lef file or an invalid parameter name.\n", "",
@@ -167,4 +175,9 @@ def test_verdict_fails(status, out, err, log, message):
 
 
 def test_verdict_passes():
-    assert lefsyntax.verdict("x.lef", 0, MACROS, "", "") == {"probe": {"A": Pin("INPUT", "SIGNAL")}}
+    assert lefsyntax.verdict("x.lef", 0, MACROS, "", "") == {"probe": Macro("CORE", {"A": Pin("INPUT", "SIGNAL")})}
+
+
+def test_verdict_without_class():
+    out = MACROS.replace('"class": "CORE"', '"class": null')
+    assert lefsyntax.verdict("x.lef", 0, out, "", "") == {"probe": Macro(None, {"A": Pin("INPUT", "SIGNAL")})}

@@ -2,11 +2,13 @@ import re
 import shutil
 import tomllib
 
+import klayout.db as db
 import pytest
 
 import usher_probe as probe
+from usher import wells
 from usher.library import open_library
-from usher.tech import load_tech
+from usher.tech import Taps, load_tech
 
 LIBRARY = probe.ROOT / "lib" / "t12"
 CASES = probe.ROOT / "tests" / "cases" / "taps"
@@ -186,4 +188,72 @@ def test_garbled_section(command, old, new, says, tmp_path, capfd):
     tech = tmp_path / "t12.toml"
     tech.write_text(text.replace(old, new))
     result = probe.run(capfd, tmp_path, command, _library({"cells": ["inv_1"]}, tmp_path), "--tech", tech)
+    assert _stops(result, says), result.err
+
+
+# taps of alternate rows, shifted by the recorded row shift
+@pytest.mark.parametrize("place, clear", [(460, True), (455, False), (27600 - 1380, True), (27600 - 1375, False)])
+def test_cell_clears_the_taps(place, clear):
+    # a 1.38 um cell between taps 0.46 um wide every 27.6 um
+    assert wells._clear(place, 1380, 0, 27600, 460) is clear
+
+
+@pytest.mark.parametrize("levels", [[715, 1055], [1055, 715]])
+def test_farthest_takes_either_order(levels):
+    assert wells._farthest(0, 2000, levels) == (945, 2000)
+    assert wells._farthest(800, 900, levels) == (170, 885)
+
+
+class _Rows:
+    """A stand-in for a cell of one or two rows, 0.46 um of ndiff in its bottom row only."""
+
+    def __init__(self, width, rows):
+        self.rows = rows
+        self.boundary = type("Boundary", (), {"box": db.Box(0, 0, width, rows * 4080)})
+        self.row_box = db.Box(0, 0, width, 4080)
+        self._diff = db.Region(db.Box(100, 200, 200, 300))
+
+    def row_frames(self):
+        return [db.ICplxTrans(1, 0, False, 0, 0), db.ICplxTrans(1, 0, True, 0, 8160)][:self.rows]
+
+    def region(self, name):
+        nsdm = db.Region([db.Box(0, 0, 100000, 2040), db.Box(0, 8160 - 2040, 100000, 8160)])
+        return {"diff": self._diff, "nsdm": nsdm}.get(name, db.Region())
+
+
+@pytest.mark.parametrize("width, rows, fits", [
+    (27600 - 460, 1, True), (27600, 1, False),
+    (13800 - 460, 2, True), (13800, 2, False),
+])
+def test_taller_cell_clears_the_taps_of_each_row(width, rows, fits):
+    taps = Taps("tap", 27600, row_shift=13800)
+    contacts = {"ndiff": (230, [715, 1055]), "pdiff": (230, [2500])}
+    worst = wells._tap_distance(_Rows(width, rows), contacts, taps, 460, 460)
+    assert (worst is not None) is fits
+
+
+def test_row_shift_moves_the_upper_row_taps():
+    # ndiff from x = 0.1 to 0.2 um in the mirrored upper row of a one-site cell. Row 0 has tap
+    # contacts at x = 0.23 + k * 27.6 um and row 1, shifted by 13.8 um, at 14.03 + k * 27.6 um. The
+    # cell must clear both rows' taps, so it sits from 0.46 to 13.34 um or from 14.26 to 27.14 um,
+    # and its worst place is at 0.46 um, the ndiff's left end 13.47 um from 14.03 um. Its y in the
+    # row's own frame is 0.2 to 0.3 um, 0.415 um or more from the contacts at 0.715 and 1.055 um.
+    contacts = {"ndiff": (230, [715, 1055]), "pdiff": (230, [2500])}
+    cell = _Rows(460, 2)
+    cell._diff = db.Region(db.Box(100, 8160 - 300, 200, 8160 - 200))
+    worst = wells._tap_distance(cell, contacts, Taps("tap", 27600, row_shift=13800), 460, 460)
+    assert worst["ndiff"] == (13470, 100, 8160 - 200)
+
+    # unshifted, the cell may sit at any site from 0.46 to 27.14 um; at 13.8 um its ndiff's right end,
+    # x = 14.0 um, is 13.77 um from the contact at 0.23 um and 13.83 um from the one at 27.83 um
+    unshifted = wells._tap_distance(cell, contacts, Taps("tap", 27600, row_shift=0), 460, 460)
+    assert unshifted["ndiff"] == (13770, 200, 8160 - 200)
+
+
+@pytest.mark.parametrize("shift, says", [
+    ("27.6", "is not less than the pitch"), ("-0.46", "must not be negative"), ("13.801", "off the"),
+])
+def test_row_shift_unusable(shift, says, tmp_path, capfd):
+    tech = _tech(tmp_path, [(r"^pitch = 27.6$", f"pitch = 27.6\nrow_shift = {shift}")])
+    result = probe.run(capfd, tmp_path, "wells", _library({"cells": ["inv_1"]}, tmp_path), "--tech", tech)
     assert _stops(result, says), result.err

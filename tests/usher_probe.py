@@ -155,15 +155,18 @@ def names(command):
 
 
 def pins_from_text(path):
-    """{macro: {pin: Pin}} read from the LEF text line by line, to hold the Si2 parser's records to."""
-    from usher.lefsyntax import Pin
+    """{macro: Macro} read from the LEF text line by line, to hold the Si2 parser's records to."""
+    from usher.lefsyntax import Macro, Pin
 
-    macros, macro, pin, found = {}, None, None, {}
+    macros, classes, macro, name, pin, found = {}, {}, None, None, None, {}
     for line in Path(path).read_text().splitlines():
         words = line.split()
         # property definitions name MACRO too, indented and with a type
         if line.startswith("MACRO ") and len(words) == 2:
-            macro = macros.setdefault(words[1], {})
+            name = words[1]
+            macro = macros.setdefault(name, {})
+        elif words[:1] == ["CLASS"] and macro is not None and pin is None and name not in classes:
+            classes[name] = " ".join(words[1:]).rstrip(" ;")
         elif words[:1] == ["PIN"] and macro is not None:
             pin, found = words[1], {}
         elif words[:1] in (["DIRECTION"], ["USE"]) and pin is not None:
@@ -171,4 +174,4 @@ def pins_from_text(path):
         elif words[:2] == ["END", pin]:
             macro[pin] = Pin(found.get("DIRECTION"), found.get("USE"))
             pin = None
-    return macros
+    return {name: Macro(classes.get(name), pins) for name, pins in macros.items()}

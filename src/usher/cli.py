@@ -38,8 +38,8 @@ def run(command, path, tech_path=None, cells=(), report=None, stream=None):
     tech = load_tech(tech_path)
     library = open_library(path, tech, cells)
     checks = list(CHECKS) if command == "all" else [command]
-    findings = []
-    notes = [_fallback_note(library)] if command == "all" else []
+    findings = list(library.findings)
+    notes = [*library.notes, *([_fallback_note(library)] if command == "all" else [])]
     for check in checks:
         found, said = _check(CHECKS[check], library)
         findings += found

@@ -178,12 +178,24 @@ def _pin_tracks(cell):
 
 
 def check_cell(cell) -> list[Finding]:
+    """A macro without a layout is the library's finding, so only its LEF is checked here."""
     findings = []
     if cell.gds is not None:
         findings += _gds_vertices(cell)
     if cell.lef is not None:
         findings += _lef_vertices(cell)
-    findings += _sizes(cell)
-    if cell.lef is not None:
+    if cell.gds is not None:
+        findings += _sizes(cell)
+    elif cell.lef is not None:
+        findings += _whole_sites(cell, "LEF SIZE", cell.outline)
+    if cell.lef is not None and cell.tech.pin_layer is not None:
         findings += _pin_tracks(cell)
     return findings
+
+
+def check_library(library):
+    findings = [finding for cell in library.cells for finding in check_cell(cell)]
+    notes = []
+    if library.tech.pin_layer is None:
+        notes.append("grid: the tech file records no pin tracks, so signal pins were not checked on tracks")
+    return findings, notes

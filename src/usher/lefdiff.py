@@ -200,8 +200,7 @@ def check_cell(cell) -> list[Finding]:
     if cell.lef is None:
         return [Finding(CHECK, cell.name, *_layout_corner(cell), "the layout has no LEF macro")]
     if cell.gds is None:
-        return [Finding(CHECK, cell.name, um(cell.outline.left), um(cell.outline.bottom),
-                        "the LEF macro has no layout")]
+        return []
 
     findings = _size_findings(cell) + _use_findings(cell)
     labels = _labels(cell)

@@ -1,4 +1,5 @@
-"""The Si2 LEF parser (the lefdef package) over a LEF, before KLayout reads it, and each pin's DIRECTION and USE."""
+"""The Si2 LEF parser (the lefdef package) over a LEF, before KLayout reads it, and each macro's CLASS and each
+pin's DIRECTION and USE."""
 
 import json
 import os
@@ -23,6 +24,14 @@ class Pin:
 
     direction: str | None
     use: str | None
+
+
+@dataclass(frozen=True)
+class Macro:
+    """A macro's CLASS as the LEF states it (None where it states none) and its pins by name."""
+
+    klass: str | None
+    pins: dict
 
 
 def _command(path):
@@ -79,30 +88,31 @@ def _word_or_none(value):
 
 
 def _macros(path, record):
-    """{macro: {pin: Pin}} in the LEF's order, from the child's macro records."""
+    """{macro: Macro} in the LEF's order, from the child's macro records."""
     macros = {}
     for macro in record:
-        name = macro.get("name") if isinstance(macro, dict) else None
-        pins = macro.get("pins") if isinstance(macro, dict) else None
-        if not isinstance(name, str) or not name or not isinstance(pins, list):
+        fields = set(macro) if isinstance(macro, dict) else set()
+        name, klass, pins = (macro.get(key) for key in ("name", "class", "pins")) if fields else (None,) * 3
+        if (fields != {"name", "class", "pins"} or not isinstance(name, str) or not name
+                or not _word_or_none(klass) or not isinstance(pins, list)):
             raise UsherError(f"the Si2 LEF parser gave a garbled macro record for LEF {path}: {macro!r}")
         if name in macros:
             raise UsherError(f"LEF {path} defines macro {name} twice")
-        macros[name] = {}
+        macros[name] = Macro(" ".join(klass.split()) if klass else None, {})
         for pin in pins:
             if (not isinstance(pin, dict) or set(pin) != {"name", "direction", "use"}
                     or not isinstance(pin["name"], str) or not pin["name"]
                     or not _word_or_none(pin["direction"]) or not _word_or_none(pin["use"])):
                 raise UsherError(f"the Si2 LEF parser gave a garbled pin record in macro {name} of LEF {path}: "
                                  f"{pin!r}")
-            if pin["name"] in macros[name]:
+            if pin["name"] in macros[name].pins:
                 raise UsherError(f"LEF {path}: macro {name} defines pin {pin['name']} twice")
-            macros[name][pin["name"]] = Pin(pin["direction"], pin["use"])
+            macros[name].pins[pin["name"]] = Pin(pin["direction"], pin["use"])
     return macros
 
 
 def check(path) -> dict:
-    """Run the Si2 parser over a LEF; returns {macro: {pin: Pin}} as it read them."""
+    """Run the Si2 parser over a LEF; returns {macro: Macro} as it read them."""
     path = Path(path)
     if not path.is_file():
         raise UsherError(f"no LEF file at {path}")
@@ -140,7 +150,7 @@ def main():
         macro = lef.c_macros[index]
         pins = [{"name": _decoded(pin.c_name), "direction": _decoded(pin.c_direction), "use": _decoded(pin.c_use)}
                 for pin in (macro.c_pins[number] for number in range(macro.c_num_pins))]
-        macros.append({"name": _decoded(macro.c_name), "pins": pins})
+        macros.append({"name": _decoded(macro.c_name), "class": _decoded(macro.c_class), "pins": pins})
     print(json.dumps({"macros": macros}))
 
 

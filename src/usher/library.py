@@ -4,7 +4,7 @@ import json
 import os
 import sys
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import cached_property
 from pathlib import Path
 
@@ -13,10 +13,12 @@ import klayout.db as db
 from t12.tech.layers import LayerError
 
 from usher import lefsyntax
-from usher.report import UsherError
+from usher.report import Finding, UsherError
 from usher.tech import LEF_SIZE
 
 LABEL_PURPOSES = ("label", "pin")
+CELL_CLASSES = ("CORE", "ENDCAP")
+WELLTAP = "CORE WELLTAP"
 
 
 @dataclass(frozen=True)
@@ -86,17 +88,24 @@ def _read_lef(path):
 class Cell:
     """One cell: its GDS cell and LEF macro, either of which may be missing in a merged library.
 
-    KLayout's LEF reader drops a pin's DIRECTION and USE, so lef_pins holds them as the Si2
-    parser read them.
+    KLayout's LEF reader drops a macro's CLASS and a pin's DIRECTION and USE, so lef_class and
+    lef_pins hold them as the Si2 parser read them.
     """
 
-    def __init__(self, name, tech, gds=None, lef=None, record_path=None, lef_pins=None):
+    def __init__(self, name, tech, gds=None, lef=None, record_path=None, macro=None):
         self.name = name
         self.tech = tech
         self.gds = gds
         self.lef = lef
         self.record_path = record_path
-        self.lef_pins = lef_pins or {}
+        self.lef_class = None if macro is None else macro.klass
+        self.lef_pins = {} if macro is None else macro.pins
+
+    @property
+    def is_tap(self):
+        """A well-tap cell by its LEF class, or the tap cell that the tech file names."""
+        taps = self.tech.taps
+        return self.lef_class == WELLTAP or taps is not None and self.name == taps.cell
 
     @cached_property
     def record(self):
@@ -200,19 +209,54 @@ class Cell:
 
     @cached_property
     def boundary(self) -> Boundary | None:
-        """The first boundary source that the cell draws, in the tech file's order."""
+        """The first boundary source in the tech file's order that the cell draws and that covers the whole cell.
+
+        A drawn source whose box lies inside the larger box of another drawn source covers part of
+        the cell only, as 236/0 covers the bottom row of the kit's two-row isowell cells, where
+        81/4 covers both. The LEF SIZE serves where the layout draws none of the sources.
+        """
+        drawn = []
         for source in self.tech.boundary:
-            if source == LEF_SIZE:
-                if self.lef is not None:
-                    return Boundary(self.outline, "LEF SIZE", True)
-                continue
-            if self.gds is None:
+            if source == LEF_SIZE or self.gds is None:
                 continue
             region = self.numbered_region(source).merged()
             if not region.is_empty():
                 rectangle = region.count() == 1 and region[0].is_box()
-                return Boundary(region.bbox(), "{}/{}".format(*source), rectangle)
+                drawn.append(Boundary(region.bbox(), "{}/{}".format(*source), rectangle))
+        for boundary in drawn:
+            if not any(other.box != boundary.box and (other.box & boundary.box) == boundary.box for other in drawn):
+                return boundary
+        if LEF_SIZE in self.tech.boundary and self.lef is not None:
+            return Boundary(self.outline, "LEF SIZE", True)
         return None
+
+    @property
+    def rows(self) -> int:
+        """Rows of the boundary: its height in whole site heights, at least one."""
+        return max(1, self.boundary.box.height() // self.tech.site_height)
+
+    def row_frames(self) -> list[db.ICplxTrans]:
+        """Transforms from the bottom row's frame to each row, the rows mirrored in turn.
+
+        Row 0 stands as the cell's boundary starts it (VGND at the bottom in the kit and t12), row 1
+        is mirrored about the edge that it shares with row 0, and so on, so that the rail at each
+        row edge alternates.
+        """
+        box = self.boundary.box
+        height = self.tech.site_height
+        frames = []
+        for row in range(self.rows):
+            if row % 2:
+                frames.append(db.ICplxTrans(1, 0, True, 0, 2 * box.bottom + (row + 1) * height))
+            else:
+                frames.append(db.ICplxTrans(1, 0, False, 0, row * height))
+        return frames
+
+    @property
+    def row_box(self) -> db.Box:
+        """The bottom row of the boundary, in which the recorded forms are built before each row takes them."""
+        box = self.boundary.box
+        return db.Box(box.left, box.bottom, box.right, box.bottom + self.tech.site_height)
 
 
 @dataclass
@@ -221,6 +265,8 @@ class Library:
     tech: object
     cells: list[Cell]
     merged: dict | None = None
+    notes: list = field(default_factory=list)
+    findings: list = field(default_factory=list)
 
     def cell(self, name):
         """A cell of the library by name, read when it is not one of the cells being checked."""
@@ -229,10 +275,10 @@ class Library:
                 return cell
         if self.merged is not None:
             if name not in self.merged:
-                raise UsherError(f"no cell {name} in {self.path}")
+                raise UsherError(f"no cell {name} among the LEF macros of {self.path}")
             return self.merged[name]
         if not (self.path / self.tech.gds.format(cell=name)).is_file():
-            raise UsherError(f"no cell {name} in {self.path}")
+            raise UsherError(f"no cell {name} in {self.path}: no {self.tech.gds.format(cell=name)}")
         [cell] = _folder_library(self.tech, self.path, [name])
         return cell
 
@@ -255,18 +301,25 @@ def _folder_library(tech, root, names):
         gds = _read_gds(root / tech.gds.format(cell=name))
         if gds.cell(name) is None:
             raise UsherError(f"{root / tech.gds.format(cell=name)} has no cell {name}")
-        lef, pins = None, None
+        lef, macro = None, None
         for pattern in tech.lef:
             lef, records = _read_lef(root / pattern.format(cell=name))
             if lef.cell(name) is None or name not in records:
                 raise UsherError(f"{root / pattern.format(cell=name)} defines no macro {name}")
-            pins = records[name]
+            macro = records[name]
         record = None if tech.build_record is None else root / tech.build_record.format(cell=name)
-        cells.append(Cell(name, tech, gds, lef, record, pins))
+        cells.append(Cell(name, tech, gds, lef, record, macro))
     return cells
 
 
 def _merged_library(tech, root, wanted):
+    """The cells of a merged library are the macros of its LEF of a cell class, CORE or ENDCAP with any subclass.
+
+    Top-level layouts of the GDS without a macro, such as a gallery of the cells, are left out
+    with a note, and so are macros of other classes. A cell macro without a layout is a finding.
+    """
+    if not (root / tech.gds).is_file():
+        raise UsherError(f"{root} holds no {tech.gds}, the merged layout that tech file {tech.path} expects")
     gds = _read_gds(root / tech.gds)
     macros = {}
     for pattern in tech.lef:
@@ -277,15 +330,36 @@ def _merged_library(tech, root, wanted):
             if cell.name not in records:
                 raise UsherError(f"the Si2 LEF parser read no macro {cell.name} in {root / pattern}")
             macros[cell.name] = (layout, records[cell.name])
-    names = {cell.name for cell in gds.top_cells()} | set(macros)
-    unknown = sorted(set(wanted) - names)
+
+    notes = []
+    other = sorted(name for name, (_, macro) in macros.items()
+                   if (macro.klass or "").split(" ")[0] not in CELL_CLASSES)
+    if other and not wanted:
+        classes = ", ".join(f"{name} ({macros[name][1].klass or 'no CLASS'})" for name in other)
+        notes.append(f"cells: {len(other)} LEF macros of no cell class were left out: {classes}")
+    names = sorted(set(macros) - set(other))
+    if not names:
+        raise UsherError(f"the LEF of {root} holds no macro of class CORE or ENDCAP; tech file {tech.path} "
+                         f"reads the library's cells from {', '.join(tech.lef)}")
+    loose = sorted(cell.name for cell in gds.top_cells() if cell.name not in macros)
+    if loose and not wanted:
+        notes.append(f"cells: {len(loose)} top-level layouts of {tech.gds} have no LEF macro and were left out: "
+                     + ", ".join(loose))
+
+    unknown = sorted(set(wanted) - set(names))
     if unknown:
-        raise UsherError(f"no cell {', '.join(unknown)} in {root}")
+        raise UsherError(f"no cell {', '.join(unknown)} among the LEF macros of {root}")
     every = {}
-    for name in sorted(names):
-        lef, pins = macros.get(name, (None, None))
-        every[name] = Cell(name, tech, gds if gds.cell(name) is not None else None, lef, lef_pins=pins)
-    return [every[name] for name in sorted(set(wanted) or names)], every
+    findings = []
+    for name in names:
+        lef, macro = macros[name]
+        cell = Cell(name, tech, gds if gds.cell(name) is not None else None, lef, macro=macro)
+        every[name] = cell
+        if cell.gds is None and (not wanted or name in wanted):
+            findings.append(Finding("library", name, cell.outline.left / 1000, cell.outline.bottom / 1000,
+                                    f"the LEF macro has no layout in {tech.gds}"))
+    cells = [every[name] for name in sorted(set(wanted) or names)]
+    return cells, every, notes, findings
 
 
 def open_library(path, tech, wanted=()) -> Library:
@@ -294,8 +368,8 @@ def open_library(path, tech, wanted=()) -> Library:
     if not path.is_dir():
         raise UsherError(f"no library folder at {path}")
     if tech.layout == "merged":
-        cells, every = _merged_library(tech, path, wanted)
-        return Library(path, tech, cells, every)
+        cells, every, notes, findings = _merged_library(tech, path, wanted)
+        return Library(path, tech, cells, every, notes, findings)
 
     if any((path.parent / pattern.format(cell=path.name)).is_file() for pattern in [tech.gds, *tech.lef]):
         root, names = path.parent, [path.name]
@@ -305,7 +379,9 @@ def open_library(path, tech, wanted=()) -> Library:
         names = sorted(folder.name for folder in path.iterdir() if folder.is_dir() and any(
             (path / pattern.format(cell=folder.name)).is_file() for pattern in patterns))
         if not names:
-            raise UsherError(f"{path} holds no cell folder with a GDS or LEF")
+            expected = " or ".join(pattern.format(cell="CELL") for pattern in patterns)
+            raise UsherError(f"{path} holds no cell folder with {expected}, the layout that tech file {tech.path} "
+                             "expects; a library of another layout needs its own tech file (--tech)")
     if wanted:
         unknown = sorted(set(wanted) - set(names))
         if unknown:

@@ -5,7 +5,7 @@ import klayout.db as db
 from t12.tech.template import um
 
 from usher.lefdiff import Nets
-from usher.report import Finding, middle, number, pieces, span
+from usher.report import Finding, middle, number, part_of, parts, pieces, span
 
 CHECK = "rails"
 
@@ -35,15 +35,26 @@ def _labels(cell, name):
     return [(layer, x, y) for layer in cell.tech.metals for text, x, y in cell.labels(layer) if text == name]
 
 
-def _rail(cell, box, rail, kind, bands):
+def _row_bands(cell, rails):
+    """(rail, band) of each rail in every row, a band that two rows share taken once."""
+    found = []
+    for frame in cell.row_frames():
+        for rail in rails:
+            band = db.Region(_band(cell.row_box, rail)).transformed(frame).bbox()
+            if (rail, band) not in found:
+                found.append((rail, band))
+    return found
+
+
+def _rail(cell, box, rail, band, kind, bands):
     """A rail of the recorded width across the cell, with a label of its name on it."""
     findings = []
-    band = _band(box, rail)
     drawn = cell.region(rail.layer).merged()
     where = f"{kind} {rail.name}"
-    for gap in pieces(db.Region(band) - drawn):
+    for gap, part, count in parts(db.Region(band) - drawn):
         findings.append(Finding(CHECK, cell.name, *map(um, middle(gap)),
-                                f"{where} is missing over {span(gap)}; the recorded {rail.layer} rail runs from y "
+                                f"{where} is missing over {span(gap)}{part_of(part, count)}; the recorded "
+                                f"{rail.layer} rail runs from y "
                                 f"{_text(band.bottom - box.bottom)} to {_text(band.top - box.bottom)} um across "
                                 f"the cell"))
     rows = _full_width(drawn, box, (band.bottom + band.top) // 2)
@@ -62,9 +73,9 @@ def _rail(cell, box, rail, kind, bands):
     # a supply label may also sit on other layers of its net; a power-clock label only on its rail
     for layer, x, y in labels:
         point = db.Point(x, y)
-        if band.contains(point):
+        if any(name == rail.name and place.contains(point) for name, place in bands):
             continue
-        other = next((name for name, place in bands.items() if name != rail.name and place.contains(point)), None)
+        other = next((name for name, place in bands if name != rail.name and place.contains(point)), None)
         if other is not None:
             findings.append(Finding(CHECK, cell.name, um(x), um(y),
                                     f"{rail.name} label on {layer} lies on the {other} rail"))
@@ -73,11 +84,10 @@ def _rail(cell, box, rail, kind, bands):
     return findings
 
 
-def _port(cell, box, rail):
+def _port(cell, rail, band):
     """The LEF pin of a power clock carries its recorded USE and covers its rail."""
     ports = cell.pins.get(rail.name, {})
     port = ports.get(rail.layer)
-    band = _band(box, rail)
     findings = []
     pin = cell.lef_pins.get(rail.name)
     recorded = cell.tech.use(rail.name)
@@ -91,23 +101,24 @@ def _port(cell, box, rail):
     if port is None:
         return findings + [Finding(CHECK, cell.name, *map(um, middle(band)),
                                    f"the LEF has no {rail.layer} port of {rail.name}")]
-    for gap in pieces(db.Region(band) - port):
+    for gap, part, count in parts(db.Region(band) - port):
         findings.append(Finding(CHECK, cell.name, *map(um, middle(gap)),
-                                f"the LEF port of {rail.name} leaves {span(gap)} of its rail uncovered"))
+                                f"the LEF port of {rail.name} leaves {span(gap)}{part_of(part, count)} of its rail "
+                                "uncovered"))
     return findings
 
 
-def _apart(cell, box, clocks, supplies):
+def _apart(cell, clocks, supplies):
     """No power-clock shape over a supply rail, and no power-clock net joined to a supply."""
     findings = []
     nets = Nets(cell)
     supply_nets = {}
-    for rail in supplies:
+    for rail in dict.fromkeys(rail for rail, _ in supplies):
         for layer, x, y in _labels(cell, rail.name):
             net = nets.probe(layer, x, y)
             if net is not None:
                 supply_nets.setdefault(net.cluster_id, rail.name)
-    for rail in clocks:
+    for rail, band in clocks:
         clock_nets = {}
         for layer, x, y in _labels(cell, rail.name):
             net = nets.probe(layer, x, y)
@@ -115,13 +126,12 @@ def _apart(cell, box, clocks, supplies):
                 clock_nets[net.cluster_id] = net
         for cluster, name in sorted(supply_nets.items(), key=lambda item: item[1]):
             if cluster in clock_nets:
-                band = _band(box, rail)
                 findings.append(Finding(CHECK, cell.name, *map(um, middle(band)),
                                         f"{rail.name} is the same net as {name}"))
         for layer in cell.tech.metals:
             shapes = nets.shapes(clock_nets.values(), layer)
-            for supply in supplies:
-                over = shapes & db.Region(_band(box, supply))
+            for supply, place in supplies:
+                over = shapes & db.Region(place)
                 for piece in pieces(over)[:1]:
                     findings.append(Finding(CHECK, cell.name, *map(um, middle(piece)),
                                             f"{layer} of {rail.name} lies over the {supply.name} rail, "
@@ -137,18 +147,18 @@ def check_cell(cell):
     if cell.boundary is None:
         return [Finding(CHECK, cell.name, 0, 0, "no boundary to place the recorded rails against")]
     box = cell.boundary.box
-    supplies = list(rails.values())
-    clocks = list(tech.power_clocks.values())
-    bands = {rail.name: _band(box, rail) for rail in [*supplies, *clocks]}
+    supplies = _row_bands(cell, rails.values())
+    clocks = _row_bands(cell, tech.power_clocks.values())
+    bands = [(rail.name, band) for rail, band in [*supplies, *clocks]]
     findings = []
-    for rail in supplies:
-        findings += _rail(cell, box, rail, "supply rail", bands)
-    for rail in clocks:
-        findings += _rail(cell, box, rail, "power clock", bands)
+    for rail, band in supplies:
+        findings += _rail(cell, box, rail, band, "supply rail", bands)
+    for rail, band in clocks:
+        findings += _rail(cell, box, rail, band, "power clock", bands)
         if cell.lef is not None:
-            findings += _port(cell, box, rail)
+            findings += _port(cell, rail, band)
     if clocks:
-        findings += _apart(cell, box, clocks, supplies)
+        findings += _apart(cell, clocks, supplies)
     return findings
 
 

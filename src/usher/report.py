@@ -34,6 +34,28 @@ def pieces(region):
                   key=lambda box: (box.bottom, box.left, box.top, box.right))
 
 
+def parts(region):
+    """(box, part, count) of each rectangle that makes up each merged piece of a region, by (bottom, left).
+
+    A piece that is not a rectangle is cut into horizontal slabs, so that each part names exactly
+    what it covers and its middle lies inside the piece.
+    """
+    found = []
+    for polygon in region.merged().each():
+        if polygon.is_box():
+            slabs = [polygon.bbox()]
+        else:
+            slabs = sorted((piece.bbox() for piece in polygon.decompose_trapezoids()),
+                           key=lambda box: (box.bottom, box.left, box.top, box.right))
+        found += [(box, part, len(slabs)) for part, box in enumerate(slabs, 1)]
+    return sorted(found, key=lambda item: (item[0].bottom, item[0].left, item[0].top, item[0].right))
+
+
+def part_of(part, count):
+    """', rectangle 1 of 2 of one piece' for a part of a piece that is not a rectangle."""
+    return "" if count == 1 else f", rectangle {part} of {count} of one piece"
+
+
 @dataclass(frozen=True, order=True)
 class Finding:
     check: str

@@ -57,10 +57,23 @@ class Rail:
     track: int | None = None
 
 
+SWAPPED_TAP_BANDS = "swapped"
+
+
 @dataclass(frozen=True)
 class Taps:
+    """The tap cell, its pitch in a row, and the implant form of tap cells.
+
+    implants is "swapped" (nsdm and psdm swap under the taps but for a strip at each band end),
+    {layer: ((bottom, top), ...)} with bands in the bottom row's frame, or None where the tech file
+    records no form. row_shift is how far the taps of alternate rows are shifted, None where not
+    recorded.
+    """
+
     cell: str
     pitch: int
+    implants: object = None
+    row_shift: int | None = None
 
 
 @dataclass(frozen=True, eq=False)
@@ -73,9 +86,9 @@ class Tech:
     site_width: int
     site_height: int
     li1_tracks: Tracks
-    pin_layer: str
-    pin_width_rule: str
-    pin_width: int
+    pin_layer: str | None
+    pin_width_rule: str | None
+    pin_width: int | None
     layout: str
     gds: str
     lef: tuple[str, ...]
@@ -221,8 +234,42 @@ def _recorded_forms(reader, site_height):
     forms["power_clocks"] = clocks
 
     if "taps" in data:
-        forms["taps"] = Taps(reader.text("taps.cell"), nm(reader.length("taps.pitch", True)))
+        pitch = nm(reader.length("taps.pitch", True))
+        shift = None
+        if "row_shift" in reader.table("taps"):
+            shift = nm(reader.length("taps.row_shift"))
+            if shift >= pitch:
+                reader.fail(f"taps.row_shift = {um(shift)} um is not less than the pitch")
+        forms["taps"] = Taps(reader.text("taps.cell"), pitch, _tap_implants(reader, site_height), shift)
     return forms
+
+
+def _tap_implants(reader, site_height):
+    """taps.implants: "swapped", or bands of each layer as [[bottom, top], ...] in um from the row's bottom edge."""
+    if "implants" not in reader.table("taps"):
+        return None
+    value = reader.get("taps.implants")
+    if value == SWAPPED_TAP_BANDS:
+        return SWAPPED_TAP_BANDS
+    if not isinstance(value, dict) or not value:
+        reader.fail(f"taps.implants must be '{SWAPPED_TAP_BANDS}' or a table of layers with their bands")
+    implants = {}
+    for layer in value:
+        key = f"taps.implants.{layer}"
+        bands = reader.get(f"{key}.bands") if isinstance(value[layer], dict) else None
+        if (not isinstance(value[layer], dict) or set(value[layer]) != {"bands"} or not isinstance(bands, list)
+                or not bands or not all(isinstance(band, list) and len(band) == 2 and all(
+                    isinstance(end, (int, float)) and not isinstance(end, bool) for end in band) for band in bands)):
+            reader.fail(f"{key} must hold only bands = [[bottom, top], ...] in um")
+        edges = []
+        for bottom, top in bands:
+            low, high = (nm(reader.length(f"{key}.bands", value=abs(end))) * (-1 if end < 0 else 1)
+                         for end in (bottom, top))
+            if not low < high or high <= 0 or low >= site_height:
+                reader.fail(f"{key} band from {bottom} to {top} um does not run upwards across the site")
+            edges.append((low, high))
+        implants[layer] = tuple(sorted(edges))
+    return implants
 
 
 def load_tech(path=None, pdk_root=None) -> Tech:
@@ -235,6 +282,12 @@ def load_tech(path=None, pdk_root=None) -> Tech:
         if not isinstance(cut_by, dict) or not all(isinstance(value, str) for value in cut_by.values()):
             reader.fail("usher.cut_by must map a layer to the layer that cuts it")
         record = reader.text("usher.build_record") if "build_record" in reader.table("usher") else None
+        pin_layer, pin_width_rule = None, None
+        if "pins" in data:
+            pin_layer = reader.text("pins.layer")
+            pin_width_rule = reader.text("usher.pin_width_rule")
+        elif "pin_width_rule" in reader.table("usher"):
+            reader.fail("usher.pin_width_rule is set, but the tech file records no [pins] for it to apply to")
         fields = dict(
             name=reader.text("name"),
             kit=reader.text("kit"),
@@ -242,8 +295,8 @@ def load_tech(path=None, pdk_root=None) -> Tech:
             site_width=nm(reader.length("site.width", True)),
             site_height=nm(reader.length("site.height", True)),
             li1_tracks=_tracks(reader, "li1"),
-            pin_layer=reader.text("pins.layer"),
-            pin_width_rule=reader.text("usher.pin_width_rule"),
+            pin_layer=pin_layer,
+            pin_width_rule=pin_width_rule,
             layout=layout,
             gds=reader.text("usher.gds"),
             lef=reader.texts("usher.lef"),
@@ -277,7 +330,7 @@ def load_tech(path=None, pdk_root=None) -> Tech:
         layers = read_layers(root / "libs.tech" / layer_name)
         rules = read_rules(kit_decks({"kit": fields["kit"], "decks": {"klayout": data["decks"]["klayout"]}},
                                      pdk_root))
-        pin_width = nm(rules.value(fields["pin_width_rule"]))
+        pin_width = None if pin_width_rule is None else nm(rules.value(pin_width_rule))
     except (RuleError, LayerError, KeyError) as error:
         raise UsherError(f"tech file {path}: {error}") from None
     magic = None if magic_name is None else root / "libs.tech" / magic_name
@@ -285,11 +338,17 @@ def load_tech(path=None, pdk_root=None) -> Tech:
     tech = Tech(path=path, kit_root=root, pin_width=pin_width, layers=layers, rules=rules, magic=magic,
                 **fields)
     rails = [*(fields.get("rails") or {}).values(), *fields["power_clocks"].values()]
-    names = {fields["pin_layer"], *fields["metals"], "nwell", *(fields.get("implants") or {}),
+    tap_bands = fields["taps"].implants if fields.get("taps") is not None else None
+    names = {*fields["metals"], "nwell", *(fields.get("implants") or {}),
+             *(tap_bands if isinstance(tap_bands, dict) else {}), *([pin_layer] if pin_layer else []),
              *(rail.layer for rail in rails), *(name for pair in fields["connect"] for name in pair),
              *fields["cut_by"], *fields["cut_by"].values()}
     if tech.diode_threshold is not None:
         names.add(tech.diode_threshold)
     for name in sorted(names):
-        tech.layer(name)
+        try:
+            tech.layers.layer(name, "drawing")
+        except LayerError as error:
+            raise UsherError(f"tech file {path} names layer {name}, which the kit's layer table does not hold: "
+                             f"{error}") from None
     return tech

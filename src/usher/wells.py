@@ -10,7 +10,8 @@ from t12.tech.rules import RuleError, read_magic_rules
 from t12.tech.template import um
 
 from usher.lefdiff import Nets
-from usher.report import Finding, UsherError, middle, number, pieces, span
+from usher.report import Finding, UsherError, middle, number, part_of, parts, pieces, span
+from usher.tech import SWAPPED_TAP_BANDS
 
 CHECK = "wells"
 SWAPPED = ("nsdm", "psdm")
@@ -29,12 +30,24 @@ def _finding(cell, box, message):
 
 
 def _differences(cell, layer, actual, expected, form):
+    """Each rectangle of what is missing from the form and of what lies outside it."""
+    if cell.rows > 1:
+        form += f", in each of the cell's {cell.rows} rows, mirrored in turn"
     findings = []
-    for box in pieces(expected - actual):
-        findings.append(_finding(cell, box, f"{layer} is missing over {span(box)}; {form}"))
-    for box in pieces(actual - expected):
-        findings.append(_finding(cell, box, f"{layer} lies outside its recorded form over {span(box)}; {form}"))
+    for box, part, count in parts(expected - actual):
+        findings.append(_finding(cell, box, f"{layer} is missing over {span(box)}{part_of(part, count)}; {form}"))
+    for box, part, count in parts(actual - expected):
+        findings.append(_finding(cell, box, f"{layer} lies outside its recorded form over {span(box)}"
+                                            f"{part_of(part, count)}; {form}"))
     return findings
+
+
+def _rowed(cell, boxes):
+    """Boxes drawn in the bottom row's frame, placed in every row of the cell."""
+    region = db.Region()
+    for frame in cell.row_frames():
+        region += db.Region(boxes).transformed(frame)
+    return region.merged()
 
 
 # nwell
@@ -44,11 +57,12 @@ def _nwell_box(tech, box):
                   box.right + wells.extension, box.top + wells.extension)
 
 
-def _nwell(cell, box):
+def _nwell(cell):
     wells = cell.tech.wells
     form = (f"the recorded nwell runs from y {_text(wells.boundary)} um to {_text(wells.extension)} um past "
             f"the top edge and {_text(wells.extension)} um past both side edges")
-    return _differences(cell, "nwell", cell.region("nwell").merged(), db.Region(_nwell_box(cell.tech, box)), form)
+    expected = _rowed(cell, [_nwell_box(cell.tech, cell.row_box)])
+    return _differences(cell, "nwell", cell.region("nwell").merged(), expected, form)
 
 
 # implant and threshold layers
@@ -71,40 +85,67 @@ def _tap_keep(tech, bands):
         raise UsherError(error) from None
 
 
-def _tap_bands(cell, box, bands):
-    """A tap cell swaps the nsdm and psdm bands under the taps but for a strip of the wider spacing at each end."""
+def _swapped_bands(cell, box, bands):
+    """Expected boxes of nsdm and psdm under the taps, which swap but for a strip of the wider spacing at each end."""
     keep = _tap_keep(cell.tech, bands)
     first, second = bands
     other = {first: second, second: first}
-    expected = {name: db.Region() for name in bands}
+    expected = {name: [] for name in bands}
     for name, implant in bands.items():
         band = _band_box(implant, box, cell.tech.site_height)
         if band.height() < 3 * keep:
             raise UsherError(f"the {name} band from {_text(band.bottom)} to {_text(band.top)} um cannot hold two "
                              f"{_text(keep)} um strips and a swapped part")
-        expected[name].insert(db.Box(band.left, band.bottom, band.right, band.bottom + keep))
-        expected[other[name]].insert(db.Box(band.left, band.bottom + keep, band.right, band.top - keep))
-        expected[name].insert(db.Box(band.left, band.top - keep, band.right, band.top))
+        expected[name].append(db.Box(band.left, band.bottom, band.right, band.bottom + keep))
+        expected[other[name]].append(db.Box(band.left, band.bottom + keep, band.right, band.top - keep))
+        expected[name].append(db.Box(band.left, band.top - keep, band.right, band.top))
     form = f"under the taps the bands swap but for a {_text(keep)} um strip at each end"
-    findings = []
-    regions = {name: cell.region(name).merged() for name in bands}
-    for overlap in pieces(regions[first] & regions[second]):
-        findings.append(_finding(cell, overlap, f"{first} and {second} overlap over {span(overlap)}"))
-    for name in bands:
-        findings += _differences(cell, name, regions[name], expected[name].merged(), form)
-    return findings
+    return {name: (boxes, form) for name, boxes in expected.items()}
 
 
-def _bands(cell, box):
-    implants = cell.tech.implants
-    bands = {name: implant for name, implant in implants.items() if implant.form == "band"}
-    findings = []
-    if not cell.region("tap").is_empty():
+def _recorded_tap_bands(box, implants):
+    """Expected boxes of the layers whose tap-cell bands the tech file records."""
+    expected = {}
+    for name, edges in implants.items():
+        boxes = [db.Box(box.left, box.bottom + low, box.right, box.bottom + high) for low, high in edges]
+        spans = " and ".join(f"{_text(low)} to {_text(high)}" for low, high in edges)
+        expected[name] = (boxes, f"the recorded tap-cell form runs {name} from y {spans} um from side edge to "
+                                 "side edge")
+    return expected
+
+
+def _tap_forms(cell, box, bands):
+    """The tap cell's recorded forms of the layers that differ from the ordinary bands, taken out of bands."""
+    implants = cell.tech.taps.implants if cell.tech.taps is not None else None
+    if implants is None:
+        for name in SWAPPED:
+            bands.pop(name, None)
+        return {}
+    if implants == SWAPPED_TAP_BANDS:
         if not all(name in bands for name in SWAPPED):
             raise UsherError(f"tap cell {cell.name}: the tech file records no nsdm and psdm bands to swap")
-        findings += _tap_bands(cell, box, {name: bands.pop(name) for name in SWAPPED})
+        return _swapped_bands(cell, box, {name: bands.pop(name) for name in SWAPPED})
+    for name in implants:
+        bands.pop(name, None)
+    return _recorded_tap_bands(box, implants)
+
+
+def _bands(cell):
+    implants = cell.tech.implants
+    box = cell.row_box
+    bands = {name: implant for name, implant in implants.items() if implant.form == "band"}
+    forms = _tap_forms(cell, box, bands) if cell.is_tap else {}
+    findings = []
+    regions = {name: cell.region(name).merged() for name in forms}
+    if cell.is_tap and set(SWAPPED) <= set(regions):
+        first, second = SWAPPED
+        for overlap, part, count in parts(regions[first] & regions[second]):
+            findings.append(_finding(cell, overlap, f"{first} and {second} overlap over {span(overlap)}"
+                                                    f"{part_of(part, count)}"))
+    for name, (boxes, form) in forms.items():
+        findings += _differences(cell, name, regions[name], _rowed(cell, boxes), form)
     for name, implant in bands.items():
-        expected = db.Region(_band_box(implant, box, cell.tech.site_height))
+        expected = _rowed(cell, [_band_box(implant, box, cell.tech.site_height)])
         findings += _differences(cell, name, cell.region(name).merged(), expected, _band_form(implant))
     return findings
 
@@ -212,7 +253,7 @@ def check_cell(cell):
     if cell.boundary is None:
         return [Finding(CHECK, cell.name, 0, 0, "no boundary to place the recorded forms against")]
     box = cell.boundary.box
-    findings = _nwell(cell, box) + _bands(cell, box) + _insets(cell, box)
+    findings = _nwell(cell) + _bands(cell) + _insets(cell, box)
     if tech.gate_clearance is not None:
         findings += _gates(cell, box)
     if tech.diode_threshold is not None:
@@ -242,40 +283,72 @@ def _apart(first, second):
     return sorted(apart, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
 
-def _side_strips(cell, box, depth):
-    nwell = cell.region("nwell")
-    bottom, top = box.bottom - box.height(), box.top + box.height()
+def _side_strips(cell, depth):
+    """Left and right nwell strips of each row, every row brought to where the bottom row stands."""
+    box = cell.boundary.box
+    height = cell.tech.site_height
+    bottom, top = box.bottom - height, box.bottom + 2 * height
     left = db.Box(box.left - depth, bottom, box.left + depth, top)
     right = db.Box(box.right - depth, bottom, box.right + depth, top)
-    return (_strip(nwell, left, db.Vector(-box.left, -box.bottom)),
-            _strip(nwell, right, db.Vector(-box.right, -box.bottom)))
+    strips = []
+    for frame in cell.row_frames():
+        nwell = cell.region("nwell").transformed(frame.inverted())
+        strips.append((_strip(nwell, left, db.Vector(-box.left, -box.bottom)),
+                       _strip(nwell, right, db.Vector(-box.right, -box.bottom))))
+    return strips
 
 
-def _top_columns(cell, box, depth, site):
-    """The nwell along the top edge, cut into site columns, each moved to the origin."""
+def _edge_rails(tech):
+    """Names of the rails at even and odd row edges, counted from the bottom edge."""
+    names = ["the bottom row's lower rail", "the bottom row's upper rail"]
+    for rail in (tech.rails or {}).values():
+        if rail.y == 0:
+            names[0] = rail.name
+        elif rail.y == tech.site_height:
+            names[1] = rail.name
+    return names
+
+
+def _edge_columns(cell, depth, site):
+    """(edge, parity, columns) of the bottom and top edges: the nwell along the edge, cut into site columns.
+
+    Each column is moved so that the edge lies on y = 0 with the cell below it, so a bottom edge
+    is mirrored. The parity of the row edge gives its rail, so that the top edge of a two-row cell
+    meets others as the rail that it is.
+    """
+    box = cell.boundary.box
     nwell = cell.region("nwell")
-    columns = []
-    for left in range(box.left, box.right, site):
-        window = db.Box(left, box.top - depth, left + site, box.top + depth)
-        columns.append(_strip(nwell, window, db.Vector(-left, -box.top)))
-    return columns
+    edges = []
+    for edge, y, parity, flip in (("bottom", box.bottom, 0, True), ("top", box.top, cell.rows % 2, False)):
+        columns = []
+        for left in range(box.left, box.right, site):
+            window = db.Box(left, y - depth, left + site, y + depth)
+            moved = (nwell & db.Region(window)).moved(db.Vector(-left, -y))
+            if flip:
+                moved = moved.transformed(db.ICplxTrans(db.Trans.M0))
+            columns.append((left, tuple(sorted((piece.left, piece.bottom, piece.right, piece.top)
+                                               for piece in _boxes(moved)))))
+        edges.append((edge, y, parity, columns))
+    return edges
 
 
 def _continuity(cells):
-    """Every distinct pair of side strips and of top columns, each junction run once."""
+    """Every distinct pair of side strips and of edge columns on the same rail, each junction run once."""
     measured = [cell for cell in cells if cell.gds is not None and cell.boundary is not None]
     if not measured:
         return []
     tech = measured[0].tech
     depth = site = tech.site_width
-    lefts, rights, tops = {}, {}, {}
+    rails = _edge_rails(tech)
+    lefts, rights = {}, {}
+    columns = ({}, {})
     for cell in sorted(measured, key=lambda cell: cell.name):
-        box = cell.boundary.box
-        left, right = _side_strips(cell, box, depth)
-        lefts.setdefault(left, cell)
-        rights.setdefault(right, cell)
-        for column in _top_columns(cell, box, depth, site):
-            tops.setdefault(column, cell)
+        for left, right in _side_strips(cell, depth):
+            lefts.setdefault(left, cell)
+            rights.setdefault(right, cell)
+        for edge, y, parity, strips in _edge_columns(cell, depth, site):
+            for left, column in strips:
+                columns[parity].setdefault(column, (cell, edge, left, y))
 
     # side by side
     findings = []
@@ -288,16 +361,19 @@ def _continuity(cells):
                                         f"nwell does not join across the right edge when {second.name} abuts it, "
                                         f"over {span(apart[0])} of the junction"))
 
-    # across the shared top rail, under a flipped row
+    # across a shared rail, the second cell mirrored onto the first
     flip = db.ICplxTrans(db.Trans.M0)
-    for column, first in tops.items():
-        for other, second in tops.items():
-            apart = _apart(_region(column), _region(other, flip))
-            if apart:
-                box = first.boundary.box
-                findings.append(Finding(CHECK, first.name, um(box.left + middle(apart[0])[0]), um(box.top),
-                                        f"nwell does not join across the top rail under a flipped {second.name}, "
-                                        f"over {span(apart[0])} of a site column"))
+    for parity, by_column in enumerate(columns):
+        for column, (first, edge, left, y) in by_column.items():
+            for other, (second, other_edge, _, _) in by_column.items():
+                apart = _apart(_region(column), _region(other, flip))
+                if not apart:
+                    continue
+                side = "under" if edge == "top" else "over"
+                stance = "a flipped" if edge == other_edge else "an upright"
+                findings.append(Finding(CHECK, first.name, um(left + middle(apart[0])[0]), um(y),
+                                        f"nwell does not join across the {edge} rail ({rails[parity]}) {side} "
+                                        f"{stance} {second.name}, over {span(apart[0])} of a site column"))
     return findings
 
 
@@ -326,7 +402,7 @@ def _boxes(region):
 
 
 def _contacts(tap):
-    """Centres of the tap cell's licon on tap, by the diffusion kind that each one serves; a kind without is left out."""
+    """Centres of the tap cell's licon on tap by the diffusion kind that each serves; a kind without is left out."""
     box = tap.boundary.box
     on_tap = tap.region("licon1") & tap.region("tap")
     found = {}
@@ -343,39 +419,49 @@ def _contacts(tap):
     return found
 
 
-def _farthest_y(low, high, levels):
-    """Greatest distance from any y in [low, high] to the nearest of levels, and that y."""
+def _farthest(low, high, levels):
+    """Greatest distance from any value in [low, high] to the nearest of levels, and that value."""
+    levels = sorted(levels)
     candidates = [low, high] + [(a + b) / 2 for a, b in zip(levels, levels[1:]) if low <= (a + b) / 2 <= high]
-    return max((min(abs(y - level) for level in levels), y) for y in candidates)
+    return max((min(abs(value - level) for level in levels), value) for value in candidates)
 
 
-def _farthest_x(low, high, column, pitch):
-    """Greatest distance from any x in [low, high] to the nearer tap column, and that x."""
-    middle = column + pitch / 2
-    candidates = [x for x in (low, high, middle) if low <= x <= high]
-    return max((min(abs(x - column), abs(x - column - pitch)), x) for x in candidates)
+def _clear(place, width, offset, pitch, tap_width):
+    """Whether a cell from place to place + width clears every tap of a row whose first tap is at offset."""
+    return all(place + width <= tap or place >= tap + tap_width for tap in range(offset - 2 * pitch, place + width + 1,
+                                                                                 pitch))
 
 
-def _tap_distance(cell, contacts, pitch, tap_width, site):
-    """{kind: (distance, x, y)} of the cell's diffusion farthest from a tap in the row, at its worst placement.
+def _tap_distance(cell, contacts, taps, tap_width, site):
+    """{kind: (distance, x, y)} of the cell's diffusion farthest from a tap in its row, at its worst placement.
 
-    None when the cell does not fit between two taps; a kind that the cell does not draw is left out.
+    A row's taps lie every pitch, and those of alternate rows are shifted by the recorded row shift,
+    so a cell of more than one row must clear the taps of each. None when the cell fits nowhere
+    between taps; a kind that the cell does not draw is left out.
     """
     box = cell.boundary.box
-    places = range(tap_width, pitch - box.width() + 1, site)
+    pitch = taps.pitch
+    offsets = [(row % 2) * (taps.row_shift or 0) for row in range(cell.rows)]
+    places = [place for place in range(0, pitch, site)
+              if all(_clear(place, box.width(), offset, pitch, tap_width) for offset in offsets)]
     if not places:
         return None
     worst = {}
     for kind, (_, implant, _) in LATCHUP.items():
         column, levels = contacts[kind]
-        for piece in _boxes(cell.region("diff") & cell.region(implant)):
-            low, high = piece.left - box.left, piece.right - box.left
-            distance_y, y = _farthest_y(piece.bottom - box.bottom, piece.top - box.bottom, levels)
-            for place in places:
-                distance_x, x = _farthest_x(place + low, place + high, column, pitch)
-                candidate = (max(distance_x, distance_y), x - place, y)
-                if kind not in worst or candidate > worst[kind]:
-                    worst[kind] = candidate
+        for frame, offset in zip(cell.row_frames(), offsets):
+            row = db.Region(cell.row_box).transformed(frame)
+            local = (cell.region("diff") & cell.region(implant) & row).transformed(frame.inverted())
+            for piece in _boxes(local):
+                low, high = piece.left - box.left, piece.right - box.left
+                distance_y, y = _farthest(piece.bottom - box.bottom, piece.top - box.bottom, levels)
+                y = frame.disp.y - 2 * box.bottom - y if frame.is_mirror() else frame.disp.y + y
+                for place in places:
+                    columns = [offset + column + step * pitch for step in range(-1, 3)]
+                    distance_x, x = _farthest(place + low, place + high, columns)
+                    candidate = (max(distance_x, distance_y), x - place, y)
+                    if kind not in worst or candidate > worst[kind]:
+                        worst[kind] = candidate
     return worst
 
 
@@ -401,7 +487,11 @@ def _tap_findings(library, cells):
     tech = library.tech
     taps = tech.need("taps", CHECK)
     rules = latchup(tech.magic)
-    tap = library.cell(taps.cell)
+    try:
+        tap = library.cell(taps.cell)
+    except UsherError as error:
+        raise UsherError(f"usher wells needs the library's tap cell {taps.cell}, which tech file {tech.path} names, "
+                         f"to measure tap distance: {error}") from None
     if tap.gds is None or tap.boundary is None:
         raise UsherError(f"tap cell {taps.cell} has no layout or no boundary")
     contacts = _contacts(tap)
@@ -419,11 +509,13 @@ def _tap_findings(library, cells):
         for piece in pieces(bare)[:1]:
             findings.append(_finding(cell, piece, f"diff {span(piece)} lies under neither nsdm nor psdm, so no "
                                                   "latchup rule applies to it"))
-        worst = _tap_distance(cell, contacts, taps.pitch, tap_width, tech.site_width)
+        worst = _tap_distance(cell, contacts, taps, tap_width, tech.site_width)
         if worst is None:
+            shifted = (f" in each of its {cell.rows} rows, alternate rows shifted by {_text(taps.row_shift)} um"
+                       if cell.rows > 1 and taps.row_shift else "")
             findings.append(Finding(CHECK, cell.name, um(box.right), um(box.bottom),
                                     f"a cell {_text(box.width())} um wide does not fit between taps "
-                                    f"{_text(taps.pitch)} um apart"))
+                                    f"{_text(taps.pitch)} um apart{shifted}"))
             continue
         for kind, (distance, x, y) in worst.items():
             rule = LATCHUP[kind][0]
@@ -459,4 +551,13 @@ def check_library(library):
     if tech.diode_threshold is None:
         notes.append("wells: the tech file records no threshold layer for clamp diodes, so diode-connected "
                      "gates were not checked")
+    if tech.taps.row_shift is None and any(cell.gds is not None and cell.boundary is not None and cell.rows > 1
+                                           for cell in library.cells):
+        notes.append("wells: the tech file records no shift of the taps between rows, so every row of a cell of "
+                     "more than one row was measured against taps at the same places")
+    if tech.taps.implants is None:
+        tapped = sorted(cell.name for cell in library.cells if cell.is_tap and cell.gds is not None)
+        if tapped:
+            notes.append(f"wells: the tech file records no implant form for tap cells, so the nsdm and psdm of "
+                         f"{len(tapped)} tap cells were not checked: {', '.join(tapped)}")
     return findings, notes

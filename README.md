@@ -16,7 +16,7 @@ is routed, whether standard cells abut, connect and abstract cleanly.
 | src/t12/characterise/ | the ngspice characteriser that the Liberty files come from (doc/characterisation.rst) |
 | src/t12/adiabatic.py | the adiabatic-mode bench of a QSERL cell, which signoff runs as a command, with the kit's matching cell beside it (doc/adiabatic.rst) |
 | src/usher/ | the usher QA kit, one module a command |
-| tech/sky130_fd_sc_hd.toml | how usher reads the kit's sky130_fd_sc_hd library |
+| tech/sky130_fd_sc_hd.toml, tech/sky130_fd_sc_hdll.toml | how usher reads the kit's sky130_fd_sc_hd and sky130_fd_sc_hdll libraries |
 | lib/t12/CELL/ | one folder a cell: CDL schematic, generator, LEF and Verilog (GDS is built there, never committed) |
 | lib/t12/ | the site LEF, one Liberty file a corner, and cells.toml with each cell's function and table index |
 | benches/ | ngspice decks and the scripts that run them, such as the QSERL sizing study in benches/sizing/ |
@@ -50,8 +50,9 @@ with the change.
 
 ## usher
 
-usher reads a library through a tech file: tech/t12.toml for t12 (a folder a cell) and
-tech/sky130_fd_sc_hd.toml for the kit's library under `$PDK_ROOT` (merged GDS and LEF).
+usher reads a library through a tech file: tech/t12.toml for t12 (a folder a cell), and
+tech/sky130_fd_sc_hd.toml and tech/sky130_fd_sc_hdll.toml for the kit's libraries under `$PDK_ROOT`
+(merged GDS and LEF, whose cells are the LEF macros). Without `--tech` usher uses tech/t12.toml.
 
 ```
 usher grid lib/t12                       # grid, widths in whole sites, pins on tracks
@@ -60,6 +61,8 @@ usher wells lib/t12                      # nwell and implant forms, wells across
 usher rails lib/t12                      # supply rails on the edges, PC and PCB on their own met2 tracks
 usher all lib/t12 --report out/qa.txt    # every command, with a JSON copy beside the text
 usher grid $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd --tech tech/sky130_fd_sc_hd.toml --cell sky130_fd_sc_hd__inv_1
+usher all $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd --tech tech/sky130_fd_sc_hd.toml --report out/hd.txt
+usher all $PDK_ROOT/sky130_fd_sc_hdll --tech tech/sky130_fd_sc_hdll.toml --report out/hdll.txt
 ```
 
 Each finding is one line, the check, the cell, a point in um and the message:
