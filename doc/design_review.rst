@@ -341,9 +341,8 @@ Findings at the review after the sixth landing
 The review after usher wells and rails, the repairs and the adiabatic bench had landed planted 40
 random faults in copies of lib/t12, read sampled kit findings against the kit's GDS and LEF, ran
 usher on sky130_fd_sc_hdll and studied what limits qserl_inv_1's ramp time. It found F6 to F12.
-The rows below are those whose parts have landed. F6 to F8 belong to usher on the kit's libraries,
-F10 stays with the locked row ``t12:spec:qserl_inv_1_function_T2p5``, and F12 with
-``t12:spec:qserl_inv_1_chain_*``.
+The rows below are those whose parts have landed. F10 stays with the locked row
+``t12:spec:qserl_inv_1_function_T2p5``, and F12 with ``t12:spec:qserl_inv_1_chain_*``.
 
 .. list-table::
    :header-rows: 1
@@ -354,6 +353,59 @@ F10 stays with the locked row ``t12:spec:qserl_inv_1_function_T2p5``, and F12 wi
      - Severity
      - Fix, or rule for the part
      - Covered by
+   * - F6
+     - usher all on sky130_fd_sc_hd: of 30 findings drawn at random (seed 4411) every point was
+       where usher said, but 19 held the kit to a convention that it never had. 12 grid findings
+       held its pins to t12's li1 tracks, and 7 came from the two-row isowell cells measured
+       against the 236/0 box of their bottom row. Three of 13 wells boxes were larger than the
+       missing piece, an L-shaped piece printed as its bounding box.
+     - high
+     - A check holds a library only to what its own tech file records, and says in one note line
+       what it records nothing for. The kit's tech files record no pin tracks (grid prints the
+       note) and the tap-cell implants that the kit's own one-row tap cells draw
+       (``taps.implants``). A piece that is not a rectangle is reported as its rectangles, each at
+       its own middle.
+     - The kit reports' sampled tables at d290b0b: hd, seed 4411, 24 true, 6 held to a form that
+       the isowell tap cells do not mean, none false; hdll, seed 4412, 20 true. In
+       ``tests/test_usher_library.py``: ``test_no_pin_tracks``,
+       ``test_no_pin_tracks_off_track_pin``, ``test_garbled_pins``, ``test_tap_form_table``,
+       ``test_garbled_tap_form``, ``test_tap_band_at_the_grid``, ``test_tap_band_off_the_grid``,
+       ``test_tap_form_not_recorded`` and ``test_welltap_class_takes_the_tap_form``. The template
+       cases ``nwell_l_shaped_missing`` and ``nwell_l_shaped_extra`` with
+       ``test_l_shaped_piece_is_its_rectangles`` of ``tests/test_usher_rows.py``, and
+       ``test_readme_kit_command`` of ``tests/test_usher_kit.py`` on both kit libraries.
+   * - F7
+     - usher on sky130_fd_sc_hdll, with a tech file written from the hd one: 2,680 of 2,985
+       findings came from two top-level GDS layouts that are not cells, a 2,064 um gallery of 657
+       instances (sky130_fd_sc_hdll__tap) and sky130_fd_sc_hdll__muxb.
+     - high
+     - A merged library's cells are its LEF macros of class CORE or ENDCAP. Other top-level layouts
+       are left out and named in one note line, and a macro without a layout is a finding of the
+       library, reported once. tech/sky130_fd_sc_hdll.toml records the library's own site,
+       tracks, forms and tap pitch, each with its source.
+     - In ``tests/test_usher_library.py``: ``test_merged_cells_are_the_cell_macros`` (a gallery
+       layout, a BLOCK macro and a macro without layout), ``test_merged_without_ghost``,
+       ``test_merged_one_cell``, ``test_merged_gallery_is_no_cell`` and
+       ``test_ghost_reported_once``. ``test_layout_without_macro_left_out`` and
+       ``test_readme_kit_command`` of ``tests/test_usher_kit.py`` on the kit's own files. The hdll
+       kit report: 350 findings, none from a gallery.
+   * - F8
+     - Two-row cells were held to a one-row form, and a junction against muxb16to1_1's top edge,
+       a VGND rail, was checked as VPWR.
+     - medium
+     - A cell's boundary is the first source that covers the whole cell (81/4 for the isowell
+       cells), and it is as many rows tall as it holds site heights. Forms, rails and tap
+       distance are taken row by row, each row mirrored from the one below, and a junction across
+       a rail pairs edges on the same rail. Taps of alternate rows are shifted by
+       ``taps.row_shift``, and a taller cell must clear the taps of each of its rows.
+     - The cases of ``tests/test_usher_rows.py`` on a two-row cell built from inv_1 (``clean``,
+       ``nwell_upper_short``, ``psdm_upper_cut``, ``pcb_upper_short``, ``nwell_on_top_edge``,
+       ``tap_distance_narrow`` and ``tap_distance_wide``), with ``test_edge_rails``,
+       ``test_top_edge_is_a_ground_rail`` and ``test_upper_row_finding_lies_in_upper_row``.
+       ``test_two_row_boundary`` of ``tests/test_usher_kit.py`` on the kit's isowell cell.
+       ``test_taller_cell_clears_the_taps_of_each_row`` and
+       ``test_row_shift_moves_the_upper_row_taps`` of ``tests/test_usher_wells.py``, checked
+       against a hand calculation.
    * - F9
      - A draw of 40 random faults over copies of lib/t12 caught 37 at the fault's point. The tap
        cell with both p-tap contacts removed was reported at its corner (0, 0), 0.75 um or more

@@ -1,5 +1,9 @@
 # usher grid and lefdiff on the kit's sky130_fd_sc_hd library
 
+This report describes the run at 31a159d, before usher read each library by its own tech file's
+conventions. The report "usher on the kit's sky130_fd_sc_hd library" gives the run at d290b0b, with
+the counts and the sampled findings that hold now.
+
 `usher all` reports 233 findings in 121 of the 446 cells of the kit's sky130_fd_sc_hd library,
 205 from grid and 28 from lefdiff. We read every kind against the kit's LEF text and GDS, and all
 of them read as true as stated.

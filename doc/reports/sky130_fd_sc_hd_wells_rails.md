@@ -1,5 +1,9 @@
 # usher wells and rails on the kit's sky130_fd_sc_hd library
 
+This report describes the run at fce878f, before usher read each library by its own tech file's
+conventions. The report "usher on the kit's sky130_fd_sc_hd library" gives the run at d290b0b, with
+the counts and the sampled findings that hold now.
+
 `usher all` reports 419 wells findings in 154 of the 446 cells of the kit's sky130_fd_sc_hd library
 and no rails findings. Every kind was read against the kit's GDS by separate scripts. Nine of the
 ten wells kinds read as true as stated. Four of those hold the kit's tap cells to a tap form that
