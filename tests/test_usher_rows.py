@@ -9,7 +9,7 @@ import pytest
 
 import usher_probe as probe
 from test_usher_template import CASES as TEMPLATE_CASES
-from test_usher_template import CELLS, LIBRARY, apply_edits, edited_library, meets
+from test_usher_template import CELLS, LIBRARY, apply_edits, edited_library, judge
 from usher import wells
 from usher.library import open_library
 from usher.tech import load_tech
@@ -94,13 +94,7 @@ def _load(name):
 @pytest.mark.parametrize("case_file", CASE_FILES, ids=[path.stem for path in CASE_FILES])
 def test_case(case_file, tmp_path, capfd):
     case = tomllib.loads(case_file.read_text())
-    results = run_case(case, tmp_path, capfd)
-    if "miss" in case:
-        assert not meets(case, results), f"{case_file.stem} now meets its expectation, so it must come off the " \
-                                         "list of misses"
-    else:
-        assert meets(case, results), "\n".join(f"exit {result.status}: {result.out} {result.notes} {result.err}"
-                                               for result in results)
+    judge(case, case_file.stem, run_case(case, tmp_path, capfd))
 
 
 def _parse(line):

@@ -119,16 +119,19 @@ def meets(case, results):
             and found == case["findings"] and notes == case.get("notes", notes))
 
 
-@pytest.mark.parametrize("case_file", CASE_FILES, ids=[path.stem for path in CASE_FILES])
-def test_case(case_file, tmp_path, capfd):
-    case = tomllib.loads(case_file.read_text())
-    results = run(case, tmp_path, capfd)
+def judge(case, name, results):
+    """A listed miss must still miss; any other case must meet its expectation."""
     if "miss" in case:
-        assert not meets(case, results), f"{case_file.stem} now meets its expectation, so it must come off the " \
-                                         "list of misses"
+        assert not meets(case, results), f"{name} now meets its expectation, so it must come off the list of misses"
     else:
         assert meets(case, results), "\n".join(f"exit {result.status}: {result.out} {result.notes} {result.err}"
                                                for result in results)
+
+
+@pytest.mark.parametrize("case_file", CASE_FILES, ids=[path.stem for path in CASE_FILES])
+def test_case(case_file, tmp_path, capfd):
+    case = tomllib.loads(case_file.read_text())
+    judge(case, case_file.stem, run(case, tmp_path, capfd))
 
 
 def _tech_copy(folder, old, new):
