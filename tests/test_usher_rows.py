@@ -9,7 +9,7 @@ import pytest
 
 import usher_probe as probe
 from test_usher_template import CASES as TEMPLATE_CASES
-from test_usher_template import CELLS, LIBRARY, apply_edits, edited_library, judge
+from test_usher_template import CELLS, LIBRARY, apply_edits, edited_library, judge, tech_copy
 from usher import wells
 from usher.library import open_library
 from usher.tech import load_tech
@@ -63,14 +63,6 @@ def two_row_library(folder):
     return library
 
 
-def _tech_copy(folder, old, new):
-    text = probe.TECH.read_text()
-    assert text.count(old) == 1, old
-    path = folder / "t12.toml"
-    path.write_text(text.replace(old, new))
-    return path
-
-
 def run_case(case, folder, capfd):
     """Each of the case's commands on the two-row library with the case's edits."""
     library = two_row_library(folder)
@@ -78,7 +70,7 @@ def run_case(case, folder, capfd):
     apply_edits(case["edit"], library / name / f"{name}.gds")
     options = [word for cell in case.get("cells", []) for word in ("--cell", cell)]
     if "tech" in case:
-        options += ["--tech", _tech_copy(folder, *case["tech"])]
+        options += ["--tech", tech_copy(folder, *case["tech"])]
     commands = case["command"] if isinstance(case["command"], list) else [case["command"]]
     results = []
     for command in commands:

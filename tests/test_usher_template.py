@@ -134,7 +134,7 @@ def test_case(case_file, tmp_path, capfd):
     judge(case, case_file.stem, run(case, tmp_path, capfd))
 
 
-def _tech_copy(folder, old, new):
+def tech_copy(folder, old, new):
     """tech/t12.toml in folder, with one line of it replaced."""
     text = probe.TECH.read_text()
     assert text.count(old) == 1, old
@@ -146,7 +146,7 @@ def _tech_copy(folder, old, new):
 @pytest.mark.parametrize("top", [1.135, 1.14])
 def test_tap_band_holds_its_strips(top, tmp_path, capfd):
     # two kept 0.38 um strips of nsdm and a swapped part as high need 1.14 um of band
-    tech = _tech_copy(tmp_path, 'top = "well"', f"top = {top}")
+    tech = tech_copy(tmp_path, 'top = "well"', f"top = {top}")
     result = probe.run(capfd, tmp_path, "wells", LIBRARY, "--tech", tech)
     if top < 1.14:
         assert (result.status, result.out, len(result.err)) == (2, [], 1)
@@ -164,7 +164,7 @@ def test_missing_layer_entry(tmp_path, capfd):
                 parent.remove(entry)
     layers = tmp_path / "no_lvtn.lyp"
     tree.write(layers)
-    tech = _tech_copy(tmp_path, 'layers = "klayout/tech/sky130A.lyp"', f'layers = "{layers}"')
+    tech = tech_copy(tmp_path, 'layers = "klayout/tech/sky130A.lyp"', f'layers = "{layers}"')
 
     result = probe.run(capfd, tmp_path, "wells", LIBRARY, "--tech", tech)
     assert (result.status, result.out, len(result.err)) == (2, [], 1)
@@ -252,7 +252,7 @@ def test_diode_threshold_checked_on_built_library(tmp_path, capfd):
 def test_no_diode_threshold(tmp_path, capfd):
     case = tomllib.loads((CASES / "qserl_diode_lvtn_removed.toml").read_text())
     library = edited_library(case, tmp_path)
-    tech = _tech_copy(tmp_path, 'diode_threshold = "lvtn"\n', "")
+    tech = tech_copy(tmp_path, 'diode_threshold = "lvtn"\n', "")
     result = probe.run(capfd, tmp_path, "wells", library, "--tech", tech)
     assert (result.status, result.out, result.notes, result.err) == (0, [], [TAP_NOTE, DIODE_NOTE], [])
 
@@ -263,7 +263,7 @@ def test_no_diode_threshold(tmp_path, capfd):
     ('cut_by = {diff = "poly"}', "cut_by = {}", "diode_threshold needs"),
 ])
 def test_diode_threshold_unusable(old, new, says, tmp_path, capfd):
-    tech = _tech_copy(tmp_path, old, new)
+    tech = tech_copy(tmp_path, old, new)
     result = probe.run(capfd, tmp_path, "wells", LIBRARY, "--tech", tech)
     assert (result.status, result.out, len(result.err)) == (2, [], 1)
     assert result.err[0].startswith("usher: error:") and says in result.err[0], result.err
