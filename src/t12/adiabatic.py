@@ -34,6 +34,7 @@ STEPS_A_PHASE = 50
 BALANCE_LIMIT = 0.05
 DRIVER = "qserl_inv_1"
 REFERENCE_VDD = 1.8
+CHAIN_STAGES = 6
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
 
@@ -301,6 +302,7 @@ class Group:
     wells: list = field(default_factory=list)
     inputs: list = field(default_factory=list)
     outputs: dict = field(default_factory=dict)
+    delay: float = 0.0
 
 
 @dataclass
@@ -312,8 +314,8 @@ class Deck:
     flat: Flat | None = None
 
 
-def pulse(low, high, phase):
-    return f"PULSE({low:.6g} {high:.6g} 0 {phase:.6g} {phase:.6g} {phase:.6g} {4 * phase:.6g})"
+def pulse(low, high, phase, delay=0.0):
+    return f"PULSE({low:.6g} {high:.6g} {delay:.6g} {phase:.6g} {phase:.6g} {phase:.6g} {4 * phase:.6g})"
 
 
 def pwl(levels, bits, phase):
@@ -419,12 +421,17 @@ def build_deck(part, sequence, phase, vdd, header, levels, driver=None, referenc
         probes += [f"v({net})" for net in group.outputs.values()]
         probes += [f"v({net})" for source, net in group.inputs if source is None]
     if flat is not None:
-        nodes = sorted(({net for _, net in flat.probes} | {net for a, b, _ in flat.capacitors for net in (a, b)}) - {"0"})
+        nets = {net for _, net in flat.probes} | {net for a, b, _ in flat.capacitors for net in (a, b)}
+        nodes = sorted(nets - {"0"})
         probes += [f"v({net})" for net in nodes] + [f"i({source})" for source, _ in flat.probes]
     probes = list(dict.fromkeys(probes))
 
     stop = len(sequence) * 4 * phase
-    lines += [
+    return Deck("\n".join(transient(lines, phase, stop, probes)) + "\n", probes, groups, stop, flat)
+
+
+def transient(lines, phase, stop, probes):
+    return lines + [
         ".option method=gear reltol=1e-4 chgtol=1e-16",
         ".control",
         "set num_threads=1",
@@ -436,7 +443,65 @@ def build_deck(part, sequence, phase, vdd, header, levels, driver=None, referenc
         ".endc",
         ".end",
     ]
-    return Deck("\n".join(lines) + "\n", probes, groups, stop, flat)
+
+
+def chain_deck(part, sequence, phase, vdd, header, reference=None):
+    """Copies of a cell of one input in a row, the first driven from the rails: one chain with each
+    stage's clocks a phase after those of the stage before, one with every stage on one clock pair,
+    and beside them, where given, as many of the kit's cells from the rails."""
+    if len(part.inputs) != 1 or len(part.outputs) != 1:
+        raise BenchError(f"{part.name} has {len(part.inputs)} inputs and {len(part.outputs)} outputs, "
+                         "and a chain is built of cells with one of each")
+    lines = [f"* {part.name} chain of {CHAIN_STAGES}, T = {phase * 1e9:g} ns, from the rails", *header,
+             f".include {part.netlist}"]
+    if reference is not None and reference.netlist != part.netlist:
+        lines.append(f".include {reference.netlist}")
+    rails = pwl({0: 0.0, 1: vdd}, [vector & 1 for vector in sequence.vectors], phase)
+    groups, probes = {}, []
+
+    def source(name, net, wave):
+        lines.append(f"v{name} {net} 0 {wave}")
+        probes.extend([f"v({net})", f"i(v{name})"])
+        return (f"v{name}", net)
+
+    chains = [("phases", part, phase), ("pair", part, 0.0)]
+    if reference is not None:
+        chains.append(("kit", reference, 0.0))
+    for way, cell, step in chains:
+        into = f"a_{way}"
+        source(f"in_{way}", into, rails)
+        kit = Group()
+        for stage in range(CHAIN_STAGES):
+            name = f"{way}{stage}"
+            group = kit if way == "kit" else Group(delay=stage * step)
+
+            # every stage has its own wells, so that its energy is read in its own frame
+            nets = {"VGND": "0", "VNB": "0", cell.inputs[0]: into}
+            for port in ("VPWR", "VPB"):
+                nets[port] = f"{port.lower()}_{name}"
+                group.supplies.append(source(f"{port.lower()}_{name}", nets[port], f"{vdd:.6g}"))
+            if way != "kit":
+                clocks = name if step else way
+                nets["PC"], nets["PCB"] = f"pc_{clocks}", f"pcb_{clocks}"
+                if step or not stage:
+                    group.supplies += [source(f"pc_{clocks}", nets["PC"], pulse(0, vdd, phase, stage * step)),
+                                       source(f"pcb_{clocks}", nets["PCB"], pulse(vdd, 0, phase, stage * step))]
+
+            out = cell.outputs[0]
+            nets[out] = f"y_{name}"
+            lines.append(f"cload_{name} {nets[out]} 0 {LOAD_F:.6g}")
+            lines.append(f"x{name} {' '.join(nets[port] for port in cell.ports)} {cell.name}")
+            probes.append(f"v({nets[out]})")
+            if way != "kit":
+                group.outputs[out] = nets[out]
+                groups[name] = group
+            into = nets[out]
+        if way == "kit":
+            groups["kit"] = kit
+
+    probes = list(dict.fromkeys(probes))
+    stop = (len(sequence) * 4 + CHAIN_STAGES - 1) * phase
+    return Deck("\n".join(transient(lines, phase, stop, probes)) + "\n", probes, groups, stop)
 
 
 # one run
@@ -504,20 +569,27 @@ def extremes(time, volts, start, stop):
     return float(window.min()), float(window.max())
 
 
-def score(time, outputs, part, sequence, phase, vdd):
+def expected(part, pin, vector, depth=1):
+    """The value of pin at the end of depth copies of a cell of one input in a row."""
+    for _ in range(depth - 1):
+        vector = part.expected(pin, vector)
+    return part.expected(pin, vector)
+
+
+def score(time, outputs, part, sequence, phase, vdd, delay=0.0, depth=1):
     """Errors and worst held levels over whole cycles, in fractions of vdd, for outputs {pin: volts}.
 
     A held output is one whose value equals that of the cycle before. A changing output is not
     scored; its worst level from the end of the PC rise to the end of its cycle is kept beside
-    the score."""
+    the score. The cycles of a stage depth deep in a chain begin delay after those of the first."""
     cycle = 4 * phase
     errors = 0
     highs, lows, change_highs, change_lows = [], [], [], []
     for pin, volts in outputs.items():
         for index in range(WARMUP_CYCLES, len(sequence)):
-            value = part.expected(pin, sequence.vectors[index])
-            before = part.expected(pin, sequence.vectors[index - 1])
-            start = index * cycle
+            value = expected(part, pin, sequence.vectors[index], depth)
+            before = expected(part, pin, sequence.vectors[index - 1], depth)
+            start = index * cycle + delay
             if value != before:
                 low, high = extremes(time, volts, start + phase, start + cycle)
                 (change_highs if value else change_lows).append(low / vdd if value else high / vdd)
@@ -543,9 +615,10 @@ def energy_window(sequence, phase):
     return start, stop, len(sequence) - sequence.energy_from
 
 
-def group_energy(columns, sources, sequence, phase):
+def group_energy(columns, sources, sequence, phase, delay=0.0):
     start, stop, cycles = energy_window(sequence, phase)
-    return sum(delivered(columns["time"], columns[f"v({net})"], columns[f"i({source})"], start, stop)
+    time = columns["time"]
+    return sum(delivered(time, columns[f"v({net})"], columns[f"i({source})"], start + delay, stop + delay)
                for source, net in sources) / cycles
 
 
@@ -647,6 +720,54 @@ def kit_point(task):
     return group_energy(columns, deck.groups["kit"].supplies, sequence, phase)
 
 
+@dataclass
+class Chain:
+    phase_ns: float
+    stages: list
+    pair: list
+    energy: float
+    kit_energy: float | None = None
+
+    @property
+    def errors(self):
+        return sum(stage.errors for stage in self.stages)
+
+    @property
+    def depth(self):
+        return pair_depth(self.pair)
+
+
+def pair_depth(scores):
+    """Stages from the first that hold with no wrong held output."""
+    depth = 0
+    for stage in scores:
+        if stage.errors:
+            break
+        depth += 1
+    return depth
+
+
+def chain_point(task):
+    part, reference, sequence, phase_ns, vdd, header, folder = task
+    phase = phase_ns * 1e-9
+    deck = chain_deck(part, sequence, phase, vdd, header, reference)
+    columns = simulate(deck, folder)
+
+    def stages(way):
+        return [deck.groups[f"{way}{stage}"] for stage in range(CHAIN_STAGES)]
+
+    def scores(way):
+        return [score(columns["time"], {pin: columns[f"v({net})"] for pin, net in group.outputs.items()},
+                      part, sequence, phase, vdd, group.delay, depth)
+                for depth, group in enumerate(stages(way), 1)]
+
+    energy = sum(group_energy(columns, group.supplies, sequence, phase, group.delay) for group in stages("phases"))
+    chain = Chain(phase_ns, scores("phases"), scores("pair"), energy)
+    if "kit" in deck.groups:
+        chain.kit_energy = group_energy(columns, deck.groups["kit"].supplies, sequence, phase)
+    return chain
+
+
 def check_balance(point):
     if point.balance is None:
         return
@@ -663,7 +784,7 @@ def saving(energy, kit_energy):
     return 100 * (1 - energy / kit_energy)
 
 
-def figures(points, reference):
+def figures(points, reference, chains=()):
     """The printed figures, in fJ a cycle and % of vdd."""
     lines = []
     for point in points:
@@ -704,6 +825,25 @@ def figures(points, reference):
         lines += [("least_t_ns_driven", least.phase_ns), ("least_energy_fj_driven", least.driven_energy * 1e15)]
         if least.kit_energy is not None:
             lines.append(("least_saving_pct_driven", saving(least.driven_energy, least.kit_energy)))
+    return lines + chain_figures(chains)
+
+
+def chain_figures(chains):
+    lines = []
+    for chain in chains:
+        suffix = f"T{tag(chain.phase_ns)}"
+        lines += [(f"chain_errors_{suffix}", chain.errors),
+                  (f"chain_pair_depth_{suffix}", chain.depth),
+                  (f"chain_high_min_pct_{suffix}", 100 * min(stage.high_min for stage in chain.stages)),
+                  (f"chain_low_max_pct_{suffix}", 100 * max(stage.low_max for stage in chain.stages)),
+                  (f"chain_energy_fj_{suffix}", chain.energy * 1e15)]
+        if chain.kit_energy is not None:
+            lines.append((f"chain_kit_energy_fj_{suffix}", chain.kit_energy * 1e15))
+            if chain.errors == 0:
+                lines.append((f"chain_saving_pct_{suffix}", saving(chain.energy, chain.kit_energy)))
+    working = [chain for chain in chains if chain.errors == 0]
+    if working:
+        lines.append(("chain_least_t_ns", min(chain.phase_ns for chain in working)))
     return lines
 
 
@@ -779,17 +919,25 @@ def main(argv=None):
         tasks = [(part, driver, reference, sequence, phase, vdd, header, folder / f"T{tag(phase)}",
                   arguments.runs, phase == BALANCE_NS and corner == arguments.reference_at)
                  for phase in phases]
-        with ProcessPoolExecutor(max_workers=arguments.jobs or workers(len(tasks))) as pool:
-            points = list(pool.map(run_point, tasks))
+        chained = len(part.inputs) == 1 and len(part.outputs) == 1
+        chain_tasks = [(part, reference, sequence, phase, vdd, header, folder / f"T{tag(phase)}" / "chain")
+                       for phase in phases if chained]
+        with ProcessPoolExecutor(max_workers=arguments.jobs or workers(len(tasks) + len(chain_tasks))) as pool:
+            point_runs = [pool.submit(run_point, task) for task in tasks]
+            chain_runs = [pool.submit(chain_point, task) for task in chain_tasks]
+            points = [run.result() for run in point_runs]
+            chains = [run.result() for run in chain_runs]
         for point in points:
             check_balance(point)
     except BenchError as error:
         print(f"adiabatic: error: {error}", file=sys.stderr)
         return 1
 
+    kit = reference.name if reference else "none at this corner"
     print(f"# {part.name} at {corner}, {len(sequence)} cycles a run, energy over the last "
-          f"{len(sequence) - sequence.energy_from}; kit cell: {reference.name if reference else 'none at this corner'}")
-    for name, value in figures(points, reference):
+          f"{len(sequence) - sequence.energy_from}; kit cell: {kit}; "
+          + (f"chain of {CHAIN_STAGES}" if chained else "no chain, the cell has more than one input or output"))
+    for name, value in figures(points, reference, chains):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
