@@ -6,7 +6,7 @@ import pytest
 
 from t12.adiabatic import (
     CHAIN_STAGES, BenchError, Chain, Part, Score, Sequence, chain_deck, chain_figures, chain_point, pair_depth,
-    read_waves, score,
+    read_waves, score, stage_levels,
 )
 from t12.function import parse_function
 from test_adiabatic import PHASE, VDD, VECTORS, inverter, wave
@@ -217,3 +217,7 @@ def test_a_chain_of_a_cell_with_two_inputs_is_refused(tmp_path):
                 {"Y": parse_function("!(A&B)", ["A", "B"])})
     with pytest.raises(BenchError, match="one of each"):
         chain_deck(nand, Sequence.of(nand.inputs), 2e-9, VDD, [])
+
+
+def test_stage_levels_read_as_held_1_held_0_and_errors():
+    assert stage_levels(Score(2, 0.8456, 0.3012, math.nan, math.nan)) == "84.6 / 30.1 (2)"

@@ -939,7 +939,15 @@ def main(argv=None):
           + (f"chain of {CHAIN_STAGES}" if chained else "no chain, the cell has more than one input or output"))
     for name, value in figures(points, reference, chains):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for chain in chains:
+        for way, stages in (("successive phases", chain.stages), ("one pair", chain.pair)):
+            print(f"# chain at T = {chain.phase_ns:g} ns on {way}, held 1 / held 0 (% of vdd) and errors, stage by "
+                  "stage: " + ", ".join(stage_levels(stage) for stage in stages))
     return 0
+
+
+def stage_levels(stage):
+    return f"{100 * stage.high_min:.1f} / {100 * stage.low_max:.1f} ({stage.errors})"
 
 
 def reference_vdd(vdd, corner):
