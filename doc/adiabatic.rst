@@ -7,6 +7,38 @@ from PC as PC rises and discharges into PCB as PCB falls, so part of its charge 
 clocks. This page describes the bench that signoff runs on each QSERL cell in this mode, and what it
 measured on qserl_inv_1.
 
+Cascading QSERL cells
+---------------------
+
+A QSERL stage evaluates while its PC rises and holds its output while PC is high, so the stage that
+it drives has to evaluate later. Successive stages therefore take successive clock phases. Four
+PC/PCB pairs are used, each one phase T after the pair before, as in a four-phase pipeline, and the
+fifth stage of a chain is back on the first pair one cycle later. On this clocking every stage's
+input has settled before its own PC starts to rise.
+
+When every stage is on one pair, each stage evaluates in the same ramp, a little later than the
+stage that drives it, and only the first few stages hold their levels. The chain of six in the bench
+measures both ways. From the run of ``signoff run signoff/t12.toml --only spec`` at commit d485bc7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least T of the chain on successive phases
+     - Stages that hold on one pair, T = 5 / 12.5 / 25 / 250 ns
+   * - tt, 1.8 V, 25 C
+     - 5 ns
+     - 2 / 4 / 6 / 6
+   * - ss, 1.6 V, 100 C
+     - 12.5 ns
+     - 1 / 3 / 5 / 6
+
+The sweep's points are 0.25, 0.5, 1, 2.5, 5, 12.5, 25 and 250 ns, so a least T of 5 ns means that
+the chain holds at 5 ns and fails at 2.5 ns. At 5 ns and tt the levels sink along the chain, and a
+chain longer than six was not run there. A block that must work at both corners is clocked at
+T = 12.5 ns or more, on four pairs a phase apart. The Liberty files describe static mode only and
+hold nothing of adiabatic timing.
+
 The bench
 ---------
 
@@ -88,6 +120,46 @@ input edge. The kit's cell switches at that edge, and the QSERL cell only on the
 so both are measured over the same moves of the input and the window starts and ends in the same
 state. The energy that the input sources deliver is not counted. In a chain it comes from the
 previous cell's clocks.
+
+The chain of six
+~~~~~~~~~~~~~~~~
+
+For a cell of one input and one output the bench also runs, at every T, six copies of the extracted
+cell in a row in one ngspice run, with 10 fF on each output. The first stage's input is driven from
+the rails with the bench's sequence. In one chain stage k (counted from 0) has its PC and PCB
+delayed by kT, and in the other every stage is on one pair. At tt a third chain of six
+sky130_fd_sc_hd__inv_1 from the rails sits in the same run and gives the reference energy. Every
+stage has its own VPWR and VPB sources, and on successive phases its own clock sources, so that
+its energy can be read in its own frame.
+
+Stage k is scored as the cell alone is, over whole cycles that begin kT after those of the first
+stage, and its expected value is the input inverted k + 1 times. The run is 5T longer than the
+sequence, so the last stage's last cycle fits. The chain's energy is the sum over the stages on
+successive phases, each over the bench's energy window moved by the stage's own delay. The kit's
+chain switches at the input edge, so its window is not moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``chain_errors_T*``
+     - Wrong held outputs over the six stages on successive phases
+   * - ``chain_pair_depth_T*``
+     - Stages on one pair that hold with no wrong held output, counted from the first
+   * - ``chain_high_min_pct_T*``, ``chain_low_max_pct_T*``
+     - Lowest held 1 and highest held 0 over the six stages on successive phases, in % of vdd
+   * - ``chain_energy_fj_T*``
+     - Energy a cycle of the six stages on successive phases, from their clocks and wells, in fJ
+   * - ``chain_kit_energy_fj_T*``
+     - Energy a cycle of the kit's six inverters from VPWR and VPB, at tt only
+   * - ``chain_saving_pct_T*``
+     - 100 (1 - chain energy / kit chain energy), at tt and only where the chain has no errors
+   * - ``chain_least_t_ns``
+     - The least T of the sweep at which the chain on successive phases has no errors
+
+After the figures the bench prints one comment line for each T and each chain with every stage's
+held levels and errors.
 
 The kit's cells
 ~~~~~~~~~~~~~~~
@@ -322,6 +394,169 @@ rows. Our saving falls as T grows, because the held levels, and with them the sw
 The binding row ``qserl_inv_1_function_T2p5`` fails at both corners (3 errors at tt, 5 at ss) and stays
 in signoff/pending with those figures. Every other binding row of the cell passes.
 
+Results of the chain
+--------------------
+
+The chain's figures come from the same kind of run, ``signoff run signoff/t12.toml --only spec``,
+at commit d485bc7. Errors, levels and energy are those of the chain on successive phases.
+
+.. list-table:: Chain of six, tt, 1.8 V, 25 C
+   :header-rows: 1
+
+   * - T (ns)
+     - Errors
+     - Depth on one pair
+     - High min (%)
+     - Low max (%)
+     - Energy (fJ)
+     - Saving (%)
+   * - 0.25
+     - 12
+     - 1
+     - 21.4
+     - 75.5
+     - 5.85
+     -
+   * - 0.5
+     - 10
+     - 1
+     - 21.7
+     - 83.4
+     - 8.71
+     -
+   * - 1
+     - 10
+     - 1
+     - 21.2
+     - 87.3
+     - 12.63
+     -
+   * - 2.5
+     - 8
+     - 1
+     - 19.7
+     - 90.7
+     - 22.10
+     -
+   * - 5
+     - 0
+     - 2
+     - 73.5
+     - 40.9
+     - 68.79
+     - 49.3
+   * - 12.5
+     - 0
+     - 4
+     - 84.5
+     - 30.2
+     - 78.72
+     - 42.0
+   * - 25
+     - 0
+     - 6
+     - 86.7
+     - 28.4
+     - 79.92
+     - 41.1
+   * - 250
+     - 0
+     - 6
+     - 87.9
+     - 23.5
+     - 79.80
+     - 41.2
+
+.. list-table:: Chain of six, ss, 1.6 V, 100 C
+   :header-rows: 1
+
+   * - T (ns)
+     - Errors
+     - Depth on one pair
+     - High min (%)
+     - Low max (%)
+     - Energy (fJ)
+   * - 0.25
+     - 15
+     - 0
+     - 22.6
+     - 65.2
+     - 4.04
+   * - 0.5
+     - 13
+     - 1
+     - 26.4
+     - 80.8
+     - 5.15
+   * - 1
+     - 11
+     - 1
+     - 24.9
+     - 86.4
+     - 7.87
+   * - 2.5
+     - 9
+     - 1
+     - 21.0
+     - 91.1
+     - 14.18
+   * - 5
+     - 9
+     - 1
+     - 18.8
+     - 94.0
+     - 28.00
+   * - 12.5
+     - 0
+     - 3
+     - 84.4
+     - 31.2
+     - 64.39
+   * - 25
+     - 0
+     - 5
+     - 87.0
+     - 28.6
+     - 68.33
+   * - 250
+     - 0
+     - 6
+     - 82.6
+     - 22.6
+     - 71.98
+
+The kit's chain took 135.54 to 135.69 fJ a cycle at every T.
+
+On successive phases the chain holds at 12.5 ns and above at both corners, and at 5 ns at tt. At
+12.5 ns the stages' levels lie within 3% of vdd of each other (84.4 to 87.2% and 28.9 to 31.2% at
+ss), and the last stage, which drives only its load, holds best. The levels do not drift along the
+chain, as the schematic study in *Design review of the architecture* (Findings at the review after
+the sixth landing) had found. At 5 ns and tt they do. The held 1 falls from 82.8% at the first
+stage to 73.5% at the fifth, and the sixth stage's held 0 reaches 40.9%. Below 5 ns no more than the
+first two stages hold.
+
+On one pair each stage's input is still moving while its own PC rises, so the stage ends its change
+short of its level, and the stage that it drives starts from there. Each stage ends shorter than
+the one before. At ss and 12.5 ns the third stage holds 77.5 / 35.7% and the fourth fails. The
+stage-by-stage levels are in the bench's comment lines.
+
+At tt and 12.5 ns the chain takes 78.72 fJ a cycle, 13.12 fJ a stage, against 11.62 fJ for the
+cell alone at its own levels and 13.62 fJ for the driven copy. The kit's chain takes 135.62 fJ,
+22.6 fJ a stage against 19.48 fJ for the inverter alone, because each of its stages also charges
+the input of the next. The chain saves 41.95%, a little more than the cell alone (40.4%).
+
+The binding row ``qserl_inv_1_chain_T12p5`` passes with no errors at tt and ss. Of its stretch
+rows, ``qserl_inv_1_chain_T5`` fails at ss with 9 errors (none at tt),
+``qserl_inv_1_chain_pair_depth_T12p5`` gives 3 stages at ss against at least 4 (4 at tt), and
+``qserl_inv_1_chain_saving_T12p5`` gives 41.95% against at least 45%. Stretch rows gate nothing,
+so none of them has a pending row.
+
+The chain makes the bench about 30 to 40 s longer. We ran the bench's command at tt and then at ss
+on two cores (``taskset -c 0,1``) twice at each of two commits. It took 46.9 and 45.6 s at e214368,
+before the chain, and 88.5 and 74.2 s at d485bc7. The whole spec check of the signoff run above
+took 88 s on the same two cores. That is less than a fifth of the 8-minute budget of all six
+adiabatic benches, and of the other five cells only qserl_inv_2 has one input and will run a chain.
+
 The kit's two- and three-input cells
 ------------------------------------
 
@@ -392,6 +627,21 @@ Checks of the figures
    * - Sequence, scoring, iteration, saving and least T
      - Cases past each limit, unequal values in both orders, and garbled or missing inputs
      - ``tests/test_adiabatic.py``
+   * - Chain levels and errors
+     - A hand-written deck of the six stages at tt and 12.5 ns on successive phases
+       (tests/cases/adiabatic/qserl_inv_1_chain_tt_T12p5.sp), with its own sources and ``meas``
+       over each held cycle of each stage in its own frame, within 0.2% of vdd. At d485bc7 the
+       deck gave 84.47 / 30.11% and the bench 84.46 / 30.19%, both with no errors.
+     - ``tests/test_adiabatic_chain_deck.py``
+   * - Chain energy
+     - Six 10 fF loads switched from the rails by ideal switches, once through clocked stages on
+       successive phases and once through stages that switch at the input edge, within 3% of
+       6 x 10 fF x vdd^2 / 2 a cycle (97.2 fJ). At d485bc7 they gave 96.63 and 96.54 fJ.
+     - ``tests/test_adiabatic_chain.py``
+   * - Chain frames, depth, worst levels, saving and least T
+     - A hand-made stage wave delayed by one phase against the same wave undelayed, and one a
+       phase late, depths and worst levels in both orders
+     - ``tests/test_adiabatic_chain.py``
 
 Limits
 ------

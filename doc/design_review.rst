@@ -341,8 +341,8 @@ Findings at the review after the sixth landing
 The review after usher wells and rails, the repairs and the adiabatic bench had landed planted 40
 random faults in copies of lib/t12, read sampled kit findings against the kit's GDS and LEF, ran
 usher on sky130_fd_sc_hdll and studied what limits qserl_inv_1's ramp time. It found F6 to F12.
-The rows below are those whose parts have landed. F10 stays with the locked row
-``t12:spec:qserl_inv_1_function_T2p5``, and F12 with ``t12:spec:qserl_inv_1_chain_*``.
+Every finding now has its row. F10 stays open with the locked row
+``t12:spec:qserl_inv_1_function_T2p5``.
 
 .. list-table::
    :header-rows: 1
@@ -426,6 +426,19 @@ The rows below are those whose parts have landed. F10 stays with the locked row
        fingers and no logic gate) and ``test_diode_threshold_unusable``. In
        ``tests/test_usher_wells.py``: ``test_tap_cell_without_contacts`` and
        ``test_uncontacted_taps_lowest_first`` in both shape orders.
+   * - F10
+     - qserl_inv_1's least working T is 12.5 ns in the bench at both corners, and T = 5 and 2.5 ns
+       have no fixed point. The review's study of 14 sizings and 5 clock shapes on a schematic
+       calibrated to the extracted cell found none that works at 2.5 ns, or at 5 ns at ss.
+     - high
+     - No gate is eased. The 2.5 ns row stays pending with its figures, and *QSERL cells* (The
+       least T) records what we tried and what limits it: the sizing study's 129 sizes, the
+       bench's sweep, five clock shapes on the extracted cell (only short ramps work, at 5 ns and
+       tt), the driven copy and the chain.
+     - The binding row ``qserl_inv_1_function_T2p5`` (3 wrong held outputs at tt and 5 at ss at
+       d485bc7) under the locked pending row. The probe ``benches/clock_shapes/clock_shapes.py``
+       with ``tests/test_clock_shapes.py``, and the listed misses tests/cases/adiabatic/tt_T2p5 and
+       ss_T2p5.
    * - F11
      - Tests and the Si2 LEF child stopped a run after a number of seconds (120 s in the usher CLI
        and kit tests, 300 s in the LEF child, 600 s in the deck runner, 1800 s in the characteriser
@@ -436,3 +449,18 @@ The rows below are those whose parts have landed. F10 stays with the locked row
        stops its held-level iteration after 10 runs. CI's own limit covers a hang.
      - ``tests/test_time_limits.py``: no ``timeout=``, ``TimeoutExpired``, ``signal.alarm`` or shell
        ``timeout N`` under src/ or tests/, and each of those forms planted in a file is found.
+   * - F12
+     - Six qserl_inv_1 in a chain on one clock pair: four stages hold at tt and two at ss at
+       T = 12.5 ns, four at ss even at 25 ns, because each stage starts later in the same ramp.
+       With each stage's clocks one phase after the last, all six hold at 12.5 ns at ss.
+     - high
+     - Cascaded QSERL stages take successive clock phases, four PC/PCB pairs a phase apart
+       (*Adiabatic-mode bench*, Cascading QSERL cells, and *QSERL cells*). The bench runs a chain of
+       six extracted cells on successive phases and on one pair at every T, and prints the chain's
+       errors, the depth that one pair carries, its worst levels, energy, saving and least T. On the
+       extracted cell at d485bc7 one pair carried four stages at tt and three at ss at 12.5 ns.
+     - The rows ``qserl_inv_1_chain_T12p5`` (binding, no errors at tt and ss at d485bc7),
+       ``qserl_inv_1_chain_T5``, ``qserl_inv_1_chain_pair_depth_T12p5`` and
+       ``qserl_inv_1_chain_saving_T12p5`` (stretch). ``tests/test_adiabatic_chain_deck.py`` (a
+       hand-written deck of the chain at tt and 12.5 ns) and ``tests/test_adiabatic_chain.py``
+       (frames, depth, worst levels and the energy of six ideal loads).

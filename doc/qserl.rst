@@ -420,6 +420,66 @@ The stated levels are the worse of the two corners, rounded outwards to 0.005 vd
 a 0 and 0.905 vdd for a 1, at both corners. The library's static logic step is 20 ns
 (``step_ns``). The extracted cell is about 0.006 vdd worse than the schematic at ss.
 
+Cascading in adiabatic mode
+---------------------------
+
+In adiabatic mode a QSERL cell that drives another is on the clock pair one phase before it, so a
+chain takes four PC/PCB pairs, each a phase T after the pair before, as in a four-phase pipeline.
+Each stage's input has then settled before its own PC rises. The adiabatic bench runs six
+extracted qserl_inv_1 in a row both on that clocking and on one pair (*Adiabatic-mode bench*,
+Cascading QSERL cells). In ``signoff run signoff/t12.toml --only spec`` at commit d485bc7 the chain
+on successive phases held at T = 12.5 ns and above at both corners, and at 5 ns at tt. On one pair
+four stages held at tt and three at ss at 12.5 ns, and all six only at 25 ns at tt and at 250 ns
+at ss. The Liberty files stay static-mode.
+
+The least T
+-----------
+
+The specification asks the cell to work at T = 2.5 ns (``qserl_inv_1_function_T2p5``). The least T
+at which it works at its own levels is 12.5 ns at both corners, and the row stays in
+signoff/pending with its figures, 3 wrong held outputs at tt and 5 at ss. We tried the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - What
+     - Run
+     - Result
+   * - The 129 sizes of the sizing study, at T = 25 and 2.5 ns
+     - ``benches/sizing/qserl_sizing.py study`` (above)
+     - No size works at 2.5 ns at its own levels. From the rails every size holds.
+   * - The sweep of T on the extracted cell, from 0.25 to 250 ns
+     - ``signoff run signoff/t12.toml --only spec`` at d485bc7
+     - Works at 12.5 ns and above. At 5 ns and below the levels find no fixed point or an
+       inverted one.
+   * - Five clock shapes at T = 2.5 and 5 ns, at tt and ss
+     - ``benches/clock_shapes/clock_shapes.py`` at 5aae166
+     - Only short ramps (1/8 of the cycle rising, 3/8 high) work, and only at 5 ns and tt
+   * - The cell driven by an extracted qserl_inv_1
+     - The bench's ``_driven`` copy at d485bc7
+     - Works at 12.5 and 25 ns and fails at 2.5 ns, as the cell at its own levels does
+   * - Six cells on successive phases, the first from the rails
+     - The bench's chain at d485bc7
+     - Holds at 5 ns at tt and 12.5 ns at ss, at neither corner at 2.5 ns
+
+Driven from the rails every size works at 2.5 ns, so the cell can switch in that time when its
+input swings fully. Its own outputs stop about a diode drop short of each clock, and driven at
+those levels the logic devices conduct too little to finish a change within the cycle. Even at
+12.5 ns a rising output of the drawn cell is at 41% of vdd when its PC has finished rising (the
+probe's trapezoid at tt), and it completes its change only while PC is high. The clock shapes point
+the same way. The one shape that works at 5 ns gives a change the longest time at the full clock,
+3/8 of the cycle, while long ramps and the sinusoid, with less time there, end at inverted levels
+or at none. Wider devices did not help in the sizing study either (three-finger diodes found no
+fixed point at 2.5 ns), which the review reads as the charge sharing that a wider diode or pull-up
+adds at the input edge. The review also finds that the loss a cycle is the charge through each
+diode times its drop rather than the ramp's (RC/T)CV^2, so a longer T gains little energy. Our
+figures agree: the cell's energy grows from 11.62 fJ at 12.5 ns to 12.62 fJ at 250 ns at tt, as its
+held levels widen (*Adiabatic-mode bench*).
+
+The study in *Design review of the architecture* (Findings at the review after the sixth landing,
+F10) tried 14 sizings and 5 clock shapes on a schematic calibrated to the extracted cell and
+reached the same limit. We did not repeat it, and the runs above are our own.
+
 Listed misses
 -------------
 

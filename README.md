@@ -14,12 +14,12 @@ is routed, whether standard cells abut, connect and abstract cleanly.
 | src/t12/lef.py, src/t12/liberty.py, src/t12/verilog.py | the LEF, Liberty and Verilog writers |
 | src/t12/cdl.py, src/t12/function.py, src/t12/liberty_tables.py | the readers of CDL ports, Liberty functions and Liberty files (through liberty-parser) that the writers share |
 | src/t12/characterise/ | the ngspice characteriser that the Liberty files come from (doc/characterisation.rst) |
-| src/t12/adiabatic.py | the adiabatic-mode bench of a QSERL cell, which signoff runs as a command, with the kit's matching cell beside it (doc/adiabatic.rst) |
+| src/t12/adiabatic.py | the adiabatic-mode bench of a QSERL cell and of a chain of six, which signoff runs as a command, with the kit's matching cells beside them (doc/adiabatic.rst) |
 | src/usher/ | the usher QA kit, one module a command |
 | tech/sky130_fd_sc_hd.toml, tech/sky130_fd_sc_hdll.toml | how usher reads the kit's sky130_fd_sc_hd and sky130_fd_sc_hdll libraries |
 | lib/t12/CELL/ | one folder a cell: CDL schematic, generator, LEF and Verilog (GDS is built there, never committed) |
 | lib/t12/ | the site LEF, one Liberty file a corner, and cells.toml with each cell's function and table index |
-| benches/ | ngspice decks and the scripts that run them, such as the QSERL sizing study in benches/sizing/ |
+| benches/ | ngspice decks and the scripts that run them, such as the QSERL sizing study in benches/sizing/ and the clock-shape probe in benches/clock_shapes/ |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | tests/ | pytest; our own inputs in tests/cases/, files from elsewhere in tests/fixtures/, planted faults in tests/faults/ |
 | doc/ | the design documents |
