@@ -195,6 +195,7 @@ def test_chain_deck_reads_its_own_wave(tmp_path):
     lambda text: text.rsplit("\n", 3)[0] + "\n",
     lambda text: text.replace(" 0\n", " nan\n", 1),
     lambda text: "",
+    lambda text: text.split("\n", 1)[0] + "\n",
 ])
 def test_a_garbled_chain_wave_fails_with_one_line(tmp_path, garble):
     deck = chain_of_one_stand_in(tmp_path)

@@ -532,8 +532,14 @@ def read_waves(path, deck):
     try:
         with Path(path).open() as stream:
             names = stream.readline().split()
-            table = np.loadtxt(stream, ndmin=2)
-    except (OSError, ValueError) as problem:
+            rows = stream.read()
+    except OSError as problem:
+        raise BenchError(f"cannot read {path}: {problem}") from None
+    if not rows.strip():
+        raise BenchError(f"{path} holds no rows")
+    try:
+        table = np.loadtxt(rows.splitlines(), ndmin=2)
+    except ValueError as problem:
         raise BenchError(f"cannot read {path}: {problem}") from None
     expected = ["time"] + [probe.lower() for probe in deck.probes]
     if [name.lower() for name in names] != expected or table.shape[1] != len(names):
