@@ -8,7 +8,7 @@ from t12.adiabatic import (
     CHAIN_STAGES, DRIVER, EXTRACTED, INPUT_RAMP_S, Sequence, chain_point, header_lines, our_part,
 )
 from test_adiabatic_decks import (
-    FIGURES, LOAD_F, ROOT, VDD, deck_input, held_cycles, outside_signoff, pdk_root, run_deck,
+    FIGURES, LOAD_F, ROOT, VDD, deck_input, held_cycles, outside_signoff, pdk_root, run_deck, run_without,
 )
 
 DECK = ROOT / "tests" / "cases" / "adiabatic" / "qserl_inv_1_chain_tt_T12p5.sp"
@@ -106,13 +106,5 @@ def test_chain_held_levels_and_errors_match_the_hand_written_deck(tmp_path, monk
 # garbled deck
 
 def test_a_missing_measure_line_fails(tmp_path):
-    garbled = tmp_path / "garbled" / DECK.name
-    garbled.parent.mkdir()
-    text = DECK.read_text()
-    line = "meas tran y5_8_end find v(y5) at=512.5n\n"
-    assert line in text
-    garbled.write_text(text.replace(line, ""))
-    folder = tmp_path / "run"
-    folder.mkdir()
     with pytest.raises(DeckError, match="y5_8_end is not available"):
-        run_deck(garbled, folder, FIGURES)
+        run_without(DECK, "meas tran y5_8_end find v(y5) at=512.5n\n", tmp_path)

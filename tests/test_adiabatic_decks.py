@@ -215,16 +215,20 @@ def test_kit_cell_load_energy_follows_its_output_rises(cell, tmp_path):
 
 # missing and garbled inputs
 
-def test_a_missing_figure_line_fails(tmp_path):
-    garbled = tmp_path / "garbled" / DECK.name
+def run_without(deck, line, folder):
+    """Run a copy of a deck with one of its lines taken out."""
+    text = deck.read_text()
+    assert line in text
+    garbled = folder / "garbled" / deck.name
     garbled.parent.mkdir()
-    text = DECK.read_text()
-    assert "print wrong_held\n" in text
-    garbled.write_text(text.replace("print wrong_held\n", ""))
-    folder = tmp_path / "run"
-    folder.mkdir()
+    garbled.write_text(text.replace(line, ""))
+    (folder / "run").mkdir()
+    return run_deck(garbled, folder / "run", FIGURES)
+
+
+def test_a_missing_figure_line_fails(tmp_path):
     with pytest.raises(DeckError, match="missing figures: wrong_held"):
-        run_deck(garbled, folder, FIGURES)
+        run_without(DECK, "print wrong_held\n", tmp_path)
 
 
 def test_a_missing_netlist_fails(tmp_path):

@@ -140,15 +140,14 @@ def probe(task):
 
     levels, own, (deck, columns), count, fixed = iterate(cell)
 
-    # energy_window is placed for the bench's own input edge, so we move the time axis under it
-    # until its window begins LEAD ahead of our first energy cycle's edge
+    # energy_window is placed for the bench's own input edge, so we move it until it begins LEAD
+    # ahead of our first energy cycle's edge
     start, _, _ = energy_window(sequence, phase)
     shift = float(sequence.energy_from - 1 + shape.edge - LEAD) * cycle - start
-    shifted = dict(columns, time=columns["time"] - shift)
     group = deck.groups["own"]
     point = Point(phase_ns, count, fixed, levels, own,
-                  group_energy(shifted, group.supplies, sequence, phase),
-                  group_energy(shifted, group.wells, sequence, phase))
+                  group_energy(columns, group.supplies, sequence, phase, shift),
+                  group_energy(columns, group.wells, sequence, phase, shift))
     return corner, vdd, shape, point
 
 
