@@ -75,6 +75,7 @@ views: all
 test: all
 	$(PY) -m pytest -q
 	$(SIGNOFF) run signoff/t12.toml
+	$(PY) -m t12.stretch --report build/signoff/t12/report.json --pending signoff/pending --limits signoff/t12.limits.toml
 
 clean:
 	rm -rf build/lef build/lib build/verilog build/extracted build/charz build/t12_site.lef build/signoff out $(GDS) $(GDS:.gds=.build.json)

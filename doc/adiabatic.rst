@@ -394,6 +394,88 @@ rows. Our saving falls as T grows, because the held levels, and with them the sw
 The binding row ``qserl_inv_1_function_T2p5`` fails at both corners (3 errors at tt, 5 at ss) and stays
 in signoff/pending with those figures. Every other binding row of the cell passes.
 
+Stretch rows in the pending list
+--------------------------------
+
+signoff prints a missed stretch row as a note and gates nothing, and it refuses a pending row of
+its own key under which nothing fails. A missed stretch row therefore stands in signoff/pending
+under a key of our own, ``stretch:ROW``, whose reason gives the figure at each corner it was
+measured at and the run that made it::
+
+    stretch:qserl_inv_1_chain_T5             0 outputs at tt and 9 at ss (at most 0); signoff run at 0521da1
+
+A stretch row that the cell's bench ran but printed no value for (``saving_T2p5`` while the cell has
+errors at 2.5 ns, or the two-phase chain's savings before that chain is built) has a row whose
+reason begins ``not measured``. The stretch rows of a cell that has no bench yet stay under its
+``t12:spec:CELL_*`` row.
+
+``make test`` runs ``python -m t12.stretch`` after ``signoff run``. It reads
+build/signoff/t12/report.json, signoff/t12.limits.toml and signoff/pending, judges nothing that
+signoff checks, and prints one line and fails for each of these:
+
+- a missed stretch row, or one not measured although its cell's bench ran, with no ``stretch:`` row
+- a stretch row not measured because its cell has no bench, with no ``t12:spec`` row over it
+- a ``stretch:`` row whose row is met, is binding, or is not in the specification
+- a figure in a reason that differs from the run's at its corner by more than the rounding of
+  both numbers as printed, or a measured corner without a figure
+
+signoff's note gives the worst figure with its corner and the range over both corners, so the other
+corner holds the other end of the range. A report without its spec check, a note that does not
+parse, or a row with more than two values is an error (exit 2), never a pass. The cases are in
+tests/test_stretch.py.
+
+At 0521da1 qserl_inv_1 has ten ``stretch:`` rows, seven missed and three not measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - Bound
+   * - ``qserl_inv_1_high_T2p5``
+     - 17.16
+     - 18.03
+     - at least 70 (% of vdd)
+   * - ``qserl_inv_1_low_T2p5``
+     - 21.27
+     - 90.13
+     - at most 30 (% of vdd)
+   * - ``qserl_inv_1_saving_T12p5``
+     - 40.37
+     -
+     - at least 60 (%)
+   * - ``qserl_inv_1_chain_T5``
+     - 0
+     - 9
+     - at most 0 (outputs)
+   * - ``qserl_inv_1_chain_pair_depth_T12p5``
+     - 4
+     - 3
+     - at least 4 (stages)
+   * - ``qserl_inv_1_chain_pair_depth_T2p5``
+     - 1
+     - 1
+     - at least 4 (stages)
+   * - ``qserl_inv_1_chain_saving_T12p5``
+     - 41.95
+     -
+     - at least 45 (%)
+   * - ``qserl_inv_1_saving_T2p5``
+     - not measured
+     -
+     - at least 35 (%)
+   * - ``qserl_inv_1_chain2_saving_T12p5``
+     - not measured
+     -
+     - at least 50 (%)
+   * - ``qserl_inv_1_chain2_saving_T2p5``
+     - not measured
+     -
+     - at least 45 (%)
+
+Each figure is from ``signoff run signoff/t12.toml`` at 0521da1.
+
 Results of the chain
 --------------------
 
@@ -548,8 +630,8 @@ the input of the next. The chain saves 41.95%, a little more than the cell alone
 The binding row ``qserl_inv_1_chain_T12p5`` passes with no errors at tt and ss. Of its stretch
 rows, ``qserl_inv_1_chain_T5`` fails at ss with 9 errors (none at tt),
 ``qserl_inv_1_chain_pair_depth_T12p5`` gives 3 stages at ss against at least 4 (4 at tt), and
-``qserl_inv_1_chain_saving_T12p5`` gives 41.95% against at least 45%. Stretch rows gate nothing,
-so none of them has a pending row.
+``qserl_inv_1_chain_saving_T12p5`` gives 41.95% against at least 45%. Each of them stands in
+signoff/pending as a ``stretch:`` row (see below).
 
 The chain makes the bench about 30 to 40 s longer. We ran the bench's command at tt and then at ss
 on two cores (``taskset -c 0,1``) twice at each of two commits. It took 46.9 and 45.6 s at e214368,

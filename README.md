@@ -14,6 +14,7 @@ is routed, whether standard cells abut, connect and abstract cleanly.
 | src/t12/lef.py, src/t12/liberty.py, src/t12/verilog.py | the LEF, Liberty and Verilog writers |
 | src/t12/cdl.py, src/t12/function.py, src/t12/liberty_tables.py | the readers of CDL ports, Liberty functions and Liberty files (through liberty-parser) that the writers share |
 | src/t12/characterise/ | the ngspice characteriser that the Liberty files come from (doc/characterisation.rst) |
+| src/t12/stretch.py | the check that each missed stretch row stands in signoff/pending as a `stretch:` row with the run's figures (doc/adiabatic.rst) |
 | src/t12/adiabatic.py | the adiabatic-mode bench of a QSERL cell and of a chain of six, which signoff runs as a command, with the kit's matching cells beside them (doc/adiabatic.rst) |
 | src/usher/ | the usher QA kit, one module a command |
 | tech/sky130_fd_sc_hd.toml, tech/sky130_fd_sc_hdll.toml | how usher reads the kit's sky130_fd_sc_hd and sky130_fd_sc_hdll libraries |
@@ -36,7 +37,8 @@ The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is s
 ```
 make          # venv, every cell's GDS and LEF, signoff extract (our cells and the kit's reference
               # cells), characterisation, Liberty and Verilog under build/, then usher all lib/t12
-make test     # pytest, then signoff run signoff/t12.toml, whole
+make test     # pytest, then signoff run signoff/t12.toml, whole, then the stretch: rows of
+              # signoff/pending held to signoff's report (python -m t12.stretch)
 make views    # copy the rebuilt LEF, Liberty and Verilog views over the committed ones
 ```
 
