@@ -464,3 +464,77 @@ Every finding now has its row. F10 stays open with the locked row
        ``qserl_inv_1_chain_saving_T12p5`` (stretch). ``tests/test_adiabatic_chain_deck.py`` (a
        hand-written deck of the chain at tt and 12.5 ns) and ``tests/test_adiabatic_chain.py``
        (frames, depth, worst levels and the energy of six ideal loads).
+
+Findings at the review after the ninth landing
+----------------------------------------------
+
+The review after the repairs, usher on the kit's libraries and the chain of qserl_inv_1 had
+landed planted 40 random faults in copies of lib/t12 (seed 20261223), drew 30 findings each from
+usher's runs on sky130_fd_sc_hd and sky130_fd_sc_hdll and read them against the kit, and screened
+diode arrangements and clockings of the chain. It found F13 to F22. F13 and F14 (the diodes at the
+output and two-phase clocking) and F18 to F21 (the block's two parities, the adder's time, the
+driven copies on the exchanged pair and the adder's site count) change cells that are not redrawn
+or drawn yet, and stay open with the locked rows ``t12:spec:qserl_inv_1_chain2_*``,
+``t12:spec:qserl_fa_1_*`` and ``t12:routed``. The rows below are the four that the repairs close.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or rule for the part
+     - Covered by
+   * - F15
+     - Of 30 findings drawn from each kit library none was false, but 17 (hd) and 19 (hdll) were
+       implant or well departures wholly inside a cell, which no neighbour meets, printed in the
+       same words as a departure at an edge.
+     - high
+     - usher wells holds the nwell form and every implant band only within its reach of the cell's
+       outer edges: the largest of the width, spacing and enclosure rules that the tech file lists
+       for the layer (``reach``), read from the kit's KLayout decks (1.27 um for nwell, 0.38 um for
+       nsdm, psdm and hvtp). A departure wholly farther inside is left to DRC, and a finding names
+       the edges that it meets. The nwell form is still compared exactly at the edges, and the tap
+       forms, lvtn insets, gate clearance and tap distance are unchanged.
+     - The cases of ``tests/test_usher_wells_reach.py`` (tests/cases/wells_reach/): interior
+       notches and holes that are clean, notches 0.005 um inside the reach of each edge that are
+       findings, notches exactly at the reach that are clean, a notch that reaches the edge,
+       ``test_reach_takes_the_largest_rule`` in both orders, ``test_garbled_deck_value`` and
+       ``test_reach_rule_unusable`` (exit 2). The fault ``nwell_pulled_back`` in signoff. The kit
+       reports' sampled tables.
+   * - F16
+     - A draw of 40 random faults caught 38 at the fault's point. A pin's DIRECTION flipped in the
+       LEF passed every command, and so did a VPB port moved to LAYER pwell or a VNB port to LAYER
+       nwell.
+     - medium
+     - usher lefdiff holds each signal pin's DIRECTION to its direction in the library's Liberty
+       (``usher.liberty``: t12's committed tt file, the kit's own tt files), and each supply and
+       power clock to ``usher.supply_direction`` (INOUT). A pin that the tech file records inside
+       nwell must have its well ports on nwell, and one recorded outside on pwell. A tech file
+       without a Liberty gives one note, and a named Liberty that cannot be read exits 2.
+     - ``test_fault_in_inv_1`` of ``tests/test_usher_lefdiff.py`` (A and Y flipped, VPB on pwell, VNB
+       on nwell, each planted in inv_1's committed LEF), the cases ``direction_*``, ``liberty_*``,
+       ``vpb_on_pwell`` and ``vnb_on_nwell`` in tests/cases/usher/, ``test_t12_directions`` (no
+       finding on t12) and ``test_kit_directions`` (the kit's own departures, listed),
+       ``test_no_liberty_recorded`` and ``test_pruned_reads_as_whole``.
+   * - F17
+     - signoff prints a missed stretch row as a note and refuses a pending row of its own key under
+       which nothing fails, so seven measured misses of qserl_inv_1 stood in no pending row.
+     - medium
+     - Each missed stretch row stands in signoff/pending as ``stretch:ROW`` with its figure at each
+       corner and the run that made it, and each stretch row that the cell's bench ran without a
+       value has a ``stretch:`` row whose reason begins ``not measured`` (*Adiabatic-mode bench*,
+       Stretch rows in the pending list).
+     - The ten ``stretch:qserl_inv_1_*`` rows of signoff/pending, held by the check of F22.
+   * - F22
+     - Once a cell meets a stretch row, its ``stretch:`` row would stay, and a new cell's missed
+       stretch row could go unlisted, because nothing required the row.
+     - medium
+     - ``python -m t12.stretch``, run by ``make test`` after ``signoff run``, reads report.json, the
+       limits file and signoff/pending, and fails with one line for each missing, stale or wrong
+       ``stretch:`` row and each figure that is not the run's beyond the rounding of both numbers.
+     - ``tests/test_stretch.py``: a row just past its limit with no entry, an entry whose row is met,
+       two corners in both orders for a lower and an upper bound, a figure beyond its rounding and
+       one within it, an entry for a row that does not exist and for a binding row, and a missing,
+       garbled or incomplete report, each exit 2 with one line.

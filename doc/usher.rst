@@ -200,9 +200,13 @@ and vias) from the labels of the top cell. The check asks:
 * whether each supply pin carries the USE that the tech file records for it (``usher.power`` and
   ``usher.ground``), and no other pin is marked USE POWER or USE GROUND. Power clocks are left to
   ``rails``;
+* whether each pin carries the DIRECTION that the cell's function gives it, as described below;
 * whether every LEF pin has a label in the layout, and every label a LEF pin;
-* whether each port shape on a metal lies on drawn metal of its own net, each port of VPB on a
-  well layer inside the drawn nwell, and each port of VNB outside it;
+* whether each port shape on a metal lies on drawn metal of its own net;
+* whether each well port of a pin that ``usher.inside_nwell`` names (VPB) is on LAYER nwell and
+  inside the drawn nwell, and each well port of a pin that ``usher.outside_nwell`` names (VNB) is
+  on LAYER pwell and outside the drawn nwell. A VPB port moved to LAYER pwell at the same place is
+  caught by its layer, and one moved out of the nwell by where it lies;
 * whether each label lies inside its pin's port on the label's layer, or inside any of the pin's
   ports when the pin has none on that layer;
 * whether every piece of drawn metal that no port covers lies under OBS. This includes metal of a
@@ -216,6 +220,64 @@ decide. A layout with no boundary to set the LEF SIZE against is reported at the
 of the LEF SIZE. A macro with no layout is left to the library's own finding, so that it is
 reported once.
 
+Pin directions
+~~~~~~~~~~~~~~
+
+A pin's DIRECTION is judged against the library's Liberty, which ``usher.liberty`` names relative
+to the library folder, as the GDS and LEF are named. t12 uses its committed typical corner,
+t12__tt_025C_1v80.lib. The kit's tech files name the kit's own typical corner,
+lib/sky130_fd_sc_hd__tt_025C_1v80.lib for hd and nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz for
+hdll, which usher reads gzipped. Every supply pin, power clocks included, must carry the DIRECTION
+that ``usher.supply_direction`` records, which is INOUT in all three tech files. Every other pin
+must carry the DIRECTION of its pin in the Liberty's cell:
+
+=====================  ==============================================================
+Liberty direction      LEF DIRECTION
+=====================  ==============================================================
+input                  INPUT
+output                 OUTPUT, or also OUTPUT TRISTATE when the pin has a three_state
+inout                  INOUT
+internal               none, since the pin must have no LEF pin
+=====================  ==============================================================
+
+A bus of the Liberty, as in hdll's muxb cells, stands for one pin a bit, named by the library's
+``bus_naming_style`` (``D[0]`` to ``D[15]``). Each of these is a finding too:
+
+* a LEF signal pin that the Liberty's cell does not name, or names only as a pg_pin;
+* a pin or pg_pin of the Liberty's cell that the LEF lacks, reported at the lower left corner of
+  the LEF SIZE. An internal pin is left out, because it is no port;
+* a pin to which the Liberty gives no direction;
+* a cell that the Liberty does not hold but that has signal pins, in one line that names them. The
+  supplies of such a cell are still held to ``usher.supply_direction``.
+
+We chose these rules from what the kit's typical Liberty and LEF hold. Every one of hd's 1,311
+input and 454 output pins carries the matching DIRECTION, and so do hdll's 1,104 input pins (168
+of them bus bits) and 325 output pins. The three-state outputs (13 in hd and 12 in hdll) are all
+plain OUTPUT. No pin of either Liberty is inout. The only internal pins are the M0 of the six hd
+and three hdll clock gates, and none of them has a LEF pin. The 17 hd and 8 hdll cell macros that
+the Liberty does not hold are the fill, tap and ef decap cells, and none has a signal pin. The kit
+departs from the rules in its supplies, which gives these findings:
+
+* hd, 16: the VPWR and VGND of the eight ef decap and fill cells state no DIRECTION;
+* hdll, 18: VPWR and VGND are INPUT in diode_2, diode_4, diode_6, diode_8, probe_p_8,
+  probec_p_8, tapvgnd_1 and tapvgnd2_1, and so is VPB in clkbuf_1, whose Liberty also has a pg_pin
+  VNB that its LEF lacks.
+
+A tech file without ``usher.liberty`` gives one note line and no DIRECTION finding:
+
+.. code-block:: text
+
+   lefdiff: the tech file records no Liberty, so pin directions were not checked
+
+``usher.liberty`` and ``usher.supply_direction`` are recorded together or not at all. A Liberty
+that the tech file names but that is missing, empty or unreadable exits 2, and so does a Liberty
+with a bundle, or with pin groups inside a bus, which usher does not read. The Liberty is read
+through liberty-parser once a run, after the timing, internal_power and leakage_power groups are
+left out of its text (each kept as its newlines, so a syntax error keeps its line number). Those
+groups are nine tenths of the kit's files and hold no direction. The read of hd's 12.8 MB file
+takes about 3 s that way against 11 s whole, and gives the same cells, pins and directions for
+hd, hdll and both t12 files. With ``--cell``, only the groups of those cells are kept.
+
 wells
 -----
 
@@ -223,16 +285,51 @@ wells
 implant and threshold layers. These are the shapes that meet a neighbour at the side edges and the
 flipped row across the top and bottom rails, so they decide whether two cells abut cleanly.
 
+A form is held only within its reach of the cell's edges. The reach of a layer is the largest
+value among the rules that the tech file lists as its ``reach``, read from the kit's KLayout decks
+(sky130A_mr.drc and sky130A.lydrc). They are the layer's own width and spacing rules and the rules
+by which it must enclose or clear another layer:
+
+=============  ======================================================================  ========
+Layer          Rules                                                                   Reach
+=============  ======================================================================  ========
+nwell          nwell.1 and nwell.2a (width, spacing), difftap.8 and difftap.10         1.27 um
+               (enclosure of p+ diffusion and n+ tap), difftap.9 and difftap.11
+               (clearance of n+ diffusion and p+ tap)
+nsdm, psdm     nsdm.1, nsdm.2 or psdm.1, psdm.2, and n/psdm.1 (width, spacing),        0.38 um
+               n/psdm.5a and n/psdm.5b (enclosure of diffusion and tap), n/psdm.7
+               (clearance of the other implant's diffusion)
+hvtp (kit)     hvtp.1 and hvtp.2 (width, spacing), hvtp.3 and hvtp.4 (enclosure of     0.38 um
+               and spacing to a pfet gate)
+=============  ======================================================================  ========
+
+The reach is measured in from both side edges and from the top and bottom edges of the cell's
+boundary. In a cell of more than one row that is the outer boundary, because the row edges inside
+the cell meet no neighbour. A missing or extra rectangle is a finding when some part of it lies
+less than the reach from an edge, or beyond the edge, and its message ends with the edges that it
+meets, for example "; within the 0.38 um reach of the left edge". The rectangle itself is
+reported whole. A rectangle whose nearest edge is exactly the reach away is not a finding, since
+the strip that it leaves at the edge is as wide as the rule. In a kit cell, 2.72 um tall, the
+nwell is thus held everywhere but between y = 1.27 and 1.45 um more than 1.27 um from both side
+edges. A reach rule that the decks do not hold, a value that cannot be read, a rule that is not a
+length, or a band or ``[wells]`` without ``reach`` exits 2.
+
+A departure wholly farther inside meets no neighbour and is left to DRC, which usher does not run.
+The kit's empty psdm notches in the middle of its flip-flops and the nsdm around hdll's antenna
+diodes are such departures and are not reported.
+
 * nwell must be exactly one rectangle from the well boundary (``wells.well_boundary_um``) to
   ``wells.nwell_extension`` past the top edge, and the same extension past both side edges. It is
-  compared exactly, because an nwell pulled back 0.1 um from an edge still merges with the
-  neighbour's 0.19 um overhang, so neither DRC nor a continuity test sees it.
+  compared exactly within its reach, because an nwell pulled back 0.1 um from an edge still
+  merges with the neighbour's 0.19 um overhang, so neither DRC nor a continuity test sees it. A
+  pull-back of 5 nm at an edge is a finding.
 * A layer of the ``band`` form (nsdm and psdm in t12) must cover exactly ``[bottom, top]`` from
   side edge to side edge, and ``end_extension`` past a top or bottom edge that the band reaches
   (the kit's bands run 0.19 um past).
-* A tap cell is held to the tap form that ``taps.implants`` records for the layers that it names,
-  and to the ordinary bands for the others. In t12 (``swapped``) nsdm and psdm swap under the taps
-  but keep a strip at each end of each band, as tall as the larger of nsdm.2 and psdm.2 (0.38 um).
+* A tap cell is held over its whole width to the tap form that ``taps.implants`` records for the
+  layers that it names, and to the ordinary bands for the others. In t12 (``swapped``) nsdm and
+  psdm swap under the taps but keep a strip at each end of each band, as tall as the larger of
+  nsdm.2 and psdm.2 (0.38 um).
   The kit's one-row tap cells draw nsdm from -0.19 to 0.19 um and from 1.395 to 2.53 um, and psdm
   from 0.19 to 0.975 um and from 2.53 to 2.91 um, and its tech files record those bands.
 * A layer of the ``inset`` form (lvtn in t12) must stay ``side_clearance`` inside both side edges
@@ -261,12 +358,13 @@ middle, for example:
 
 .. code-block:: text
 
-   wells inv_1 (1.425, 3.155) nwell is missing over (1.28, 2.04)-(1.57, 4.27); the recorded nwell runs from y 2.04 um to 0.19 um past the top edge and 0.19 um past both side edges
+   wells inv_1 (1.425, 3.155) nwell is missing over (1.28, 2.04)-(1.57, 4.27); the recorded nwell runs from y 2.04 um to 0.19 um past the top edge and 0.19 um past both side edges; within the 1.27 um reach of the right and top edges
 
 A piece that is not a rectangle is cut into horizontal slabs, and each slab is a finding of its
 own that says which part of the piece it is, so the box is exactly what is missing and the point
 lies inside the piece. An L-shaped piece gives two lines that end their box with ", rectangle 1 of
-2 of one piece" and ", rectangle 2 of 2 of one piece".
+2 of one piece" and ", rectangle 2 of 2 of one piece". Each rectangle is set against the reach on
+its own, so a piece that reaches an edge may be reported by only those of its rectangles that do.
 
 Continuity is checked on junctions. For each row of each cell we cut the nwell within one site
 width of each side edge, with a mirrored row mirrored back, and along the cell's bottom and top
@@ -298,12 +396,11 @@ distance in the library is printed once:
    tap distance: the farthest diffusion lies 13.8 um from a tap contact, in inv_1 (LU.2, taps every 27.6 um)
 
 The t12 pitch is 27.6 um (60 sites), so in an inner row no diffusion lies farther than half a pitch
-from a contact column. The hd tech file records the same 27.6 um, which is where
-``tapcell -distance 14`` of the flow scripts' sky130hd platform puts the taps of an inner row in
-OpenROAD 26Q2 on this machine (30 sites between taps in a checkerboard, alternate rows shifted by
-half). hdll has no platform in the flow scripts, so its pitch comes from the same OpenROAD run with
-the kit's OpenLane tap distance (``FP_TAPCELL_DIST`` 13) and the hdll tap cell: 25.76 um, alternate
-rows shifted by 12.88 um. A cell of more than one row must clear the taps of every row that it
+from a contact column. The kit's pitch comes from its own OpenLane tap distance (``FP_TAPCELL_DIST``
+13 in libs.tech/openlane/config.tcl). With it, ``tapcell`` of OpenROAD 26Q2 on this machine puts
+the taps of an inner row 25.76 um (56 sites) apart, alternate rows shifted by 12.88 um, both with
+hd's tapvpwrvgnd_1 and with hdll's, and both tech files record those values. The flow scripts'
+sky130hd platform sets ``-distance 14`` instead, which gives 27.6 um. A cell of more than one row must clear the taps of every row that it
 spans, those of alternate rows shifted by ``taps.row_shift``, and each row's diffusion is measured
 to the taps of its own row. A cell that fits nowhere between the taps is a finding. Only the taps
 of the row count. Taps in the rows above and below, which the
@@ -345,7 +442,10 @@ The syntax pass finds only what the Si2 parser checks. END LIBRARY is optional, 
 just after the END of a macro still passes, with fewer macros. ``grid`` reports a cell with none
 of its boundary sources at (0, 0). The LEF is read at 0.001 um, so an offset finer than that is
 rounded before the grid check sees it. ``lefdiff`` and ``rails`` read GDS at 0.001 um only and
-exit 2 on any other database unit. A pin's DIRECTION is read but not yet judged by any check.
+exit 2 on any other database unit. Every supply is held to the one DIRECTION that the tech file
+records, and pin directions are compared with one Liberty corner only. A pin whose well ports are
+on a well layer but that neither ``usher.inside_nwell`` nor ``usher.outside_nwell`` names is judged
+only by where its ports lie.
 
 Rows alternate from an upright bottom row. A library whose taller cells start with a mirrored row
 would need its own record of that, which no tech file has yet. The tap distance of a taller cell

@@ -34,8 +34,8 @@ CELLS = [HD + name for name in ("inv_1", "nand2_1", "mux2_1", "fa_1", "conb_1", 
 NOTES = {
     "grid": ["grid: the tech file records no pin tracks, so signal pins were not checked on tracks"],
     "lefdiff": [],
-    "wells": ["tap distance: the farthest diffusion lies 13.8 um from a tap contact, in sky130_ef_sc_hd__fill_4 "
-              "(LU.2, taps every 27.6 um)",
+    "wells": ["tap distance: the farthest diffusion lies 12.88 um from a tap contact, in sky130_ef_sc_hd__fill_4 "
+              "(LU.2, taps every 25.76 um)",
               "wells: the tech file records no gate clearance, so gates were not checked",
               "wells: the tech file records no threshold layer for clamp diodes, so diode-connected gates were not "
               "checked"],

@@ -38,12 +38,12 @@ def test_t12_pins_as_the_text_says(path):
 
 
 def test_probe_lef(lef):
-    assert lefsyntax.check(lef) == {probe.CELL: Macro("CORE", {"A": Pin("INOUT", "SIGNAL")})}
+    assert lefsyntax.check(lef) == {probe.CELL: Macro("CORE", {"A": Pin("INPUT", "SIGNAL")})}
 
 
 def test_pin_without_use(lef):
     lef.write_text(lef.read_text().replace("    USE SIGNAL ;\n", "", 1))
-    assert lefsyntax.check(lef) == {probe.CELL: Macro("CORE", {"A": Pin("INOUT", None)})}
+    assert lefsyntax.check(lef) == {probe.CELL: Macro("CORE", {"A": Pin("INPUT", None)})}
 
 
 @pytest.mark.parametrize("command", ["lefdiff", "rails"])
@@ -119,7 +119,7 @@ def test_child_killed(lef, monkeypatch):
 def test_unknown_statement_passes_klayout(tmp_path, capfd, monkeypatch):
     # the listed case reads as clean without the Si2 pass, so the pass is what fails it
     case = probe.load("unknown_statement")
-    monkeypatch.setattr(lefsyntax, "check", lambda path: {probe.CELL: Macro("CORE", {"A": Pin("INOUT", "SIGNAL")})})
+    monkeypatch.setattr(lefsyntax, "check", lambda path: {probe.CELL: Macro("CORE", {"A": Pin("INPUT", "SIGNAL")})})
     result = probe.run_case(case, tmp_path, capfd)
     assert (result.status, result.out, result.err) == (0, [], [])
 

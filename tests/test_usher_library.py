@@ -63,7 +63,7 @@ def _stops(result, text):
 
 def _folder_library(folder, names):
     for name in names:
-        shutil.copytree(LIBRARY / name, folder / name)
+        probe.copy_cell(name, folder)
     return folder
 
 
@@ -108,6 +108,7 @@ def _merged(folder, ghost=True, welltap=None):
         macros.append(_macro(INV).replace(INV, welltap).replace("CLASS CORE ;", "CLASS CORE WELLTAP ;"))
     header = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
     (folder / LEF_FILE).write_text(header + "\n".join(macros) + "\nEND LIBRARY\n")
+    shutil.copy(LIBRARY / probe.RECORDED["liberty"], folder)
     return folder
 
 
@@ -322,12 +323,13 @@ def test_tap_form_not_recorded(tmp_path, capfd):
 
 def test_tap_form_not_recorded_other_bands_held(tmp_path, capfd):
     # hvtp recorded as a band over the nwell half; the tap cell draws none of it
-    hvtp = '[implants.hvtp]\nform = "band"\nbottom = "well"\ntop = "top"\n\n[gates]'
+    hvtp = '[implants.hvtp]\nform = "band"\nbottom = "well"\ntop = "top"\nreach = ["hvtp.1"]\n\n[gates]'
     tech = _tech(tmp_path, [(r'^implants = "swapped"\n', ""), (r"^\[gates\]", hvtp)])
     result = probe.run(capfd, tmp_path, "wells", _tap_without_bottom_nsdm(tmp_path / "lib"), "--tech", tech)
     assert (result.status, result.notes, result.err) == (1, [TAP_NOTE], [])
     assert result.out == [f"wells {TAP} (0.23, 3.06) hvtp is missing over (0, 2.04)-(0.46, 4.08); the recorded "
-                          "band runs from y 2.04 to 4.08 um from side edge to side edge"]
+                          "band runs from y 2.04 to 4.08 um from side edge to side edge; within the 0.38 um reach "
+                          "of the left, right and top edges"]
 
 
 # boundary sources
@@ -393,6 +395,23 @@ def test_empty_folder(tmp_path, capfd):
     result = probe.run(capfd, tmp_path, "grid", tmp_path / "empty")
     assert _stops(result, "CELL/CELL.gds"), result.err
     assert str(DEFAULT_TECH) in result.err[0]
+
+
+@pytest.mark.parametrize("command", ["grid", "all"])
+def test_gds_file_for_library(command, tmp_path, capfd):
+    gds = LIBRARY / INV / f"{INV}.gds"
+    result = probe.run(capfd, tmp_path, command, gds)
+    assert _stops(result, f"{gds} is a file, and usher reads a library folder"), result.err
+    assert result.err[0].endswith(f"tech file {DEFAULT_TECH} expects to hold a folder a cell with CELL/CELL.gds and "
+                                  "CELL/CELL.lef")
+
+
+def test_gds_file_for_merged_library(tmp_path, capfd):
+    tech = _merged_tech(tmp_path)
+    gds = _merged(tmp_path / "lib") / GDS
+    result = probe.run(capfd, tmp_path, "all", gds, "--tech", tech)
+    assert _stops(result, f"{gds} is a file"), result.err
+    assert result.err[0].endswith(f"tech file {tech} expects to hold {GDS} and {LEF_FILE}")
 
 
 def test_folders_without_layout(tmp_path, capfd):

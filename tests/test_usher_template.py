@@ -1,7 +1,6 @@
 """usher wells, rails and grid on copies of the built t12 cells, each edited as a case of tests/cases/template says."""
 
 import json
-import shutil
 import tomllib
 import xml.etree.ElementTree as ElementTree
 
@@ -85,7 +84,7 @@ def edited_library(case, folder):
     """A copy of the built library with the case's cell edited."""
     library = folder / "lib"
     for name in CELLS:
-        shutil.copytree(LIBRARY / name, library / name)
+        probe.copy_cell(name, library)
     apply_edits(case["edit"], library / case["cell"] / f"{case['cell']}.gds")
     return library
 

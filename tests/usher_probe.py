@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import shutil
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -53,6 +54,54 @@ def _rect(layer_name, left, bottom, right, top):
     return f"      LAYER {layer_name} ;\n        RECT {left:.3f} {bottom:.3f} {right:.3f} {top:.3f} ;\n"
 
 
+def _supply(name):
+    return name in RECORDED["power"] or name in RECORDED["ground"]
+
+
+def liberty_pins(case):
+    """The Liberty's signal pins of the probe by direction: the case's, else each LEF signal pin as an input."""
+    stated = case.get("liberty", {})
+    if "pins" in stated:
+        return stated["pins"]
+    return {name: "input" for name in case["lef"].get("pins", {}) if not _supply(name)}
+
+
+def _direction(case, name):
+    """The case's DIRECTION of a pin ("" for none), else the tech file's for a supply and the Liberty's for a signal."""
+    lef = case["lef"]
+    if name in lef.get("direction", {}):
+        return lef["direction"][name]
+    if _supply(name):
+        return RECORDED["supply_direction"]
+    return liberty_pins(case).get(name, "input").upper()
+
+
+def _liberty_cell(case, cell):
+    stated = case.get("liberty", {})
+    pg_pins = stated.get("pg_pins", [name for name in case["lef"].get("pins", {}) if _supply(name)])
+    lines = [f'    cell ("{stated.get("cell", cell)}") {{']
+    lines += [f'        pg_pin ("{name}") {{ pg_type : primary_power ; }}' for name in pg_pins]
+    lines += [f'        pin ("{name}") {{ direction : {direction} ; }}'
+              for name, direction in liberty_pins(case).items()]
+    return lines + ["    }"]
+
+
+def write_liberty(case, library, cell=CELL):
+    """The library's Liberty with the probe's cell in it, added to any cells that it holds already.
+
+    The case may give the file's whole text, or have no file written.
+    """
+    stated = case.get("liberty", {})
+    path = library / RECORDED["liberty"]
+    if stated.get("absent"):
+        return
+    if "text" in stated:
+        path.write_text(stated["text"])
+        return
+    lines = path.read_text().splitlines()[:-1] if path.exists() else ["library (probe) {"]
+    path.write_text("\n".join(lines + _liberty_cell(case, cell) + ["}", ""]))
+
+
 def _use(lef, name):
     """The case's USE of a pin ("" for none), else the one that tech/t12.toml records."""
     if name in lef.get("use", {}):
@@ -69,7 +118,9 @@ def lef_text(case, cell=CELL):
     for name, rects in lef.get("pins", {}).items():
         ports = "".join(_rect(*rect) for rect in rects)
         use = _use(lef, name)
-        statements = "".join(f"    {line}\n" for line in ["DIRECTION INOUT ;", *([f"USE {use} ;"] if use else [])])
+        direction = _direction(case, name)
+        statements = "".join(f"    {line}\n" for line in [*([f"DIRECTION {direction} ;"] if direction else []),
+                                                           *([f"USE {use} ;"] if use else [])])
         lines.append(f"  PIN {name}\n{statements}    PORT\n{ports}    END\n  END {name}")
     if lef.get("obs"):
         lines.append("  OBS\n" + "".join(_rect(*rect) for rect in lef["obs"]) + "  END")
@@ -79,13 +130,23 @@ def lef_text(case, cell=CELL):
 
 
 def build(case, library, name=CELL):
-    """The probe as library/NAME/NAME.{gds,lef,build.json}; returns the library folder."""
+    """The probe as library/NAME/NAME.{gds,lef,build.json}, with its cell in the library's Liberty; returns the
+    library folder."""
     folder = library / name
     folder.mkdir(parents=True)
+    write_liberty(case, library, name)
     write_gds(case, folder / f"{name}.gds", name)
     (folder / f"{name}.lef").write_text(lef_text(case, name))
     (folder / f"{name}.build.json").write_text(json.dumps({"cell": name, "gdstk_fallback_shapes": 0}))
     return library
+
+
+def copy_cell(name, library):
+    """A committed t12 cell folder copied into library, with the t12 Liberty beside it; returns the cell folder."""
+    folder = shutil.copytree(ROOT / "lib" / "t12" / name, library / name)
+    if not (library / RECORDED["liberty"]).exists():
+        shutil.copy(ROOT / "lib" / "t12" / RECORDED["liberty"], library)
+    return folder
 
 
 FINDING = re.compile(r"\S+ \S+ \(-?\d+(?:\.\d+)?, -?\d+(?:\.\d+)?\) \S")

@@ -4,10 +4,12 @@ import klayout.db as db
 
 from t12.tech.template import um
 
+from usher import liberty
 from usher.report import Finding, UsherError, number
 
 CHECK = "lefdiff"
 WELLS = ("nwell", "pwell")
+NO_LIBERTY = "lefdiff: the tech file records no Liberty, so pin directions were not checked"
 
 
 def _size(box):
@@ -125,6 +127,84 @@ def _use_findings(cell):
     return findings
 
 
+def _direction(direction):
+    return f"DIRECTION {direction}" if direction else "no DIRECTION"
+
+
+def _wanted(pin):
+    """The LEF directions that an input, output or inout pin of the Liberty may carry."""
+    if pin.direction == "output":
+        return ("OUTPUT", "OUTPUT TRISTATE") if pin.three_state else ("OUTPUT",)
+    return ("INPUT",) if pin.direction == "input" else ("INOUT",)
+
+
+def _direction_findings(cell, liberty_cells):
+    """Each pin's DIRECTION against the tech file for supplies and the cell's Liberty pins for the others.
+
+    An internal pin of the Liberty needs no LEF pin, and may not have one.
+    """
+    tech = cell.tech
+    corner = um(cell.outline.left), um(cell.outline.bottom)
+    stated = liberty_cells.get(cell.name)
+    findings = []
+
+    def add(name, message):
+        where = _port_centre(cell.pins[name]) if name in cell.pins else corner
+        findings.append(Finding(CHECK, cell.name, *where, message))
+
+    # each LEF pin
+    for name, pin in sorted(cell.lef_pins.items()):
+        if name in tech.supplies:
+            if pin.direction != tech.supply_direction:
+                add(name, f"supply pin {name} has {_direction(pin.direction)} in the LEF, where the tech file "
+                          f"records DIRECTION {tech.supply_direction}")
+        elif stated is None:
+            continue
+        elif name not in stated.pins:
+            kind = "names it only as a pg_pin, and the tech file records no supply of that name" \
+                if name in stated.pg_pins else "has no pin of that name"
+            add(name, f"pin {name} is a signal pin in the LEF, but the Liberty's cell {kind}")
+        elif stated.pins[name].direction not in ("input", "output", "inout", "internal"):
+            given = stated.pins[name].direction
+            add(name, f"the Liberty gives pin {name} {f'direction {given}' if given else 'no direction'}, so its "
+                      "DIRECTION is judged against nothing")
+        elif stated.pins[name].direction == "internal":
+            add(name, f"pin {name} is in the LEF, but the Liberty makes it an internal pin, which is no port")
+        elif pin.direction not in _wanted(stated.pins[name]):
+            wanted = " or ".join(f"DIRECTION {direction}" for direction in _wanted(stated.pins[name]))
+            add(name, f"pin {name} has {_direction(pin.direction)} in the LEF, where the Liberty's direction "
+                      f"{stated.pins[name].direction} needs {wanted}")
+
+    # a cell that the Liberty lacks, or pins of its cell that the LEF lacks
+    if stated is None:
+        signals = sorted(name for name in cell.lef_pins if name not in tech.supplies)
+        if signals:
+            findings.append(Finding(CHECK, cell.name, *corner,
+                                    f"the Liberty holds no cell {cell.name}, so the DIRECTION of "
+                                    f"{', '.join(signals)} is judged against nothing"))
+        return findings
+    named = [name for name, pin in stated.pins.items() if pin.direction != "internal"] + list(stated.pg_pins)
+    for name in sorted(set(named) - set(cell.lef_pins)):
+        findings.append(Finding(CHECK, cell.name, *corner, f"the Liberty names pin {name}, which the LEF lacks"))
+    return findings
+
+
+def _well_layer_findings(cell):
+    """Each well port of a pin that the tech file records inside nwell on nwell, and outside it on pwell."""
+    tech = cell.tech
+    findings = []
+    for name, ports in sorted(cell.pins.items()):
+        recorded = "nwell" if name in tech.inside_nwell else "pwell" if name in tech.outside_nwell else None
+        for layer, region in sorted(ports.items()):
+            if layer in WELLS and recorded not in (None, layer):
+                box, count = _first(region)
+                side = "inside" if recorded == "nwell" else "outside"
+                findings.append(Finding(CHECK, cell.name, um(box.left), um(box.bottom),
+                                        f"{layer} port of {name} over {_size(box)}{_pieces(count)} belongs on "
+                                        f"{recorded}, because the tech file records {name} {side} nwell"))
+    return findings
+
+
 def _labels(cell):
     """Labels by name: (layer, x, y) on the metal and well layers."""
     tech = cell.tech
@@ -196,13 +276,28 @@ def _obstruction_findings(cell, nets):
     return findings
 
 
-def check_cell(cell) -> list[Finding]:
+def check_library(library):
+    """Findings of every cell, with pin directions judged against the Liberty that the tech file names."""
+    tech = library.tech
+    if tech.liberty is None:
+        liberty_cells, notes = None, [NO_LIBERTY]
+    else:
+        liberty_cells = liberty.read(library.path / tech.liberty, [cell.name for cell in library.cells])
+        notes = []
+    return [finding for cell in library.cells for finding in check_cell(cell, liberty_cells)], notes
+
+
+def check_cell(cell, liberty_cells=None) -> list[Finding]:
+    """Findings of one cell, with its pin directions judged against the Liberty's cells where they are given."""
     if cell.lef is None:
         return [Finding(CHECK, cell.name, *_layout_corner(cell), "the layout has no LEF macro")]
     if cell.gds is None:
         return []
 
     findings = _size_findings(cell) + _use_findings(cell)
+    if liberty_cells is not None:
+        findings += _direction_findings(cell, liberty_cells)
+    findings += _well_layer_findings(cell)
     labels = _labels(cell)
     nets = Nets(cell)
     for name in sorted(cell.pins):

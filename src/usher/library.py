@@ -365,6 +365,14 @@ def _merged_library(tech, root, wanted):
 def open_library(path, tech, wanted=()) -> Library:
     """A library folder, or one cell folder of a folder library."""
     path = Path(path)
+    if path.is_file():
+        if tech.layout == "merged":
+            holds = " and ".join([tech.gds, *tech.lef])
+        else:
+            holds = "a folder a cell with " + " and ".join(pattern.format(cell="CELL")
+                                                           for pattern in [tech.gds, *tech.lef])
+        raise UsherError(f"{path} is a file, and usher reads a library folder, which tech file {tech.path} "
+                         f"expects to hold {holds}")
     if not path.is_dir():
         raise UsherError(f"no library folder at {path}")
     if tech.layout == "merged":

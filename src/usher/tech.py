@@ -1,6 +1,6 @@
 """A library's tech file: kit, grid, site, tracks, the recorded forms and where usher finds the cells."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from t12.tech.layers import LayerError, LayerMap, read_layers
@@ -12,6 +12,7 @@ from usher.report import UsherError
 LAYOUTS = ("folders", "merged")
 FORMS = ("band", "inset")
 LEF_SIZE = "lef"
+LEF_DIRECTIONS = ("INPUT", "OUTPUT", "OUTPUT TRISTATE", "INOUT", "FEEDTHRU")
 DEFAULT_TECH = Path(__file__).resolve().parents[2] / "tech" / "t12.toml"
 
 
@@ -28,10 +29,15 @@ class Tracks:
 
 @dataclass(frozen=True)
 class Wells:
-    """nwell from the well boundary to the top edge, extension past the top and both side edges."""
+    """nwell from the well boundary to the top edge, extension past the top and both side edges.
+
+    reach is the largest value of the reach_rules, the distance from an edge within which the form is held.
+    """
 
     boundary: int
     extension: int
+    reach_rules: tuple[str, ...] = ()
+    reach: int = 0
 
 
 @dataclass(frozen=True)
@@ -46,6 +52,8 @@ class Implant:
     end_extension: int = 0
     side_clearance: int = 0
     end_clearance: int = 0
+    reach_rules: tuple[str, ...] = ()
+    reach: int = 0
 
 
 @dataclass(frozen=True)
@@ -112,6 +120,8 @@ class Tech:
     power_clocks: dict | None = None
     taps: Taps | None = None
     rows: tuple[int, ...] | None = None
+    liberty: str | None = None
+    supply_direction: str | None = None
 
     @property
     def supplies(self) -> tuple[str, ...]:
@@ -187,7 +197,7 @@ def _recorded_forms(reader, site_height):
         boundary = nm(reader.length("wells.well_boundary_um", True))
         if boundary >= site_height:
             reader.fail(f"wells.well_boundary_um = {um(boundary)} um is not inside the site")
-        forms["wells"] = Wells(boundary, nm(reader.length("wells.nwell_extension")))
+        forms["wells"] = Wells(boundary, nm(reader.length("wells.nwell_extension")), reader.texts("wells.reach"))
 
     if "implants" in data:
         implants = {}
@@ -201,7 +211,8 @@ def _recorded_forms(reader, site_height):
                 if not 0 <= bottom < top <= site_height:
                     reader.fail(f"{key} band from {um(bottom)} to {um(top)} um is not inside the site")
                 implants[layer] = Implant(layer, form, bottom=bottom, top=top,
-                                          end_extension=_optional_length(reader, f"{key}.end_extension", section))
+                                          end_extension=_optional_length(reader, f"{key}.end_extension", section),
+                                          reach_rules=reader.texts(f"{key}.reach"))
             else:
                 implants[layer] = Implant(layer, form,
                                           side_clearance=nm(reader.length(f"{key}.side_clearance")),
@@ -272,6 +283,47 @@ def _tap_implants(reader, site_height):
     return implants
 
 
+def _reach(rules, key, names):
+    """The largest value in nm of the named rules, each a length."""
+    values = []
+    for name in names:
+        try:
+            rule = rules.rule(name)
+            if rule.unit != "um":
+                raise RuleError(f"rule {name} gives {rule.text}, not a length in um")
+            values.append(nm(rule.value))
+        except (RuleError, TemplateError) as error:
+            raise RuleError(f"{key}: {error}") from None
+    return max(values)
+
+
+def _reaches(fields, rules):
+    """The recorded forms of wells and bands with the reach of their rules filled in."""
+    reached = {}
+    wells = fields.get("wells")
+    if wells is not None:
+        reached["wells"] = replace(wells, reach=_reach(rules, "wells.reach", wells.reach_rules))
+    implants = fields.get("implants")
+    if implants is not None:
+        reached["implants"] = {
+            name: replace(implant, reach=_reach(rules, f"implants.{name}.reach", implant.reach_rules))
+            if implant.form == "band" else implant
+            for name, implant in implants.items()}
+    return reached
+
+
+def _liberty(reader):
+    """usher.liberty and usher.supply_direction, which are recorded together or not at all."""
+    keys = [key for key in ("liberty", "supply_direction") if key in reader.table("usher")]
+    if not keys:
+        return {}
+    if len(keys) == 1:
+        other = "supply_direction" if keys == ["liberty"] else "liberty"
+        reader.fail(f"usher.{keys[0]} is set without usher.{other}; lefdiff judges pin directions with both")
+    return {"liberty": reader.text("usher.liberty"),
+            "supply_direction": reader.text("usher.supply_direction", LEF_DIRECTIONS)}
+
+
 def load_tech(path=None, pdk_root=None) -> Tech:
     path = DEFAULT_TECH if path is None else Path(path)
     try:
@@ -321,6 +373,7 @@ def load_tech(path=None, pdk_root=None) -> Tech:
                 reader.fail(f"power clock {name} is in neither usher.power nor usher.ground")
         if "rows" in reader.table("usher"):
             fields["rows"] = reader.integers("usher.rows", 1, 100)
+        fields.update(_liberty(reader))
     except TemplateError as error:
         raise UsherError(error) from None
 
@@ -331,6 +384,7 @@ def load_tech(path=None, pdk_root=None) -> Tech:
         rules = read_rules(kit_decks({"kit": fields["kit"], "decks": {"klayout": data["decks"]["klayout"]}},
                                      pdk_root))
         pin_width = None if pin_width_rule is None else nm(rules.value(pin_width_rule))
+        fields.update(_reaches(fields, rules))
     except (RuleError, LayerError, KeyError) as error:
         raise UsherError(f"tech file {path}: {error}") from None
     magic = None if magic_name is None else root / "libs.tech" / magic_name

@@ -1,5 +1,5 @@
-"""usher wells: nwell and implants in their recorded forms, wells across abutment, gate clearance, clamp-diode
-threshold, tap distance."""
+"""usher wells: nwell and implants in their recorded forms within reach of the cell edges, wells across abutment,
+gate clearance, clamp-diode threshold, tap distance."""
 
 import re
 from functools import lru_cache
@@ -29,16 +29,39 @@ def _finding(cell, box, message):
     return Finding(CHECK, cell.name, um(x), um(y), message)
 
 
-def _differences(cell, layer, actual, expected, form):
-    """Each rectangle of what is missing from the form and of what lies outside it."""
+def _near_edges(outline, box, reach):
+    """The edges of the outline that some part of box lies less than reach from, or beyond."""
+    return [side for side, near in (("left", box.left < outline.left + reach),
+                                    ("right", box.right > outline.right - reach),
+                                    ("bottom", box.bottom < outline.bottom + reach),
+                                    ("top", box.top > outline.top - reach)) if near]
+
+
+def _edge_names(sides):
+    if len(sides) == 1:
+        return f"the {sides[0]} edge"
+    return f"the {', '.join(sides[:-1])} and {sides[-1]} edges"
+
+
+def _differences(cell, layer, actual, expected, form, reach=None):
+    """Each rectangle of what is missing from the form and of what lies outside it.
+
+    With a reach, a rectangle counts only when it lies within that distance of an edge of the
+    cell's outer boundary, and the message names the edges.
+    """
     if cell.rows > 1:
         form += f", in each of the cell's {cell.rows} rows, mirrored in turn"
+    outline = cell.boundary.box
     findings = []
-    for box, part, count in parts(expected - actual):
-        findings.append(_finding(cell, box, f"{layer} is missing over {span(box)}{part_of(part, count)}; {form}"))
-    for box, part, count in parts(actual - expected):
-        findings.append(_finding(cell, box, f"{layer} lies outside its recorded form over {span(box)}"
-                                            f"{part_of(part, count)}; {form}"))
+    for kind, region in (("is missing", expected - actual), ("lies outside its recorded form", actual - expected)):
+        for box, part, count in parts(region):
+            message = f"{layer} {kind} over {span(box)}{part_of(part, count)}; {form}"
+            if reach is not None:
+                sides = _near_edges(outline, box, reach)
+                if not sides:
+                    continue
+                message += f"; within the {_text(reach)} um reach of {_edge_names(sides)}"
+            findings.append(_finding(cell, box, message))
     return findings
 
 
@@ -62,7 +85,7 @@ def _nwell(cell):
     form = (f"the recorded nwell runs from y {_text(wells.boundary)} um to {_text(wells.extension)} um past "
             f"the top edge and {_text(wells.extension)} um past both side edges")
     expected = _rowed(cell, [_nwell_box(cell.tech, cell.row_box)])
-    return _differences(cell, "nwell", cell.region("nwell").merged(), expected, form)
+    return _differences(cell, "nwell", cell.region("nwell").merged(), expected, form, wells.reach)
 
 
 # implant and threshold layers
@@ -146,7 +169,8 @@ def _bands(cell):
         findings += _differences(cell, name, regions[name], _rowed(cell, boxes), form)
     for name, implant in bands.items():
         expected = _rowed(cell, [_band_box(implant, box, cell.tech.site_height)])
-        findings += _differences(cell, name, cell.region(name).merged(), expected, _band_form(implant))
+        findings += _differences(cell, name, cell.region(name).merged(), expected, _band_form(implant),
+                                 implant.reach)
     return findings
 
 

@@ -2,7 +2,7 @@
 cell = "inv_1"
 command = "wells"
 findings = [
-    "wells inv_1 (0.69, 2.0425) nwell is missing over (-0.19, 2.04)-(1.57, 2.045); the recorded nwell runs from y 2.04 um to 0.19 um past the top edge and 0.19 um past both side edges",
+    "wells inv_1 (0.69, 2.0425) nwell is missing over (-0.19, 2.04)-(1.57, 2.045); the recorded nwell runs from y 2.04 um to 0.19 um past the top edge and 0.19 um past both side edges; within the 1.27 um reach of the left and right edges",
 ]
 
 [[edit]]

@@ -1,0 +1,27 @@
+# bus D names a bus_type that the library does not define
+command = "lefdiff"
+exit = 2
+error = "bus_type bus4, which names no type group"
+
+[layout]
+boxes = [
+    ["prBoundary.boundary", 0, 0, 1.38, 4.08],
+    ["li1", 0.375, 1, 0.545, 3],
+    ["li1", 0.835, 1, 1.005, 3],
+]
+labels = [["li1.label", "D[0]", 0.46, 2], ["li1.label", "D[1]", 0.92, 2]]
+
+[lef]
+size = [1.38, 4.08]
+pins = { "D[0]" = [["li1", 0.375, 1, 0.545, 3]], "D[1]" = [["li1", 0.835, 1, 1.005, 3]] }
+
+[liberty]
+text = '''
+library (probe) {
+    bus_naming_style : "%s[%d]" ;
+    type (bus2) { base_type : array ; data_type : bit ; bit_width : 2 ; bit_from : 1 ; bit_to : 0 ; }
+    cell (probe) {
+        bus (D) { bus_type : bus4 ; direction : input ; }
+    }
+}
+'''

@@ -58,8 +58,8 @@ tech/sky130_fd_sc_hd.toml and tech/sky130_fd_sc_hdll.toml for the kit's librarie
 
 ```
 usher grid lib/t12                       # grid, widths in whole sites, pins on tracks
-usher lefdiff lib/t12/inv_1              # LEF against the layout, by net
-usher wells lib/t12                      # nwell and implant forms, wells across abutment, gates, tap distance
+usher lefdiff lib/t12/inv_1              # LEF against the layout by net, pin directions against the Liberty
+usher wells lib/t12                      # nwell and implant forms near the edges, wells across abutment, gates, tap distance
 usher rails lib/t12                      # supply rails on the edges, PC and PCB on their own met2 tracks
 usher all lib/t12 --report out/qa.txt    # every command, with a JSON copy beside the text
 usher grid $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd --tech tech/sky130_fd_sc_hd.toml --cell sky130_fd_sc_hd__inv_1
@@ -77,6 +77,6 @@ grid inv_1 (1.385, 4.08) boundary (235/4) width 1.385 um is not a whole number o
 |---|---|
 | 0 | no finding |
 | 1 | at least one finding |
-| 2 | the check could not run: a missing or unreadable GDS, LEF or tech file, a kit that is not installed, a tech file without the section that a check needs, a latchup rule that cannot be read, a crash; one line on stderr says why |
+| 2 | the check could not run: a missing or unreadable GDS, LEF, Liberty or tech file, a kit that is not installed, a tech file without the section that a check needs, a latchup or reach rule that cannot be read, a crash; one line on stderr says why |
 
 doc/usher.rst describes each check.
