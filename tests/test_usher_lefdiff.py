@@ -158,20 +158,10 @@ def test_kit_directions(name):
 
 
 # the Liberty as the tech file records it
-def _tech(folder, replace):
-    text = probe.TECH.read_text()
-    for pattern, line in replace:
-        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
-        assert count == 1, pattern
-    path = folder / "t12.toml"
-    path.write_text(text)
-    return path
-
-
 def test_no_liberty_recorded(tmp_path, capfd):
     library = probe.build(probe.load("direction_a_output"), tmp_path / "lib")
     (library / probe.RECORDED["liberty"]).unlink()
-    tech = _tech(tmp_path, [(r"^liberty = .*\n", ""), (r"^supply_direction = .*\n", "")])
+    tech = probe.tech_copy(tmp_path, [(r"^liberty = .*\n", ""), (r"^supply_direction = .*\n", "")])
     result = probe.run(capfd, tmp_path, "lefdiff", library, "--tech", tech)
     assert (result.status, result.out, result.notes, result.err) == (0, [], [lefdiff.NO_LIBERTY], [])
 
@@ -183,7 +173,7 @@ def test_no_liberty_recorded(tmp_path, capfd):
 ])
 def test_garbled_liberty_keys(replace, says, tmp_path, capfd):
     library = probe.build(probe.load("direction_at"), tmp_path / "lib")
-    result = probe.run(capfd, tmp_path, "lefdiff", library, "--tech", _tech(tmp_path, [replace]))
+    result = probe.run(capfd, tmp_path, "lefdiff", library, "--tech", probe.tech_copy(tmp_path, [replace]))
     assert (result.status, result.out, len(result.err)) == (2, [], 1)
     assert says in result.err[0]
 

@@ -46,17 +46,6 @@ END block_1
 TAP_BANDS = {"nsdm": [[0, 0.38], [1.66, 2.04], [2.42, 3.7]], "psdm": [[0.38, 1.66], [2.04, 2.42], [3.7, 4.08]]}
 
 
-def _tech(folder, replace=(), name="t12.toml"):
-    """A copy of tech/t12.toml with each pattern replaced exactly once."""
-    text = probe.TECH.read_text()
-    for pattern, line in replace:
-        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
-        assert count == 1, pattern
-    path = folder / name
-    path.write_text(text)
-    return path
-
-
 def _stops(result, text):
     return (result.status, result.out, len(result.err)) == (2, [], 1) and text in result.err[0]
 
@@ -74,7 +63,7 @@ def _macro(name):
 
 
 def _merged_tech(folder):
-    return _tech(folder, [(r'^layout = "folders"$', 'layout = "merged"'),
+    return probe.tech_copy(folder, [(r'^layout = "folders"$', 'layout = "merged"'),
                           (r'^gds = .*$', f'gds = "{GDS}"'),
                           (r'^lef = .*$', f'lef = ["{LEF_FILE}"]'),
                           (r'^build_record = .*\n', "")], name="merged.toml")
@@ -178,7 +167,7 @@ def test_welltap_class_takes_the_tap_form(tmp_path, capfd):
 
 # no pin tracks
 def _without_pins(folder):
-    return _tech(folder, [(r"^\[pins\]\n(?:\w.*\n)*\n", ""), (r"^pin_width_rule = .*\n", "")],
+    return probe.tech_copy(folder, [(r"^\[pins\]\n(?:\w.*\n)*\n", ""), (r"^pin_width_rule = .*\n", "")],
                  name="no_pins.toml")
 
 
@@ -220,7 +209,7 @@ def test_no_pin_tracks_off_track_pin(tmp_path, capfd):
     ([(r'^pin_width_rule = .*$', 'pin_width_rule = "li.99"')], "li.99"),
 ], ids=["no layer", "no such layer", "rule without pins", "no such rule"])
 def test_garbled_pins(replace, says, tmp_path, capfd):
-    tech = _tech(tmp_path, replace)
+    tech = probe.tech_copy(tmp_path, replace)
     result = probe.run(capfd, tmp_path, "grid", LIBRARY / INV, "--tech", tech)
     assert _stops(result, says), result.err
 
@@ -232,7 +221,7 @@ def _bands_text(bands):
 
 def _tap_tech(folder, bands):
     """t12.toml with taps.implants as a table of the given [taps.implants.LAYER] bodies."""
-    return _tech(folder, [(r'^implants = "swapped"\n', _bands_text(bands))])
+    return probe.tech_copy(folder, [(r'^implants = "swapped"\n', _bands_text(bands))])
 
 
 def _table(bands):
@@ -252,7 +241,7 @@ def test_tap_form_table(tmp_path, capfd):
 
 
 def test_tap_form_not_known(tmp_path, capfd):
-    tech = _tech(tmp_path, [(r'^implants = "swapped"$', 'implants = "other"')])
+    tech = probe.tech_copy(tmp_path, [(r'^implants = "swapped"$', 'implants = "other"')])
     result = probe.run(capfd, tmp_path, "wells", _tap_only(tmp_path / "lib"), "--tech", tech)
     assert _stops(result, "taps.implants"), result.err
 
@@ -315,7 +304,7 @@ def test_tap_form_not_recorded(tmp_path, capfd):
     assert held.out == [f"wells {TAP} (0.23, 0.19) nsdm is missing over (0, 0)-(0.46, 0.38); under the taps the "
                         "bands swap but for a 0.38 um strip at each end"]
 
-    tech = _tech(tmp_path, [(r'^implants = "swapped"\n', "")])
+    tech = probe.tech_copy(tmp_path, [(r'^implants = "swapped"\n', "")])
     assert load_tech(tech).taps.implants is None
     result = probe.run(capfd, tmp_path, "wells", library, "--tech", tech)
     assert (result.status, result.out, result.notes, result.err) == (0, [], [TAP_NOTE], [])
@@ -324,7 +313,7 @@ def test_tap_form_not_recorded(tmp_path, capfd):
 def test_tap_form_not_recorded_other_bands_held(tmp_path, capfd):
     # hvtp recorded as a band over the nwell half; the tap cell draws none of it
     hvtp = '[implants.hvtp]\nform = "band"\nbottom = "well"\ntop = "top"\nreach = ["hvtp.1"]\n\n[gates]'
-    tech = _tech(tmp_path, [(r'^implants = "swapped"\n', ""), (r"^\[gates\]", hvtp)])
+    tech = probe.tech_copy(tmp_path, [(r'^implants = "swapped"\n', ""), (r"^\[gates\]", hvtp)])
     result = probe.run(capfd, tmp_path, "wells", _tap_without_bottom_nsdm(tmp_path / "lib"), "--tech", tech)
     assert (result.status, result.notes, result.err) == (1, [TAP_NOTE], [])
     assert result.out == [f"wells {TAP} (0.23, 3.06) hvtp is missing over (0, 2.04)-(0.46, 4.08); the recorded "
@@ -342,7 +331,7 @@ def _boundary(folder, boxes, sources, size=(0.92, 4.08)):
     """The boundary of a probe cell that draws boxes ({source: box}) under a tech file listing sources."""
     drawn = [[SOURCE[source], *box] for source, box in boxes.items()] + [["nwell", 0, 2.04, 0.92, 4.08]]
     library = probe.build({"layout": {"boxes": drawn}, "lef": {"size": list(size)}}, folder / "lib")
-    tech = _tech(folder, [(r"^boundary = .*$", f"boundary = {json.dumps(sources)}")])
+    tech = probe.tech_copy(folder, [(r"^boundary = .*$", f"boundary = {json.dumps(sources)}")])
     [cell] = open_library(library, load_tech(tech)).cells
     return None if cell.boundary is None else (cell.boundary.source, cell.boundary.box)
 

@@ -16,17 +16,6 @@ TAP = "tapvpwrvgnd_1"
 TAP_LINE = re.compile(r"contact with taps every|does not fit between taps|no latchup rule applies")
 
 
-def _tech(folder, replace=()):
-    """A copy of tech/t12.toml with lines replaced by (pattern, line) pairs."""
-    text = probe.TECH.read_text()
-    for pattern, line in replace:
-        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
-        assert count == 1, pattern
-    path = folder / "t12.toml"
-    path.write_text(text)
-    return path
-
-
 def _library(case, folder):
     library = folder / "lib"
     for name in [TAP, *case.get("cells", [])]:
@@ -38,7 +27,7 @@ def _library(case, folder):
 
 
 def _run(case, folder, capfd):
-    tech = _tech(folder, [(r"^pitch = 27.6$", f"pitch = {case['pitch']}")])
+    tech = probe.tech_copy(folder, [(r"^pitch = 27.6$", f"pitch = {case['pitch']}")])
     return probe.run(capfd, folder, "wells", _library(case, folder), "--tech", tech)
 
 
@@ -108,14 +97,14 @@ def test_latchup_rule_unusable(damage, tmp_path, capfd):
         magic = _kit_copy(tmp_path, remove='"P-diff distance to N-tap must be < 15.0um (LU.3)"')
     else:
         magic = _kit_copy(tmp_path, replace=("must be < 15.0um (LU.3)", "must be short (LU.3)"))
-    tech = _tech(tmp_path, [(r'^magic = .*$', f'magic = "{magic}"')])
+    tech = probe.tech_copy(tmp_path, [(r'^magic = .*$', f'magic = "{magic}"')])
     library = _library({"cells": ["inv_1"]}, tmp_path)
     result = probe.run(capfd, tmp_path, "wells", library, "--tech", tech)
     assert _stops(result, "LU.3"), result.err
 
 
 def test_no_taps_section(tmp_path, capfd):
-    tech = _tech(tmp_path, [(r"^\[taps\]\n", ""), (r'^cell = "tapvpwrvgnd_1"\n', ""), (r"^pitch = 27.6\n", "")])
+    tech = probe.tech_copy(tmp_path, [(r"^\[taps\]\n", ""), (r'^cell = "tapvpwrvgnd_1"\n', ""), (r"^pitch = 27.6\n", "")])
     result = probe.run(capfd, tmp_path, "wells", _library({"cells": ["inv_1"]}, tmp_path), "--tech", tech)
     assert _stops(result, "records no [taps]"), result.err
 
@@ -254,6 +243,6 @@ def test_row_shift_moves_the_upper_row_taps():
     ("27.6", "is not less than the pitch"), ("-0.46", "must not be negative"), ("13.801", "off the"),
 ])
 def test_row_shift_unusable(shift, says, tmp_path, capfd):
-    tech = _tech(tmp_path, [(r"^pitch = 27.6$", f"pitch = 27.6\nrow_shift = {shift}")])
+    tech = probe.tech_copy(tmp_path, [(r"^pitch = 27.6$", f"pitch = 27.6\nrow_shift = {shift}")])
     result = probe.run(capfd, tmp_path, "wells", _library({"cells": ["inv_1"]}, tmp_path), "--tech", tech)
     assert _stops(result, says), result.err

@@ -21,6 +21,17 @@ RECORDED = tomllib.loads(TECH.read_text())["usher"]
 LAYERS = read_layers(Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp")
 
 
+def tech_copy(folder, replace=(), name="t12.toml"):
+    """A copy of tech/t12.toml with each (pattern, line) pair replaced exactly once."""
+    text = TECH.read_text()
+    for pattern, line in replace:
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
+        assert count == 1, pattern
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
 def load(name):
     return tomllib.loads((CASES / f"{name}.toml").read_text())
 
