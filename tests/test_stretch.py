@@ -210,3 +210,17 @@ def test_exit_codes(tmp_path, capsys):
     assert len(lines) == 2 and lines[-1].endswith("1 wrong")
     (tmp_path / "pending").write_text("stretch:inv_high_T2p5   17.16 at tt and 18.03 at ss\n")
     assert stretch.main(arguments) == 0
+
+
+def test_unreadable_limits_and_pending(tmp_path):
+    run(tmp_path, [], [])
+    (tmp_path / "pending").unlink()
+    with pytest.raises(stretch.StretchError, match="no pending list at"):
+        stretch.check(tmp_path / "report.json", tmp_path / "pending", tmp_path / "limits.toml")
+    (tmp_path / "pending").write_text("")
+    (tmp_path / "limits.toml").write_text("[[spec]\nname = ")
+    with pytest.raises(stretch.StretchError, match="limits file .* cannot be read"):
+        stretch.check(tmp_path / "report.json", tmp_path / "pending", tmp_path / "limits.toml")
+    (tmp_path / "limits.toml").write_text(LIMITS.replace("min = 70\n", "", 1))
+    with pytest.raises(stretch.StretchError, match="needs exactly one of min and max"):
+        stretch.check(tmp_path / "report.json", tmp_path / "pending", tmp_path / "limits.toml")

@@ -53,13 +53,20 @@ def _half_significant(value, digits):
     return 0.5 * 10 ** (math.floor(math.log10(abs(value))) - digits + 1)
 
 
+def _text(path, what):
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise StretchError(f"no {what} at {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise StretchError(f"{what} {path} cannot be read: {error}") from None
+
+
 def read_report(path):
     """The stretch notes and the figures of the spec check of a report.json."""
     try:
-        report = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise StretchError(f"no signoff report at {path}") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        report = json.loads(_text(path, "signoff report"))
+    except json.JSONDecodeError as error:
         raise StretchError(f"signoff report {path} cannot be read: {error}") from None
     spec = report.get("checks", {}).get("spec") if isinstance(report, dict) else None
     if not isinstance(report, dict) or not isinstance(report.get("checks"), dict) or not isinstance(spec, dict):
@@ -90,10 +97,8 @@ def read_report(path):
 def read_rows(path):
     """The stretch rows of a limits file by name, with the corners they are judged at."""
     try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise StretchError(f"no limits file at {path}") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        data = tomllib.loads(_text(path, "limits file"))
+    except tomllib.TOMLDecodeError as error:
         raise StretchError(f"limits file {path} cannot be read: {error}") from None
     corners = tuple(corner.get("name") for corner in data.get("corner", []))
     if not corners or not all(isinstance(name, str) for name in corners):
@@ -114,14 +119,8 @@ def read_rows(path):
 
 def read_pending(path):
     """The rows of a pending list as (key, reason) pairs, in order."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise StretchError(f"no pending list at {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise StretchError(f"pending list {path} cannot be read: {error}") from None
     rows = []
-    for line in lines:
+    for line in _text(path, "pending list").splitlines():
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         key, _, reason = line.strip().partition(" ")
