@@ -1,11 +1,13 @@
-"""Draws a seeded sample of usher findings on a kit library and reads each one again from the GDS and LEF."""
+"""Draws a seeded sample of usher findings on a kit library and reads each one again from the GDS, LEF and Liberty."""
 
 import argparse
+import gzip
 import json
 import random
 import re
 import sys
 import textwrap
+import zlib
 from collections import Counter
 from pathlib import Path
 
@@ -92,6 +94,7 @@ class Pin:
     def __init__(self, name):
         self.name = name
         self.use = None
+        self.direction = None
         self.shapes = []
 
 
@@ -149,6 +152,8 @@ def _pin(tokens, at, macro):
         values, at = _statement(tokens, at)
         if word == "USE":
             pin.use = values[0]
+        elif word == "DIRECTION":
+            pin.direction = " ".join(values)
     macro.pins[pin.name] = pin
     return at + 2
 
@@ -187,11 +192,121 @@ def region_of(polygons):
     return region.merged()
 
 
+# Liberty text
+
+LIBERTY_TOKEN = re.compile(r'"(?:\\.|[^"\\])*"|/\*.*?\*/|//[^\n]*|[{};]', re.S)
+COMMENT = re.compile(r'/\*.*?\*/|//[^\n]*', re.S)
+GROUP_HEAD = re.compile(r"(\w+)\s*\((.*)\)", re.S)
+SIMPLE_ATTRIBUTE = re.compile(r"(\w+)\s*:\s*(.*)", re.S)
+
+
+class Group:
+    def __init__(self, kind, names):
+        self.kind = kind
+        self.names = names
+        self.attributes = {}
+        self.groups = []
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+
+def _unquote(text):
+    text = text.strip()
+    return text[1:-1] if len(text) >= 2 and text[0] == text[-1] == '"' else text
+
+
+def _group_at(text, opening, kind, names, where):
+    """The group whose { is at opening, with its simple attributes and the groups inside it."""
+    root = Group(kind, names)
+    stack = [root]
+    statement = opening + 1
+    for token in LIBERTY_TOKEN.finditer(text, opening + 1):
+        mark = token.group()
+        if mark not in ("{", "}", ";"):
+            continue
+        body = COMMENT.sub("", text[statement:token.start()]).strip()
+        if mark == "{":
+            head = GROUP_HEAD.fullmatch(body)
+            if head is None:
+                line = text.count("\n", 0, token.start()) + 1
+                raise SampleError(f"{where}: line {line} opens a group without a name and arguments")
+            group = Group(head[1], [_unquote(name) for name in head[2].split(",") if name.strip()])
+            stack[-1].groups.append(group)
+            stack.append(group)
+        elif mark == "}":
+            stack.pop()
+            if not stack:
+                return root
+        elif SIMPLE_ATTRIBUTE.fullmatch(body):
+            name, value = SIMPLE_ATTRIBUTE.fullmatch(body).groups()
+            stack[-1].attributes[name] = _unquote(value)
+        statement = token.end()
+    raise SampleError(f"{where}: {kind} {', '.join(names)} is not closed")
+
+
+def _group_heads(text, kind, name):
+    pattern = rf'\b{kind}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{'
+    return [found.end() - 1 for found in re.finditer(pattern, text)]
+
+
+class Liberty:
+    def __init__(self, path):
+        self.path = Path(path)
+        try:
+            if self.path.suffix == ".gz":
+                with gzip.open(self.path, "rt") as stream:
+                    self.text = stream.read()
+            else:
+                self.text = self.path.read_text()
+        except FileNotFoundError:
+            raise SampleError(f"no Liberty {self.path}") from None
+        except (OSError, EOFError, zlib.error, UnicodeDecodeError) as error:
+            raise SampleError(f"cannot read the Liberty {self.path}: {error}") from None
+        if not re.search(r'\blibrary\s*\([^)]*\)\s*\{', COMMENT.sub("", self.text)):
+            raise SampleError(f"the Liberty {self.path} holds no library group")
+        found = re.search(r'\bbus_naming_style\s*:\s*"([^"]*)"', self.text)
+        self.bus_naming = found[1] if found else "%s[%d]"
+        self.cells = {}
+
+    def cell(self, name):
+        """The cell group, or None where the Liberty holds no such cell."""
+        if name not in self.cells:
+            heads = _group_heads(self.text, "cell", name)
+            if len(heads) > 1:
+                raise Unread(f"the Liberty gives cell {name} {len(heads)} times")
+            self.cells[name] = _group_at(self.text, heads[0], "cell", [name], self.path.name) if heads else None
+        return self.cells[name]
+
+    def bus_bits(self, bus):
+        kind = bus.attributes.get("bus_type")
+        heads = _group_heads(self.text, "type", kind) if kind else []
+        if len(heads) != 1:
+            raise Unread(f"bus {bus.names[0]} names type {kind}, which the Liberty gives {len(heads)} times")
+        group = _group_at(self.text, heads[0], "type", [kind], self.path.name)
+        ends = [group.attributes.get(key, "") for key in ("bit_from", "bit_to")]
+        if not all(end.isdigit() for end in ends):
+            raise Unread(f"type {kind} gives no whole bit_from and bit_to")
+        low, high = sorted(int(end) for end in ends)
+        return [self.bus_naming % (bus.names[0], bit) for bit in range(low, high + 1)]
+
+    def pin(self, cell, name):
+        """(kind, group) of the cell's pin, pg_pin or bus that names the pin, or (None, None)."""
+        for group in cell.groups:
+            if group.kind in ("pin", "pg_pin") and name in group.names:
+                return group.kind, group
+            if group.kind == "bus" and name.startswith(group.names[0]) and name in self.bus_bits(group):
+                inner = [pin for pin in group.children("pin") if name in pin.names]
+                return "bus", inner[0] if inner and "direction" in inner[0].attributes else group
+        return None, None
+
+
 # GDS and LEF together
 
 class Kit:
-    def __init__(self, gds, lefs, row_height=ROW_HEIGHT):
+    def __init__(self, gds, lefs, row_height=ROW_HEIGHT, liberty=None):
         self.row_height = nm(row_height)
+        self.liberty = None if liberty is None else Liberty(liberty)
         gds = Path(gds)
         if not gds.is_file():
             raise SampleError(f"no GDS {gds}")
@@ -228,20 +343,35 @@ class Kit:
     def has_cell(self, name):
         return self.layout.cell(name) is not None
 
-    def outline(self, name):
-        """The cell's box in nm: the drawn boundary layer that no other drawn one holds, else the LEF SIZE."""
+    def liberty_cell(self, name):
+        if self.liberty is None:
+            raise Unread("no Liberty given")
+        return self.liberty.cell(name)
+
+    def drawn_outline(self, name):
+        """(box in nm, layer) of the drawn boundary layer that no other drawn one holds, or (None, None)."""
         boxes = []
         if self.has_cell(name):
-            boxes = [region.bbox() for region in (self.region(name, numbers) for numbers in BOUNDARIES)
-                     if not region.is_empty()]
-        for box in boxes:
-            if not any(other != box and (other & box) == box for other in boxes):
-                return box
+            boxes = [(region.bbox(), layer_name(numbers)) for numbers, region in
+                     ((numbers, self.region(name, numbers)) for numbers in BOUNDARIES) if not region.is_empty()]
+        for box, source in boxes:
+            if not any(other != box and (other & box) == box for other, _ in boxes):
+                return box, source
+        return None, None
+
+    def lef_outline(self, name):
         macro = self.macros.get(name)
         if macro is None or macro.size is None:
-            raise Unread(f"{name} has no boundary layer in the GDS and no LEF SIZE")
+            return None
         left, bottom = macro.origin
         return db.Box(-left, -bottom, macro.size[0] - left, macro.size[1] - bottom)
+
+    def outline(self, name):
+        """The cell's box in nm: the drawn boundary layer that no other drawn one holds, else the LEF SIZE."""
+        box = self.drawn_outline(name)[0] or self.lef_outline(name)
+        if box is None:
+            raise Unread(f"{name} has no boundary layer in the GDS and no LEF SIZE")
+        return box
 
     def raw(self, name, numbers):
         """Polygons of one layer, flattened and unmerged, in GDS units."""
@@ -301,6 +431,54 @@ def read_cover(kit, finding, match):
     text += f"; point {'inside' if inside(box, point_of(finding)) else 'outside'}"
     if match.groupdict().get("rows_before") or match.groupdict().get("rows_after"):
         text += f"; {_rows_of(kit, box)}"
+    if finding["check"] == "wells":
+        text += f"; {_edge_distances(kit, finding['cell'], box, match)}"
+    return text
+
+
+SIDES = ("left", "right", "bottom", "top")
+
+
+def _distances(outline, box):
+    """How far the box stays inside each edge; below 0 it runs past the edge."""
+    return dict(zip(SIDES, (box.left - outline.left, outline.right - box.right,
+                            box.bottom - outline.bottom, outline.top - box.top)))
+
+
+def _edge_names(sides):
+    if len(sides) == 1:
+        return f"the {sides[0]} edge"
+    return f"the {', '.join(sides[:-1])} and {sides[-1]} edges"
+
+
+def _edge_distances(kit, name, box, match):
+    """The box's distance to each outer edge of the GDS boundary and the LEF SIZE, and the edges within the reach."""
+    drawn_outline, source = kit.drawn_outline(name)
+    lef_outline = kit.lef_outline(name)
+    if drawn_outline is None and lef_outline is None:
+        raise Unread(f"{name} has no boundary layer in the GDS and no LEF SIZE")
+    outline = drawn_outline or lef_outline
+    distances = _distances(outline, box)
+    figures = ", ".join(f"{side} {um(distances[side])}" for side in SIDES)
+    if drawn_outline is None:
+        text = f"in from the edges of the LEF SIZE, no boundary drawn: {figures} um"
+    elif lef_outline is None:
+        text = f"in from the edges of {source}, no LEF SIZE: {figures} um"
+    elif lef_outline == drawn_outline:
+        text = f"in from the edges of {source} and the LEF SIZE: {figures} um"
+    else:
+        from_lef = _distances(lef_outline, box)
+        text = (f"in from the edges of {source}: {figures} um; of the LEF SIZE {span(lef_outline)}: "
+                + ", ".join(f"{side} {um(from_lef[side])}" for side in SIDES) + " um")
+    if not match.groupdict().get("reach"):
+        return text
+    reach = nm(match["reach"])
+    near = [side for side in SIDES if distances[side] < reach]
+    if not near:
+        return text + f"; no edge nearer than the {um(reach)} um reach, where the message names {match['edges']}"
+    text += f"; nearer than {um(reach)} um to {_edge_names(near)}"
+    if _edge_names(near) != match["edges"]:
+        text += f", where the message names {match['edges']}"
     return text
 
 
@@ -578,6 +756,107 @@ def read_no_pin(kit, finding, match):
     return f"LEF pin {match['label']} " + ("exists" if match["label"] in macro.pins else "is not in the macro")
 
 
+def _lef_direction(pin):
+    return f"DIRECTION {pin.direction}" if pin.direction else "no DIRECTION"
+
+
+def _lef_pin(kit, finding, name):
+    pin = kit.macro(finding["cell"]).pins.get(name)
+    if pin is None:
+        return None, f"the LEF macro has no pin {name}"
+    return pin, f"LEF pin {name} {_lef_direction(pin)}, " + (f"USE {pin.use}" if pin.use else "no USE")
+
+
+def _liberty_pin(kit, finding, name):
+    """(kind, group, text) of the pin as the Liberty's cell gives it."""
+    cell = kit.liberty_cell(finding["cell"])
+    if cell is None:
+        return None, None, f"the Liberty holds no cell {finding['cell']}"
+    kind, group = kit.liberty.pin(cell, name)
+    if kind is None:
+        return None, None, f"the Liberty's cell has no pin, bus or pg_pin {name}"
+    if kind == "pg_pin":
+        return kind, group, f"Liberty pg_pin {name}, pg_type {group.attributes.get('pg_type', 'not given')}"
+    direction = group.attributes.get("direction")
+    text = f"Liberty {kind} {group.names[0]} " + (f"direction {direction}" if direction else "states no direction")
+    if "three_state" in group.attributes:
+        text += ", three_state"
+    return kind, group, text
+
+
+def _lef_directions(group):
+    """The LEF DIRECTIONs that a Liberty pin's direction allows, or None for a direction that allows none."""
+    direction = group.attributes.get("direction")
+    if direction == "output":
+        return ["OUTPUT", "OUTPUT TRISTATE"] if "three_state" in group.attributes else ["OUTPUT"]
+    return {"input": ["INPUT"], "inout": ["INOUT"]}.get(direction)
+
+
+def read_supply_direction(kit, finding, match):
+    name, recorded = match["pin"], match["recorded"]
+    pin, lef = _lef_pin(kit, finding, name)
+    if pin is None:
+        return lef
+    held = "as recorded" if pin.direction == recorded else f"not the recorded {recorded}"
+    text = f"{lef}, {held}"
+    if kit.liberty is not None:
+        text += f"; {_liberty_pin(kit, finding, name)[2]}"
+    return text
+
+
+def read_signal_direction(kit, finding, match):
+    name = match["pin"]
+    pin, lef = _lef_pin(kit, finding, name)
+    kind, group, liberty = _liberty_pin(kit, finding, name)
+    text = f"{lef}; {liberty}"
+    if pin is None or kind in (None, "pg_pin"):
+        return text
+    allowed = _lef_directions(group)
+    if allowed is None:
+        return text + ", which allows no LEF DIRECTION"
+    wanted = " or ".join(allowed)
+    return text + (f", so {wanted}; they agree" if pin.direction in allowed else f", so {wanted}; they differ")
+
+
+def read_signal_in_liberty(kit, finding, match):
+    name = match["pin"]
+    _, lef = _lef_pin(kit, finding, name)
+    return f"{lef}; {_liberty_pin(kit, finding, name)[2]}"
+
+
+def read_liberty_pin(kit, finding, match):
+    name = match["pin"]
+    _, _, liberty = _liberty_pin(kit, finding, name)
+    macro = kit.macro(finding["cell"])
+    return f"{liberty}; " + (f"LEF pin {name} exists" if name in macro.pins else f"the LEF macro has no pin {name}")
+
+
+def read_liberty_cell(kit, finding, match):
+    macro = kit.macro(finding["cell"])
+    liberty = "the Liberty holds the cell" if kit.liberty_cell(finding["cell"]) else "the Liberty holds no such cell"
+    pins = ", ".join(f"{name} {pin.use or 'no USE'}" for name, pin in sorted(macro.pins.items()))
+    return f"{liberty}; LEF pins {pins or 'none'}"
+
+
+def read_well_port(kit, finding, match):
+    """The pin's LEF port shapes by layer, the port at the point and how much of it the drawn nwell covers."""
+    layer, name = match["layer"], match["pin"]
+    macro = kit.macro(finding["cell"])
+    pin = macro.pins.get(name)
+    if pin is None:
+        return f"the LEF macro has no pin {name}"
+    text = f"LEF pin {name} port shapes by layer: {_port_layers(pin)}"
+    x, y = (round(value) for value in point_of(finding))
+    corners = sorted((polygon.bbox() for shape, polygon in pin.shapes if shape == layer),
+                     key=lambda box: (box.bottom, box.left))
+    here = [box for box in corners if (box.left, box.bottom) == (x, y)]
+    if not here:
+        return text + f"; no {layer} port with its corner at the point"
+    nwell = kit.region(finding["cell"], DRAWN["nwell"]) & db.Region(here[0])
+    return text + (f"; a {layer} port {span(here[0])} at the point, "
+                   f"the drawn nwell covering {percent(nwell.area(), here[0].area())} of it")
+
+
 # nwell across a shared rail
 OTHER_EDGE = {"top": "bottom", "bottom": "top"}
 MIRROR = db.Trans(db.Trans.M0)
@@ -651,8 +930,9 @@ FORMS = (rf"the recorded band runs from y {NUMBER} to {NUMBER} um from side edge
          rf"|under the taps the bands swap but for a {NUMBER} um strip at each end"
          rf"|the recorded tap-cell form runs (?P=layer) from y {NUMBER} to {NUMBER}(?: and {NUMBER} to {NUMBER})* um "
          rf"from side edge to side edge")
+REACH = rf"; within the (?P<reach>{NUMBER}) um reach of (?P<edges>the \w+ edge|the \w+(?:, \w+)* and \w+ edges)"
 COVER = (rf"(?P<layer>\w+) (?:is missing|lies outside its recorded form) over {BOX}(?:{PART})?"
-         rf"(?:{rows_clause('rows_before')}; (?:{FORMS})|; (?:{FORMS})(?:{rows_clause('rows_after')})?)")
+         rf"(?:{rows_clause('rows_before')}; (?:{FORMS})|; (?:{FORMS})(?:{rows_clause('rows_after')})?)(?:{REACH})?")
 READERS = [
     ("wells", COVER, read_cover),
     ("wells", rf"nwell does not join across the (?P<edge>top|bottom) rail \([\w' ]+\) (?P<side>under|over) "
@@ -684,6 +964,23 @@ READERS = [
     ("lefdiff", r"pin (?P<pin>\S+) is USE \w+ in the LEF, but the tech file records no supply of that name", read_use),
     ("lefdiff", r"pin (?P<pin>\S+) has no label in the layout", read_no_label),
     ("lefdiff", r"label (?P<label>\S+) on \w+ names no LEF pin", read_no_pin),
+    ("lefdiff", r"supply pin (?P<pin>\S+) has (?:DIRECTION [A-Z ]+|no DIRECTION) in the LEF, "
+                r"where the tech file records DIRECTION (?P<recorded>[A-Z ]+)", read_supply_direction),
+    ("lefdiff", r"pin (?P<pin>\S+) has (?:DIRECTION [A-Z ]+|no DIRECTION) in the LEF, where the Liberty's direction "
+                r"\w+ needs DIRECTION [A-Z ]+(?: or DIRECTION [A-Z ]+)?", read_signal_direction),
+    ("lefdiff", r"the Liberty gives pin (?P<pin>\S+) (?:direction \S+|no direction), "
+                r"so its DIRECTION is judged against nothing", read_signal_direction),
+    ("lefdiff", r"pin (?P<pin>\S+) is in the LEF, but the Liberty makes it an internal pin, which is no port",
+     read_signal_direction),
+    ("lefdiff", r"pin (?P<pin>\S+) is a signal pin in the LEF, but the Liberty's cell (?:has no pin of that name|"
+                r"names it only as a pg_pin, and the tech file records no supply of that name)",
+     read_signal_in_liberty),
+    ("lefdiff", r"the Liberty names pin (?P<pin>\S+), which the LEF lacks", read_liberty_pin),
+    ("lefdiff", r"the Liberty holds no cell \S+, so the DIRECTION of \S+(?:, \S+)* is judged against nothing",
+     read_liberty_cell),
+    ("lefdiff", rf"(?P<layer>nwell|pwell) port of (?P<pin>\S+) over {NUMBER} x {NUMBER} um"
+                r"(?: \(first of \d+ pieces\))? belongs on (?:nwell|pwell), because the tech file records \S+ "
+                r"(?:inside|outside) nwell", read_well_port),
     ("rails", rf"(?:supply rail|power clock) \S+ is missing over {BOX}(?:{PART})?; "
               rf"the recorded (?P<layer>\w+) rail runs from y {NUMBER} to {NUMBER} um across the cell", read_cover),
     ("rails", r"the LEF pin (?P<pin>\S+) is (?:not a power or ground pin|USE \w+, where the tech file records USE \w+)",
@@ -759,7 +1056,10 @@ def table(findings, drawn_findings, report, arguments, kit):
     lines.append("")
     lines.append(f"Report: `{report.get('command', 'no command recorded')}`")
     lines.append("")
-    lines.append(f"Read from {arguments.gds} and {', '.join(str(lef) for lef in arguments.lef)}.")
+    sources = [str(arguments.gds), *(str(lef) for lef in arguments.lef)]
+    if arguments.liberty:
+        sources.append(str(arguments.liberty))
+    lines.append(f"Read from {', '.join(sources[:-1])} and {sources[-1]}.")
     lines.append("")
 
     everything, sample = Counter(f["check"] for f in findings), Counter(f["check"] for f in drawn_findings)
@@ -768,11 +1068,15 @@ def table(findings, drawn_findings, report, arguments, kit):
     lines += [f"| all | {len(findings)} | {len(drawn_findings)} |", ""]
 
     lines += ["| # | check | cell | point | message | reading | verdict |", "|---|---|---|---|---|---|---|"]
+    unread = 0
     for row, finding in enumerate(sorted(drawn_findings, key=key), 1):
         point = f"({number(finding['x'])}, {number(finding['y'])})"
         message = textwrap.shorten(finding["message"], WIDTH, placeholder=" ...")
-        cells = [row, finding["check"], finding["cell"], point, message, reading(kit, finding), ""]
+        text = reading(kit, finding)
+        unread += text == NO_READING
+        cells = [row, finding["check"], finding["cell"], point, message, text, ""]
         lines.append("| " + " | ".join(cell_text(text) for text in cells) + " |")
+    lines += ["", f"{unread} of the {len(drawn_findings)} drawn findings are of a kind that has no reading."]
     return "\n".join(lines)
 
 
@@ -802,10 +1106,11 @@ def main(argv=None):
     parser.add_argument("--count", type=non_negative, default=30)
     parser.add_argument("--per-check", type=non_negative, default=5)
     parser.add_argument("--row-height", type=positive, default=ROW_HEIGHT, help="um, for the row of a box")
+    parser.add_argument("--liberty", type=Path, help="the library's Liberty, plain or gzipped, for pin directions")
     arguments = parser.parse_args(argv)
     try:
         report = load_report(arguments.report)
-        kit = Kit(arguments.gds, arguments.lef, arguments.row_height)
+        kit = Kit(arguments.gds, arguments.lef, arguments.row_height, arguments.liberty)
         findings = report["findings"]
         sample = draw(findings, arguments.seed, arguments.count, arguments.per_check)
         print(table(findings, sample, report, arguments, kit))
