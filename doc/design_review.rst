@@ -502,7 +502,10 @@ or drawn yet, and stay open with the locked rows ``t12:spec:qserl_inv_1_chain2_*
        findings, notches exactly at the reach that are clean, a notch that reaches the edge,
        ``test_reach_takes_the_largest_rule`` in both orders, ``test_garbled_deck_value`` and
        ``test_reach_rule_unusable`` (exit 2). The fault ``nwell_pulled_back`` in signoff. The kit
-       reports' sampled tables.
+       reports at 611b178, whose draws were labelled against each layer's reach: hd, seed 6621, 25
+       true and 5 held to a form that the isowell cells do not mean; hdll, seed 6622, 29 true and
+       1 held to the ordinary bands at muxb16to1_4's tap column; none false in either. The 289 hd
+       and 245 hdll wells findings that the reach removed all lie wholly farther inside than it.
    * - F16
      - A draw of 40 random faults caught 38 at the fault's point. A pin's DIRECTION flipped in the
        LEF passed every command, and so did a VPB port moved to LAYER pwell or a VNB port to LAYER
