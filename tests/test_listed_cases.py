@@ -1,13 +1,38 @@
+import os
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
 import qserl_sizing as sizing
+from spice_deck import extracted
+from t12.adiabatic import DRIVER, RUNS, Chain, Point, Sequence, chain_point, our_part, run_point
+from t12.characterise.bench import model_lines
 
 CASES = Path(__file__).parent / "cases"
 COLD = sorted((CASES / "cold").glob("*.toml"))
 ADIABATIC = sorted((CASES / "adiabatic").glob("*.toml"))
+ADIABATIC_COLD = sorted((CASES / "adiabatic_cold").glob("*.toml"))
+
+
+@dataclass
+class BenchCase:
+    """The adiabatic bench's cell alone at its held levels and its chain of six on successive phases."""
+    point: Point
+    chain: Chain
+
+    @property
+    def status(self):
+        fixed = f"fixed point in {self.point.runs} runs" if self.point.fixed else "no fixed point"
+        return f"{fixed}, {self.point.errors} wrong alone and {self.chain.errors} in the chain"
+
+    @property
+    def score(self):
+        return self.point.own, [stage.errors for stage in self.chain.stages]
+
+    def passes(self):
+        return self.point.errors == 0 and self.chain.errors == 0
 
 
 def judge(path, case, result):
@@ -32,3 +57,16 @@ def test_adiabatic_case(path, tmp_path):
     case = tomllib.loads(path.read_text())
     corner = sizing.Corner(path.stem, case["process"], case["vdd"], case["temp"])
     judge(path, case, sizing.adiabatic_case(corner, sizing.cdl_sizes(), case["phase"], tmp_path))
+
+
+@pytest.mark.parametrize("path", ADIABATIC_COLD, ids=[path.stem for path in ADIABATIC_COLD])
+def test_adiabatic_cold_case(path, tmp_path):
+    case = tomllib.loads(path.read_text())
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    header = [*model_lines(library, case["process"]), f".temp {case['temp']:g}"]
+    part = our_part(DRIVER, extracted(f"{DRIVER}.spice"))
+    sequence = Sequence.of(part.inputs)
+    point = run_point((part, part, None, sequence, case["phase"], case["vdd"], header, tmp_path / "cell",
+                       RUNS, False))
+    chain = chain_point((part, None, sequence, case["phase"], case["vdd"], header, tmp_path / "chain"))
+    judge(path, case, BenchCase(point, chain))

@@ -1,0 +1,6 @@
+# the extracted qserl_inv_1 at ss, 1.6 V, 25 C, T = 25 ns, alone at its held levels and in the chain of six
+process = "ss"
+vdd = 1.6
+temp = 25
+phase = 25
+miss = "alone it finds no fixed point in 10 runs (3 wrong); the chain has 9 wrong held outputs, for the same cause as at 12.5 ns"

@@ -1,0 +1,5 @@
+# the extracted qserl_inv_1 at ss, 1.8 V, 25 C, T = 25 ns, alone at its held levels and in the chain of six
+process = "ss"
+vdd = 1.8
+temp = 25
+phase = 25
