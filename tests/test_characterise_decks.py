@@ -11,10 +11,10 @@ PYTHON = ROOT / "build" / "venv" / "bin" / "python"
 
 # broad windows around what each deck gave when it was written, to catch a measure gone astray
 PLAUSIBLE = {
-    "timing_qserl_inv_1_ss_y_fall.sp": {"delay_ns": (0.5, 5.0), "slew_ns": (0.3, 6.0)},
+    "timing_qserl_inv_1_ss_y_fall.sp": {"delay_ns": (0.05, 2.0), "slew_ns": (0.05, 3.0)},
     "timing_inv_1_tt_y_rise.sp": {"delay_ns": (0.03, 0.3), "slew_ns": (0.015, 0.3)},
     "energy_qserl_inv_1_tt_y_rise.sp": {"energy_pj": (0.001, 0.01)},
-    "energy_qserl_inv_1_tt_y_fall.sp": {"energy_pj": (-0.002, 0.002)},
+    "energy_qserl_inv_1_tt_y_fall.sp": {"energy_pj": (0.001, 0.02)},
     "energy_qserl_inv_1_tt_y_rise_settled.sp": {"energy_pj": (0.002, 0.02)},
     "energy_inv_1_tt_y_rise.sp": {"energy_pj": (0.002, 0.02)},
     "capacitance_qserl_inv_1_tt_a_rise.sp": {"capacitance_pf": (0.0015, 0.007)},

@@ -105,12 +105,13 @@ def load_generator(name):
     return module
 
 
-@pytest.mark.parametrize("width, fits", [(1.005, True), (1.01, False)])
-def test_qserl_inv_1_refuses_a_p_diode_past_the_lvtn_end_clearance(tech, monkeypatch, width, fits):
+@pytest.mark.parametrize("width, fits", [(1.205, True), (1.21, False)])
+def test_qserl_inv_1_refuses_diode_heads_closer_than_npc_2(tech, monkeypatch, width, fits):
+    # a wider p diode stays under the top edge's lvtn clearance and reaches down to the n diode's head
     module = load_generator("qserl_inv_1")
     monkeypatch.setitem(module.DIODE_P, "w", width)
     if fits:
         module.generate(tech)
     else:
-        with pytest.raises(LayoutError, match="end clearance"):
+        with pytest.raises(LayoutError, match="closer than npc.2"):
             module.generate(tech)

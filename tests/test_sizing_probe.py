@@ -231,10 +231,10 @@ def test_an_ngspice_error_fails_loudly(tmp_path):
 def independent_inverter(a, y, supply, suffix):
     sizes, vp, vn = DRAWN, f"vp{suffix}", f"vn{suffix}"
     devices = (
-        (f"XDP{suffix} {vp} {vp} {supply} {supply} sky130_fd_pr__pfet_01v8_lvt", sizes.dp, 0.35),
-        (f"XMP{suffix} {y} {a} {vp} {supply} sky130_fd_pr__pfet_01v8", sizes.mp, 0.15),
-        (f"XMN{suffix} {y} {a} {vn} 0 sky130_fd_pr__nfet_01v8", sizes.mn, 0.15),
-        (f"XDN{suffix} {vn} {vn} 0 0 sky130_fd_pr__nfet_01v8_lvt", sizes.dn, 0.35),
+        (f"XMP{suffix} {vp} {a} {supply} {supply} sky130_fd_pr__pfet_01v8", sizes.mp, 0.15),
+        (f"XDP{suffix} {y} {y} {vp} {supply} sky130_fd_pr__pfet_01v8_lvt", sizes.dp, 0.35),
+        (f"XDN{suffix} {y} {y} {vn} 0 sky130_fd_pr__nfet_01v8_lvt", sizes.dn, 0.35),
+        (f"XMN{suffix} {vn} {a} 0 0 sky130_fd_pr__nfet_01v8", sizes.mn, 0.15),
     )
     return "\n".join(f"{text} w={device.width} l={length} m={device.fingers}" for text, device, length in devices)
 

@@ -66,7 +66,7 @@ def test_all_rows_present(tmp_path):
                              "stretch:inv_saving_T12p5   not measured: the bench prints none",
                              "lib:spec:nand_*   no bench yet"])
     assert problems == []
-    assert summary.startswith("stretch rows: 1 missed and 2 not measured")
+    assert summary.startswith("stretch rows: 1 missed, 0 met and 2 not measured")
 
 
 def test_missed_without_row(tmp_path):
@@ -77,10 +77,31 @@ def test_missed_without_row(tmp_path):
 
 
 def test_met_with_row_is_stale(tmp_path):
-    # 70.01 against at least 70: met, so signoff prints no note and the row must go
+    # 70.01 against at least 70: met, and the row must go where the report gives only the figure
     problems, _ = run(tmp_path, [], ["stretch:inv_high_T2p5   69.99 % of vdd at tt and 75 at ss"],
                       figures={"inv_high_T2p5": 70.01})
     assert problems == ["stretch:inv_high_T2p5 is stale: the run met inv_high_T2p5 (70.01)"]
+
+
+HIGH_MET = "stretch row inv_high_T2p5, met: 80.5753 % of vdd (at least 70) at ss; 2 values from 80.575 to 82.549"
+SAVING_MET = "stretch row inv_saving_T12p5, met: 70 % (at least 60) at tt"
+
+
+def test_met_note_needs_no_row(tmp_path):
+    problems, summary = run(tmp_path, [HIGH_MET, SAVING_MET, LOW_SS_WORSE],
+                            ["stretch:inv_low_T2p5   21.27 % of vdd at tt and 90.13 at ss"])
+    assert problems == []
+    assert summary.startswith("stretch rows: 1 missed, 2 met and 0 not measured")
+
+
+def test_met_note_with_row_is_stale(tmp_path):
+    problems, _ = run(tmp_path, [HIGH_MET], ["stretch:inv_high_T2p5   80.58 % of vdd at ss"])
+    assert problems == ["stretch:inv_high_T2p5 is stale: the run met it (80.5753 % of vdd (at least 70) at ss)"]
+
+
+def test_garbled_met_note(tmp_path):
+    with pytest.raises(stretch.StretchError, match="unparsed stretch note"):
+        run(tmp_path, [HIGH_MET.replace(", met:", ", met")], [])
 
 
 def test_row_neither_noted_nor_measured(tmp_path):

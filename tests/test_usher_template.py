@@ -222,13 +222,13 @@ DIODE_NOTE = ("wells: the tech file records no threshold layer for clamp diodes,
 
 
 def test_diode_gates_of_built_cells():
-    # the four fingers of XDN and XDP; the logic gates at x 2.635 to 2.785 carry no lvtn and tie to no drain
+    # the four fingers of XDN and XDP; the logic gates at x 0.405 to 0.555 carry no lvtn and tie to no drain
     cells = {cell.name: cell for cell in open_library(LIBRARY, load_tech(probe.TECH)).cells}
     found = {name: [span(gate.bbox()) for gate in diode_gates(cell)] for name, cell in cells.items()}
     assert found == {
         "inv_1": [],
-        "qserl_inv_1": ["(0.71, 0.37)-(1.06, 1.27)", "(1.34, 0.37)-(1.69, 1.27)",
-                        "(0.71, 2.705)-(1.06, 3.705)", "(1.34, 2.705)-(1.69, 3.705)"],
+        "qserl_inv_1": ["(1.5, 0.37)-(1.85, 1.27)", "(2.13, 0.37)-(2.48, 1.27)",
+                        "(1.5, 2.71)-(1.85, 3.71)", "(2.13, 2.71)-(2.48, 3.71)"],
         "tapvpwrvgnd_1": [],
     }
 
@@ -239,8 +239,8 @@ def test_diode_gates_in_a_child_cell(tmp_path):
     _into_child(library, "qserl_inv_1", 1000, 500)
     [cell] = open_library(library, load_tech(probe.TECH), ["qserl_inv_1"]).cells
     assert [span(gate.bbox()) for gate in diode_gates(cell)] == [
-        "(0.71, 0.37)-(1.06, 1.27)", "(1.34, 0.37)-(1.69, 1.27)", "(0.71, 2.705)-(1.06, 3.705)",
-        "(1.34, 2.705)-(1.69, 3.705)"]
+        "(1.5, 0.37)-(1.85, 1.27)", "(2.13, 0.37)-(2.48, 1.27)", "(1.5, 2.71)-(1.85, 3.71)",
+        "(2.13, 2.71)-(2.48, 3.71)"]
 
 
 def test_diode_threshold_checked_on_built_library(tmp_path, capfd):

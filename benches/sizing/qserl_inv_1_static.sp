@@ -6,8 +6,9 @@
 * finger width in um and fingers, per device
 .param w_dp=1 m_dp=2 w_mp=1 m_mp=1 w_mn=1 m_mn=1 w_dn=0.9 m_dn=2
 
-* supply in V, input levels as fractions of vdd, step in ns
-.param vdd=1.6 lo=0 hi=1 step=10 timing=1
+* supply in V, input levels as fractions of vdd, step in ns; timing=1 adds delays, slews and
+* leakage, which the run on loading leaves out because a cold cell from the rails may not cross them
+.param vdd=1.6 lo=0 hi=1 step=10 timing=0
 .csparam vdd=vdd lo=lo hi=hi step=step timing=timing
 
 * static mode: PC on VPWR, PCB on VGND

@@ -14,7 +14,7 @@ PREFIX = "stretch:"
 NOT_MEASURED = "not measured"
 NO_BENCH = "there is no [[bench]] named"
 
-_NOTE = re.compile(r"stretch row (\S+), (missed|not measured): (.*)")
+_NOTE = re.compile(r"stretch row (\S+), (missed|met|not measured): (.*)")
 _MISSED = re.compile(r"(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?) [^()]*\((?:at least|at most) [^()]*\) at (\w+)"
                      r"(?:; (\d+) values? from (-?\S+) to (-?\S+?)(?:, \d+ outside)?)?")
 _NUMBER = r"(-?\d+(?:\.\d+)?)"
@@ -36,6 +36,7 @@ class Note:
     row: str
     missed: bool
     text: str
+    met: bool = False
 
 
 def _half_unit(text):
@@ -85,7 +86,7 @@ def read_report(path):
         name, kind, rest = match.groups()
         if name in found:
             raise StretchError(f"signoff report {path}: stretch row {name} has two notes")
-        found[name] = Note(name, kind == "missed", rest)
+        found[name] = Note(name, kind == "missed", rest, kind == "met")
     measured = {}
     for key, figure in figures.items():
         value = figure.get("value") if isinstance(figure, dict) else None
@@ -207,7 +208,10 @@ def check(report_path, pending_path, limits_path, name="t12"):
         if row_name not in rows:
             problems.append(f"the report notes stretch row {row_name}, which is not a stretch row of {limits_path}")
             continue
-        if note.missed:
+        if note.met:
+            if key in stretch:
+                problems.append(f"{key} is stale: the run met it ({note.text.split(';')[0]})")
+        elif note.missed:
             if key not in stretch:
                 problems.append(f"{key} is missing: the run missed it ({note.text.split(';')[0]})")
             elif stretch[key].startswith(NOT_MEASURED):
@@ -236,7 +240,8 @@ def check(report_path, pending_path, limits_path, name="t12"):
             problems.append(f"{key}: the report neither notes {row_name} nor gives its figure")
 
     missed = sum(note.missed for note in notes.values())
-    summary = (f"stretch rows: {missed} missed and {len(notes) - missed} not measured in {report_path}, "
+    met = sum(note.met for note in notes.values())
+    summary = (f"stretch rows: {missed} missed, {met} met and {len(notes) - missed - met} not measured in {report_path}, "
                f"{len(stretch)} stretch: rows in {pending_path}")
     return problems, summary
 

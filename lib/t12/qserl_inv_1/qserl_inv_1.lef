@@ -15,8 +15,8 @@ MACRO qserl_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.105 0.315 2.975 ;
-        RECT 0.315 1.800 2.635 2.130 ;
+        RECT 0.145 1.445 0.315 2.635 ;
+        RECT 0.315 1.875 0.405 2.205 ;
     END
   END A
   PIN PC
@@ -76,26 +76,32 @@ MACRO qserl_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.840 0.365 3.075 3.710 ;
+        RECT 2.905 1.105 3.075 2.975 ;
+        RECT 2.385 1.460 2.905 1.630 ;
+        RECT 2.385 2.305 2.905 2.475 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 3.220 0.085 ;
-      RECT 2.410 0.365 2.580 1.630 ;
-      RECT 0.485 0.425 0.655 1.155 ;
-      RECT 1.745 0.425 1.915 1.155 ;
-      RECT 1.115 0.485 1.285 1.460 ;
-      RECT 0.720 1.460 2.410 1.630 ;
-      RECT 0.720 2.300 2.410 2.470 ;
-      RECT 2.410 2.300 2.580 3.710 ;
-      RECT 1.115 2.470 1.285 3.710 ;
-      RECT 0.485 2.700 0.655 3.710 ;
-      RECT 1.745 2.700 1.915 3.710 ;
+      RECT 0.180 0.255 0.350 1.265 ;
+      RECT 0.610 0.255 0.780 1.265 ;
+      RECT 1.275 0.485 1.445 1.155 ;
+      RECT 1.905 0.485 2.075 1.460 ;
+      RECT 2.535 0.485 2.705 1.155 ;
+      RECT 1.510 1.460 2.385 1.630 ;
+      RECT 1.510 2.305 2.385 2.475 ;
+      RECT 1.905 2.475 2.075 3.715 ;
+      RECT 1.275 2.705 1.445 3.715 ;
+      RECT 2.535 2.705 2.705 3.715 ;
+      RECT 0.180 2.805 0.350 3.815 ;
+      RECT 0.610 2.805 0.780 3.815 ;
       RECT 0.000 3.995 3.220 4.165 ;
     LAYER met1 ;
-      RECT 0.410 0.380 1.990 0.640 ;
-      RECT 0.410 3.440 1.990 3.700 ;
+      RECT 0.105 0.380 0.425 0.640 ;
+      RECT 0.580 0.705 2.735 0.995 ;
+      RECT 0.580 3.085 2.735 3.375 ;
+      RECT 0.105 3.440 0.425 3.700 ;
   END
 END qserl_inv_1
 

@@ -3,4 +3,3 @@ process = "ss"
 vdd = 1.6
 temp = 100
 phase = 2.5
-miss = "driven from the rails it holds 83% and 33% with no errors, but fed those levels its next changes do not finish within a cycle and the levels collapse; no size in the sizing study does better"

@@ -3,4 +3,3 @@ process = "ss"
 vdd = 1.6
 temp = 25
 phase = 25
-miss = "alone it finds no fixed point in 10 runs (3 wrong); the chain has 9 wrong held outputs, for the same cause as at 12.5 ns"

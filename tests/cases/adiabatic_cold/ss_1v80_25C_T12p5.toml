@@ -3,4 +3,3 @@ process = "ss"
 vdd = 1.8
 temp = 25
 phase = 12.5
-miss = "alone it finds no fixed point in 10 runs (3 wrong); the chain has 4 wrong held outputs, in stages 4 and 5"

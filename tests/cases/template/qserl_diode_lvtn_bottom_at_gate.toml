@@ -6,6 +6,6 @@ findings = []
 [[edit]]
 action = "edge"
 layer = "lvtn"
-select = [0.5, 3.0, 1.0, 3.5]
+select = [1.2, 3.0, 1.7, 3.5]
 edge = "bottom"
 by = 0.18

@@ -6,6 +6,6 @@ findings = []
 [[edit]]
 action = "edge"
 layer = "lvtn"
-select = [0.5, 0.5, 1.0, 1.0]
+select = [1.2, 0.5, 1.7, 1.0]
 edge = "left"
 by = 0.445

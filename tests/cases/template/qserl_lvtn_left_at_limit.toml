@@ -1,4 +1,4 @@
-# both diodes' lvtn exactly their 0.19 um side clearance inside the left edge
+# both diodes' lvtn stretched left to exactly their 0.19 um side clearance inside the left edge
 cell = "qserl_inv_1"
 command = "wells"
 findings = []
@@ -7,4 +7,4 @@ findings = []
 action = "edge"
 layer = "lvtn"
 edge = "left"
-by = -0.075
+by = -0.865

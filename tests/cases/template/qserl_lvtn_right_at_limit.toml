@@ -6,6 +6,6 @@ findings = []
 [[edit]]
 action = "edge"
 layer = "lvtn"
-select = [0.3, 0.2, 2.0, 1.4]
+select = [1.2, 0.2, 2.0, 1.4]
 edge = "right"
-by = 0.895
+by = 0.105

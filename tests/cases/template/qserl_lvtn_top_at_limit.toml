@@ -6,6 +6,6 @@ findings = []
 [[edit]]
 action = "edge"
 layer = "lvtn"
-select = [0.3, 2.6, 2.0, 3.8]
+select = [1.2, 2.6, 2.0, 3.8]
 edge = "top"
-by = 0.005
+by = 0.0
