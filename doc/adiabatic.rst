@@ -17,8 +17,9 @@ fifth stage of a chain is back on the first pair one cycle later. On this clocki
 input has settled before its own PC starts to rise.
 
 When every stage is on one pair, each stage evaluates in the same ramp, a little later than the
-stage that drives it, and only the first few stages hold their levels. The chain of six in the bench
-measures both ways. From the run of ``signoff run signoff/t12.toml --only spec`` at commit d485bc7:
+stage that drives it. At short T its levels then fall short of those of the stage before, and only
+the first few stages hold. The chain of six in the bench measures both ways. From
+``signoff run signoff/t12.toml`` at commit c6f45d8:
 
 .. list-table::
    :header-rows: 1
@@ -27,17 +28,24 @@ measures both ways. From the run of ``signoff run signoff/t12.toml --only spec``
      - Least T of the chain on successive phases
      - Stages that hold on one pair, T = 5 / 12.5 / 25 / 250 ns
    * - tt, 1.8 V, 25 C
-     - 5 ns
-     - 2 / 4 / 6 / 6
+     - 0.5 ns
+     - 6 / 6 / 6 / 6
    * - ss, 1.6 V, 100 C
-     - 12.5 ns
-     - 1 / 3 / 5 / 6
+     - 1 ns
+     - 6 / 6 / 6 / 6
 
-The sweep's points are 0.25, 0.5, 1, 2.5, 5, 12.5, 25 and 250 ns, so a least T of 5 ns means that
-the chain holds at 5 ns and fails at 2.5 ns. At 5 ns and tt the levels sink along the chain, and a
-chain longer than six was not run there. A block that must work at both corners is clocked at
-T = 12.5 ns or more, on four pairs a phase apart. The Liberty files describe static mode only and
-hold nothing of adiabatic timing.
+The sweep's points are 0.25, 0.5, 1, 2.5, 5, 12.5, 25 and 250 ns, so a least T of 0.5 ns means that
+the chain holds at 0.5 ns and fails at 0.25 ns. On one pair all six stages hold from 2.5 ns up at
+tt and from 5 ns up at ss, and at 1 ns only the first four (tt) and three (ss) hold.
+
+At the least T the first stage, which is driven from the rails, holds best, and the other five lie
+within about 2% of vdd of each other with no trend along the chain (63.9 to 66.1% and 36.2 to 37.2%
+at tt and 0.5 ns, 69.5 to 71.0% and 36.9 to 37.8% at ss and 1 ns). A chain longer than six has not
+been run. A block that must work at both corners is clocked at T = 1 ns or more, on four pairs a
+phase apart. At ss, 1.6 V and 25 C the cell alone and the chain on successive phases also hold from
+1 ns, in a run of ``python -m t12.adiabatic qserl_inv_1`` outside signoff at commit c6f45d8 with
+the kit's ss models at 25 C given through ``SIGNOFF_HEADER`` and 1.6 V through ``SIGNOFF_VDD``.
+The Liberty files describe static mode only and hold nothing of adiabatic timing.
 
 The bench
 ---------
@@ -51,6 +59,11 @@ for the cell::
 Outside signoff the same command takes ``--corner tt`` or ``--corner ss`` and writes its runs under
 build/adiabatic/. It sweeps T over 0.25, 0.5, 1, 2.5, 5, 12.5, 25 and 250 ns, one worker for each T,
 and each worker runs ngspice with one thread in its own folder.
+
+signoff starts ngspice with its own start-up file, which sets ``ngbehavior=hsa``. Outside signoff
+the command therefore prints signoff's figures only when ``SPICE_USERINIT_DIR`` names the folder of
+that file (build/signoff/t12/spice). In a run at c6f45d8 without it the held levels differed by up
+to 0.5% of vdd and the energy at ss and 250 ns by 4%.
 
 Every run puts 10 fF on each output and holds VPWR and VPB at vdd and VGND and VNB at 0. An input
 changes with a 50 ps ramp in the middle of the PC-low phase, and cycle k evaluates the vector set
@@ -181,7 +194,8 @@ signoff takes the bench's energy as printed, so at T = 12.5 ns and tt the bench 
 way. A copy of the cell is placed at the top level with a 0 V source in series with every device
 terminal. The energy that the devices take through their terminals, plus the change in energy
 stored on the extracted capacitors and the load, less what the input delivered, must agree with the
-supplies' figure within 5%, or the bench stops with an error. In the last run they were 1.2% apart.
+supplies' figure within 5%, or the bench stops with an error. In the run at c6f45d8 they were
+0.5% apart.
 
 The ramp-charging loss
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -199,10 +213,11 @@ source's energy, less the stored energy. The largest difference was 0.02%.
 Results of qserl_inv_1
 ----------------------
 
-Every figure in this section comes from ``signoff run signoff/t12.toml --only spec`` at commit
-c9bd93a, which ran the bench at tt and ss in 73 s on 2 cores. The budget for all six adiabatic
-benches is 8 minutes, and the adder's walk of 122 cycles will take the largest share. The kit's
-inverter drew 19.48 to 19.53 fJ a cycle at every T.
+Every figure in this section comes from ``signoff run signoff/t12.toml`` at commit c6f45d8. At that
+commit the bench's command, with signoff's ngspice start-up file, took 122 s for tt and ss together,
+run at once with one worker each on two cores (``taskset -c 0,1``), and printed the same figures.
+The budget for all six adiabatic benches is 8 minutes, and the adder's walk of 122 cycles will take
+the largest share. The kit's inverter drew 19.50 to 19.53 fJ a cycle at every T.
 
 .. list-table:: tt, 1.8 V, 25 C
    :header-rows: 1
@@ -218,67 +233,67 @@ inverter drew 19.48 to 19.53 fJ a cycle at every T.
    * - 0.25
      - 3
      - no (10)
-     - 78.3 / 45.7
-     - 17.2
-     - 24.6
-     - 0.30
+     - 81.7 / 68.1
+     - 27.2
+     - 29.9
+     - 0.93
      -
    * - 0.5
-     - 4
-     - inverted (7)
-     - 78.2 / 17.2
-     - 17.2
-     - 78.4
-     - 2.59
-     -
+     - 0
+     - yes (3)
+     - 34.7 / 65.6
+     - 65.4
+     - 35.1
+     - 8.94
+     - 54.2
    * - 1
-     - 5
-     - inverted (7)
-     - 85.3 / 17.2
-     - 17.2
-     - 85.3
-     - 6.78
-     -
+     - 0
+     - yes (3)
+     - 32.0 / 75.3
+     - 75.2
+     - 32.0
+     - 10.74
+     - 44.9
    * - 2.5
-     - 3
-     - no (10)
-     - 91.0 / 83.7
-     - 17.2
-     - 21.3
-     - 0.04
-     -
+     - 0
+     - yes (3)
+     - 29.4 / 82.6
+     - 82.5
+     - 29.4
+     - 11.41
+     - 41.5
    * - 5
-     - 3
-     - no (10)
-     - 92.8 / 86.9
-     - 16.9
-     - 21.1
-     - 0.05
-     -
+     - 0
+     - yes (2)
+     - 27.6 / 86.1
+     - 85.9
+     - 27.7
+     - 11.30
+     - 42.1
    * - 12.5
      - 0
-     - yes (4)
-     - 27.7 / 86.9
-     - 86.9
-     - 27.6
-     - 11.62
-     - 40.4
+     - yes (2)
+     - 25.5 / 89.1
+     - 89.0
+     - 25.5
+     - 10.91
+     - 44.1
    * - 25
      - 0
-     - yes (4)
-     - 26.4 / 88.3
-     - 88.4
-     - 26.4
-     - 12.10
-     - 37.9
+     - yes (2)
+     - 24.0 / 90.8
+     - 90.8
+     - 24.0
+     - 10.60
+     - 45.7
    * - 250
      - 0
-     - yes (5)
-     - 23.5 / 89.7
-     - 89.8
-     - 23.4
-     - 12.62
-     - 35.2
+     - yes (2)
+     - 19.5 / 92.1
+     - 92.2
+     - 19.6
+     - 10.11
+     - 48.2
 
 .. list-table:: ss, 1.6 V, 100 C
    :header-rows: 1
@@ -291,73 +306,78 @@ inverter drew 19.48 to 19.53 fJ a cycle at every T.
      - Low max (%)
      - Energy (fJ)
    * - 0.25
-     - 4
-     - no (10)
-     - 61.2 / 21.9
-     - 17.7
-     - 50.1
-     - 1.08
-   * - 0.5
-     - 4
-     - no (10)
-     - 74.1 / 18.3
-     - 18.3
-     - 73.5
-     - 0.88
-   * - 1
-     - 4
-     - inverted (6)
-     - 84.0 / 18.3
-     - 18.2
-     - 83.8
-     - 2.64
-   * - 2.5
-     - 5
-     - inverted (7)
-     - 90.1 / 18.3
-     - 18.0
-     - 90.1
-     - 6.91
-   * - 5
      - 3
      - no (10)
-     - 93.4 / 86.7
-     - 17.4
-     - 21.6
-     - 0.13
-   * - 12.5
+     - 78.4 / 60.3
+     - 32.3
+     - 36.3
+     - 1.46
+   * - 0.5
+     - 1
+     - no (10)
+     - 44.4 / 57.7
+     - 54.6
+     - 42.5
+     - 5.29
+   * - 1
      - 0
      - yes (3)
-     - 28.7 / 86.5
-     - 86.9
-     - 28.7
-     - 9.35
+     - 35.9 / 70.7
+     - 70.3
+     - 36.2
+     - 7.91
+   * - 2.5
+     - 0
+     - yes (3)
+     - 31.9 / 80.7
+     - 80.6
+     - 31.9
+     - 9.25
+   * - 5
+     - 0
+     - yes (3)
+     - 29.5 / 85.1
+     - 85.0
+     - 29.5
+     - 9.46
+   * - 12.5
+     - 0
+     - yes (2)
+     - 26.2 / 89.2
+     - 88.9
+     - 26.6
+     - 9.26
    * - 25
      - 0
-     - yes (4)
-     - 26.8 / 88.5
-     - 88.6
-     - 27.0
-     - 10.24
+     - yes (2)
+     - 24.2 / 90.7
+     - 90.6
+     - 24.6
+     - 9.09
    * - 250
      - 0
-     - yes (5)
-     - 26.3 / 84.1
-     - 84.1
-     - 26.2
-     - 13.05
+     - yes (3)
+     - 24.3 / 85.1
+     - 84.6
+     - 23.9
+     - 14.12
 
-Below 12.5 ns the held levels collapse. From the rails the cell still switches, but a change does not
-finish within the cycle, and fed those short levels the next change finishes even less. The
-iteration ends with every held output between 17% and 22% of vdd, or at a fixed point whose levels
-are inverted. The least working T is 12.5 ns at both corners, where the held 0 sits at 27.6% (tt) and
-28.7% (ss) of vdd, close to the 30% that the specification binds at 25 ns.
+The input levels are the held 0 and the held 1 that went into the last run. The cell works from
+T = 0.5 ns at tt and from 1 ns at ss, and from there up every T finds its fixed point in two or
+three runs. Below that the iteration finds no fixed point in 10 runs. At 0.25 ns the last run's
+input levels have crossed (the held 0 above the held 1) at both corners, and at ss and 0.5 ns they
+have closed in to 44.4 and 57.7% of vdd. At the least T the levels are narrow, 65.4 / 35.1% at tt
+and 70.3 / 36.2% at ss, and they widen as T grows, except that at ss and 250 ns the held 1 is lower
+again (84.6%) and the energy higher (14.12 fJ). The binding rows on the levels are at 25 ns, where
+the cell holds 90.8 / 24.0% at tt and 90.6 / 24.6% at ss. At 2.5 ns the held 0 at ss (31.9%)
+misses the stretch row's 30%.
 
-Driven by a real qserl_inv_1 the cell works at 12.5 and 25 ns at both corners, with better held levels
-than at the model's levels (87.9 / 27.3% at tt and 87.1 / 29.1% at ss for 12.5 ns), and fails at
-2.5 ns like its driver. The driven copy takes more energy, 13.62 fJ against 11.62 fJ at tt and
-12.5 ns. We have not separated the cause. A real input still moves during the PC rise, which would
-let both logic devices conduct for part of it.
+Driven by a real qserl_inv_1 the cell works at 2.5, 12.5 and 25 ns at both corners. Its held levels
+are a little worse than at the model's levels, by at most 1.4% of vdd (88.7 / 26.0% at tt and
+88.4 / 27.0% at ss for 12.5 ns, 81.7 / 30.1% and 79.2 / 33.0% for 2.5 ns). The driven copy takes
+more energy, 15.51 fJ against 10.91 fJ at tt and 12.5 ns, and 13.22 fJ against 9.26 fJ at ss. We
+have not separated the cause. The driver is on its own copy of the same clocks, so a real input
+still moves during the PC rise, which would let both logic devices conduct for part of it.
 
 .. list-table:: Against the notes, tt
    :header-rows: 1
@@ -369,30 +389,34 @@ let both logic devices conduct for part of it.
      - Saving driven (%)
      - The notes' QSERL multiplier
    * - 2.5
-     - does not work
-     - 19.51
-     -
-     -
+     - 11.41
+     - 19.50
+     - 41.5
+     - 21.3
      - 35% at 100 MHz
    * - 12.5
-     - 11.62
-     - 19.48
-     - 40.4
-     - 30.1
+     - 10.91
+     - 19.50
+     - 44.1
+     - 20.4
      - 60% at 20 MHz
    * - 25
-     - 12.10
-     - 19.48
-     - 37.9
-     - 25.2
+     - 10.60
+     - 19.50
+     - 45.7
+     - 21.2
      -
 
 The notes' figures are for a 2 x 2 multiplier in another process (*Summary of Simulation Results of
 Adiabatic Logic Blocks*) and are context only. The saving rows of the specification are stretch
-rows. Our saving falls as T grows, because the held levels, and with them the swing, widen.
+rows. Our saving is least at 2.5 ns (41.5%). From there it grows with T, to 48.2% at 250 ns, as the
+energy falls from 11.41 to 10.11 fJ although the held levels widen. Below 2.5 ns it grows as the
+levels narrow, to 54.2% at 0.5 ns.
 
-The binding row ``qserl_inv_1_function_T2p5`` fails at both corners (3 errors at tt, 5 at ss) and stays
-in signoff/pending with those figures. Every other binding row of the cell passes.
+The binding row ``qserl_inv_1_function_T2p5`` passes with no errors at both corners, as does every
+other binding row of the cell that the bench runs. The only binding rows of the cell that do not
+pass are the two-phase chain rows ``qserl_inv_1_chain2_*``, which the bench does not run yet. They
+stay under the pending row ``t12:spec:qserl_inv_1_chain2_*``.
 
 Stretch rows in the pending list
 --------------------------------
@@ -402,11 +426,11 @@ its own key under which nothing fails. A missed stretch row therefore stands in 
 under a key of our own, ``stretch:ROW``, whose reason gives the figure at each corner it was
 measured at and the run that made it::
 
-    stretch:qserl_inv_1_chain_T5             0 outputs at tt and 9 at ss (at most 0); signoff run at 0521da1
+    stretch:qserl_inv_1_low_T2p5             29.37 % of vdd at tt and 31.95 at ss (at most 30); signoff run at c6f45d8
 
-A stretch row that the cell's bench ran but printed no value for (``saving_T2p5`` while the cell has
-errors at 2.5 ns, or the two-phase chain's savings before that chain is built) has a row whose
-reason begins ``not measured``. The stretch rows of a cell that has no bench yet stay under its
+A stretch row that the cell's bench ran but printed no value for (a saving at a T where the cell has
+errors, or the two-phase chain's savings before that chain is in the bench) has a row whose reason
+begins ``not measured``. The stretch rows of a cell that has no bench yet stay under its
 ``t12:spec:CELL_*`` row.
 
 ``make test`` runs ``python -m t12.stretch`` after ``signoff run``. It reads
@@ -415,16 +439,29 @@ signoff checks, and prints one line and fails for each of these:
 
 - a missed stretch row, or one not measured although its cell's bench ran, with no ``stretch:`` row
 - a stretch row not measured because its cell has no bench, with no ``t12:spec`` row over it
-- a ``stretch:`` row whose row is met, is binding, or is not in the specification
+- a stale ``stretch:`` row, whose row the run met
+- a ``stretch:`` row whose row is binding, is not in the specification, or is neither noted nor
+  given a figure in the report
+- a ``stretch:`` row that names a pattern or stands twice
+- a note for a row that is not a stretch row of the specification
+- a reason that begins ``not measured`` for a row that was measured, or one that does not for a row
+  that was not
 - a figure in a reason that differs from the run's at its corner by more than the rounding of
   both numbers as printed, or a measured corner without a figure
 
-signoff's note gives the worst figure with its corner and the range over both corners, so the other
-corner holds the other end of the range. A report without its spec check, a note that does not
-parse, or a row with more than two values is an error (exit 2), never a pass. The cases are in
-tests/test_stretch.py.
+signoff notes each met stretch row too (``stretch row ROW, met: ...``), and where a report has no
+note for a row, the check takes the row as met if the report gives its figure. A missed row's note
+gives the worst figure with its corner and the range over both corners, so the other corner holds
+the other end of the range. A missing or unreadable input file, a report without its spec check, a
+note that does not parse, or a row with more than two values is an error (exit 2), never a pass.
+The cases are in tests/test_stretch.py.
 
-At 0521da1 qserl_inv_1 has ten ``stretch:`` rows, seven missed and three not measured:
+The last line counts the run's notes and the ``stretch:`` rows, and ends with the number of wrong
+lines where there are any. For the run at c6f45d8 it finds nothing wrong and reads::
+
+    stretch rows: 2 missed, 6 met and 23 not measured in build/signoff/t12/report.json, 4 stretch: rows in signoff/pending
+
+At c6f45d8 qserl_inv_1 has four ``stretch:`` rows, two missed and two not measured:
 
 .. list-table::
    :header-rows: 1
@@ -433,38 +470,14 @@ At 0521da1 qserl_inv_1 has ten ``stretch:`` rows, seven missed and three not mea
      - tt
      - ss
      - Bound
-   * - ``qserl_inv_1_high_T2p5``
-     - 17.16
-     - 18.03
-     - at least 70 (% of vdd)
    * - ``qserl_inv_1_low_T2p5``
-     - 21.27
-     - 90.13
+     - 29.37
+     - 31.95
      - at most 30 (% of vdd)
    * - ``qserl_inv_1_saving_T12p5``
-     - 40.37
+     - 44.06
      -
      - at least 60 (%)
-   * - ``qserl_inv_1_chain_T5``
-     - 0
-     - 9
-     - at most 0 (outputs)
-   * - ``qserl_inv_1_chain_pair_depth_T12p5``
-     - 4
-     - 3
-     - at least 4 (stages)
-   * - ``qserl_inv_1_chain_pair_depth_T2p5``
-     - 1
-     - 1
-     - at least 4 (stages)
-   * - ``qserl_inv_1_chain_saving_T12p5``
-     - 41.95
-     -
-     - at least 45 (%)
-   * - ``qserl_inv_1_saving_T2p5``
-     - not measured
-     -
-     - at least 35 (%)
    * - ``qserl_inv_1_chain2_saving_T12p5``
      - not measured
      -
@@ -474,13 +487,14 @@ At 0521da1 qserl_inv_1 has ten ``stretch:`` rows, seven missed and three not mea
      -
      - at least 45 (%)
 
-Each figure is from ``signoff run signoff/t12.toml`` at 0521da1.
+Each figure is from ``signoff run signoff/t12.toml`` at c6f45d8. The other six stretch rows of the
+cell were met in that run.
 
 Results of the chain
 --------------------
 
-The chain's figures come from the same kind of run, ``signoff run signoff/t12.toml --only spec``,
-at commit d485bc7. Errors, levels and energy are those of the chain on successive phases.
+The chain's figures come from the same run, ``signoff run signoff/t12.toml`` at commit c6f45d8.
+Errors, levels and energy are those of the chain on successive phases.
 
 .. list-table:: Chain of six, tt, 1.8 V, 25 C
    :header-rows: 1
@@ -493,61 +507,61 @@ at commit d485bc7. Errors, levels and energy are those of the chain on successiv
      - Energy (fJ)
      - Saving (%)
    * - 0.25
-     - 12
+     - 7
      - 1
-     - 21.4
-     - 75.5
-     - 5.85
+     - 30.0
+     - 76.4
+     - 33.05
      -
    * - 0.5
-     - 10
-     - 1
-     - 21.7
-     - 83.4
-     - 8.71
-     -
-   * - 1
-     - 10
-     - 1
-     - 21.2
-     - 87.3
-     - 12.63
-     -
-   * - 2.5
-     - 8
-     - 1
-     - 19.7
-     - 90.7
-     - 22.10
-     -
-   * - 5
      - 0
      - 2
-     - 73.5
-     - 40.9
-     - 68.79
-     - 49.3
-   * - 12.5
+     - 63.9
+     - 37.2
+     - 57.27
+     - 57.8
+   * - 1
      - 0
      - 4
-     - 84.5
+     - 75.3
+     - 33.1
+     - 70.38
+     - 48.1
+   * - 2.5
+     - 0
+     - 6
+     - 82.5
      - 30.2
-     - 78.72
-     - 42.0
+     - 75.23
+     - 44.5
+   * - 5
+     - 0
+     - 6
+     - 85.6
+     - 28.3
+     - 74.63
+     - 45.0
+   * - 12.5
+     - 0
+     - 6
+     - 88.3
+     - 26.1
+     - 72.15
+     - 46.8
    * - 25
      - 0
      - 6
-     - 86.7
-     - 28.4
-     - 79.92
-     - 41.1
+     - 90.0
+     - 24.5
+     - 70.21
+     - 48.2
    * - 250
      - 0
      - 6
-     - 87.9
-     - 23.5
-     - 79.80
-     - 41.2
+     - 92.1
+     - 19.6
+     - 66.27
+     - 51.1
 
 .. list-table:: Chain of six, ss, 1.6 V, 100 C
    :header-rows: 1
@@ -559,85 +573,85 @@ at commit d485bc7. Errors, levels and energy are those of the chain on successiv
      - Low max (%)
      - Energy (fJ)
    * - 0.25
-     - 15
-     - 0
-     - 22.6
-     - 65.2
-     - 4.04
-   * - 0.5
-     - 13
-     - 1
-     - 26.4
-     - 80.8
-     - 5.15
-   * - 1
      - 11
      - 1
-     - 24.9
-     - 86.4
-     - 7.87
-   * - 2.5
-     - 9
+     - 28.0
+     - 78.8
+     - 14.77
+   * - 0.5
+     - 6
      - 1
-     - 21.0
-     - 91.1
-     - 14.18
-   * - 5
-     - 9
-     - 1
-     - 18.8
-     - 94.0
-     - 28.00
-   * - 12.5
+     - 23.9
+     - 82.2
+     - 34.17
+   * - 1
      - 0
      - 3
-     - 84.4
-     - 31.2
-     - 64.39
-   * - 25
+     - 69.5
+     - 37.8
+     - 50.92
+   * - 2.5
      - 0
      - 5
-     - 87.0
-     - 28.6
-     - 68.33
+     - 80.5
+     - 32.9
+     - 60.64
+   * - 5
+     - 0
+     - 6
+     - 84.9
+     - 30.3
+     - 62.21
+   * - 12.5
+     - 0
+     - 6
+     - 88.7
+     - 27.2
+     - 61.32
+   * - 25
+     - 0
+     - 6
+     - 90.4
+     - 25.0
+     - 60.09
    * - 250
      - 0
      - 6
-     - 82.6
-     - 22.6
-     - 71.98
+     - 85.0
+     - 20.1
+     - 60.67
 
 The kit's chain took 135.54 to 135.69 fJ a cycle at every T.
 
-On successive phases the chain holds at 12.5 ns and above at both corners, and at 5 ns at tt. At
-12.5 ns the stages' levels lie within 3% of vdd of each other (84.4 to 87.2% and 28.9 to 31.2% at
-ss), and the last stage, which drives only its load, holds best. The levels do not drift along the
-chain, as the schematic study in *Design review of the architecture* (Findings at the review after
-the sixth landing) had found. At 5 ns and tt they do. The held 1 falls from 82.8% at the first
-stage to 73.5% at the fifth, and the sixth stage's held 0 reaches 40.9%. Below 5 ns no more than the
-first two stages hold.
+On successive phases the chain holds from 0.5 ns at tt and from 1 ns at ss. At 12.5 ns the stages'
+levels lie within about 0.5% of vdd of each other (88.3 to 88.8% and 25.6 to 26.1% at tt, 88.7 to
+89.1% and 26.7 to 27.2% at ss). The levels do not drift along the chain, as the review found for
+the chain on successive phases (*Design review of the architecture*, Findings at the review after
+the sixth landing, F12).
+Where the chain fails, the first stages still hold. At tt and 0.25 ns the fourth stage is the first
+with wrong held outputs, and at ss the fourth at 0.5 ns and the second at 0.25 ns.
 
 On one pair each stage's input is still moving while its own PC rises, so the stage ends its change
 short of its level, and the stage that it drives starts from there. Each stage ends shorter than
-the one before. At ss and 12.5 ns the third stage holds 77.5 / 35.7% and the fourth fails. The
-stage-by-stage levels are in the bench's comment lines.
+the one before. At 12.5 ns this costs little (the held 1 falls from 89.6% at the first stage to
+88.1% at the sixth at tt, and to 87.3% at ss), but at ss and 2.5 ns it falls from 82.3% to 63.9% at
+the fifth stage and the sixth fails with 58.6 / 51.5%. The stage-by-stage levels are in the bench's
+comment lines.
 
-At tt and 12.5 ns the chain takes 78.72 fJ a cycle, 13.12 fJ a stage, against 11.62 fJ for the
-cell alone at its own levels and 13.62 fJ for the driven copy. The kit's chain takes 135.62 fJ,
-22.6 fJ a stage against 19.48 fJ for the inverter alone, because each of its stages also charges
-the input of the next. The chain saves 41.95%, a little more than the cell alone (40.4%).
+At tt and 12.5 ns the chain takes 72.15 fJ a cycle, 12.03 fJ a stage, against 10.91 fJ for the
+cell alone at its own levels and 15.51 fJ for the driven copy. The kit's chain takes 135.63 fJ,
+22.6 fJ a stage against 19.50 fJ for the inverter alone, because each of its stages also charges
+the input of the next. The chain saves 46.8%, a little more than the cell alone (44.1%).
 
-The binding row ``qserl_inv_1_chain_T12p5`` passes with no errors at tt and ss. Of its stretch
-rows, ``qserl_inv_1_chain_T5`` fails at ss with 9 errors (none at tt),
-``qserl_inv_1_chain_pair_depth_T12p5`` gives 3 stages at ss against at least 4 (4 at tt), and
-``qserl_inv_1_chain_saving_T12p5`` gives 41.95% against at least 45%. Each of them stands in
-signoff/pending as a ``stretch:`` row (see below).
+The binding row ``qserl_inv_1_chain_T12p5`` passes with no errors at tt and ss. Its stretch rows are
+met: ``qserl_inv_1_chain_T5`` with no errors at either corner, ``qserl_inv_1_chain_pair_depth_T12p5``
+with 6 stages at both, ``qserl_inv_1_chain_pair_depth_T2p5`` with 6 at tt and 5 at ss (at least 4),
+and ``qserl_inv_1_chain_saving_T12p5`` with 46.8% (at least 45%). None of them stands in
+signoff/pending.
 
-The chain makes the bench about 30 to 40 s longer. We ran the bench's command at tt and then at ss
-on two cores (``taskset -c 0,1``) twice at each of two commits. It took 46.9 and 45.6 s at e214368,
-before the chain, and 88.5 and 74.2 s at d485bc7. The whole spec check of the signoff run above
-took 88 s on the same two cores. That is less than a fifth of the 8-minute budget of all six
-adiabatic benches, and of the other five cells only qserl_inv_2 has one input and will run a chain.
+The chain runs in the same sweep as the cell alone, and its time is part of the bench's time given
+under Results of qserl_inv_1. The whole spec check of the run at c6f45d8 took 42.6 s. Of the other
+five cells only qserl_inv_2 has one input and will run a chain.
 
 The kit's two- and three-input cells
 ------------------------------------
@@ -712,8 +726,8 @@ Checks of the figures
    * - Chain levels and errors
      - A hand-written deck of the six stages at tt and 12.5 ns on successive phases
        (tests/cases/adiabatic/qserl_inv_1_chain_tt_T12p5.sp), with its own sources and ``meas``
-       over each held cycle of each stage in its own frame, within 0.2% of vdd. At d485bc7 the
-       deck gave 84.47 / 30.11% and the bench 84.46 / 30.19%, both with no errors.
+       over each held cycle of each stage in its own frame, within 0.2% of vdd. At c6f45d8 the
+       test passes, and neither the deck nor the bench has an error.
      - ``tests/test_adiabatic_chain_deck.py``
    * - Chain energy
      - Six 10 fF loads switched from the rails by ideal switches, once through clocked stages on

@@ -44,10 +44,11 @@ cannot drift apart.
      - 0.05, 0.12, 0.3, 0.7, 1.5, 3.5, 8.0
      - 0.0005, 0.0015, 0.003, 0.006, 0.012, 0.025, 0.05
 
-The QSERL index is set from the outputs at ss. The slowest QSERL output edge there, into 50 fF,
-has a slew of 7.5 ns, so the slew axis ends at 8 ns and a QSERL output driving a QSERL input stays
-inside the table. Past 50 fF the rise at ss needs a window of over 70 ns, and a QSERL cell is not
-meant to drive such loads.
+The QSERL index covers the outputs at ss. In ``python -m t12.characterise all`` at c6f45d8 the
+slowest QSERL output edge there, the rise into 50 fF from an 8 ns input, has a slew of 3.7 ns, so a
+QSERL output driving a QSERL input stays well inside the table. Into 50 fF at the least slew the
+rise at ss calls for a window of 14.7 ns by the rule below, so every QSERL point runs with the
+20 ns step as its window. A QSERL cell is not meant to drive larger loads.
 
 How a point is measured
 -----------------------
@@ -75,9 +76,11 @@ least-slew column of every arc is run first, load by load, each load with the wi
 before scaled by the ratio of the loads, and a load is run again where its own results call for a
 window more than 1% away. The rest of the table then takes each load's window. A QSERL output
 still creeps at the end of a window, so the delay of a QSERL point moves with its window. For
-qserl_inv_1 at ss, slew 0.1 ns into 20 fF, ``python -m t12.characterise point`` at 24c12e5 gives
-a fall delay of 2.72 ns with a 20 ns window and 2.82 ns with a 40 ns one. Matching signoff's
-window keeps the tables within its bounds.
+qserl_inv_1 at ss, slew 0.1 ns into 20 fF, ``python -m t12.characterise point`` at c6f45d8 gives
+a fall delay of 0.215 ns with a 20 ns window and 0.224 ns with a 40 ns one. Matching signoff's
+window keeps the tables within its bounds. At the larger input slews qserl_inv_1's fall delay is
+negative (-1.89 ns at tt for an 8 ns slew into 50 fF in the tt Liberty file built at c6f45d8),
+because its output passes the middle of its swing before a slow input does.
 
 ngspice runs with gear integration, reltol 1e-4 and trtol 0.15, with at most a hundredth of the
 window between time points. Without the tight trtol, the steps across a QSERL edge grow long
@@ -106,10 +109,10 @@ load's C vdd^2. A QSERL output swings only 0.675 vdd, so its supplies give less 
 charge the load and its rise_power goes negative at the larger loads. This is the correction that
 makes a power tool's total right.
 
-A QSERL output still creeps towards its rail when any usable window ends, and the supply current
-then is switching current, not standing current. The characteriser used to take each supply's
-current at the end of the window as its standing current, and so left that part of the rise out.
-The decks in tests/cases/characterise/ print the energy by both rules:
+A QSERL output still creeps towards its settled level when any usable window ends, and the
+supply current then is switching current, not standing current. Taking each supply's current at
+the end of the window as its standing current would leave that part of the rise out. The decks in
+tests/cases/characterise/ print the energy by both rules (qserl_inv_1 at c6f45d8):
 
 .. list-table::
    :header-rows: 1
@@ -120,33 +123,30 @@ The decks in tests/cases/characterise/ print the energy by both rules:
      - Current at the end (fJ)
    * - qserl_inv_1, Y rise, 5 fF
      - 20 ns
-     - 3.548
-     - 2.839
+     - 7.871
+     - 7.108
    * - qserl_inv_1, Y fall, 5 fF
      - 20 ns
-     - -0.052
-     - -0.279
+     - 6.628
+     - 6.316
    * - inv_1, Y rise, 5 fF
      - 2 ns
      - 7.792
      - 7.792
 
-inv_1 settles well inside its window, so both rules agree. Between the Liberty files built before
-and after the change, no inv_1 energy moved by more than 0.6% (0.04 fJ), while qserl_inv_1's rise
-at the least slew and load rose from 6.284 to 6.567 fJ at tt. signoff's arcs check simulates
-that point, and its own ngspice gives 5.874 fJ for the rise plus fall energy, close to the old
-rule's 5.899 fJ. Our Liberty now gives 6.453 fJ there, 10% above signoff's figure and within its
-factor of 1.35.
+inv_1 settles well inside its window, so both rules agree, while the current at the end leaves
+about a tenth of qserl_inv_1's rise out.
 
 The creep goes on after the window. energy_qserl_inv_1_tt_y_rise_settled.sp runs the same rise
-for 20 us, by which time every supply current is within 1% of its settled value (PC settles after
-about 6 us). It gives 5.63 fJ, and the characteriser gives 5.69 fJ for the same 20 us window.
-Over the table's 20 ns window the characteriser gives 3.54 fJ, so the Liberty energy of a QSERL
-rise is the energy of its window, which is also the time that signoff gives a vector, and the
-rest of the creep (about 2.1 fJ here) is not in the tables. That case is kept as a listed miss in
-tests/cases/energy/. The transient runs at ngspice's gmin of 1e-12 S and the leakage groups at
-1e-15 S, and over 20 us that difference alone is 0.07 fJ. Over a table's window it is below
-0.0001 fJ.
+for 20 us, by which time every supply current is within 1% of its settled value. At c6f45d8 its
+waveform shows PC, the last supply to settle, within 1% after about 0.3 us, with Y at 0.96 vdd.
+The deck gives 9.04 fJ, and the characteriser gives 9.14 fJ for the same 20 us window. Over the
+table's 20 ns window, at whose end Y is at 0.92 vdd, the characteriser gives 7.86 fJ. The Liberty
+energy of a QSERL rise is therefore the energy of its window, which is also the time that signoff
+gives a vector, and the rest of the creep (about 1.2 fJ here) is not in the tables. That case is
+kept as a listed miss in tests/cases/energy/. The transient runs at ngspice's gmin of 1e-12 S and
+the leakage groups at 1e-15 S, and in the same deck at c6f45d8 that difference alone comes to
+0.25 fJ over 20 us. Over a table's window it is about 0.0003 fJ.
 
 Pin capacitance is the charge that the input's own source delivers over an edge at the least slew
 and load, less its standing current, divided by the input's swing. The rise and fall values are
@@ -169,8 +169,8 @@ Loading a corner through the kit's ``.lib`` statement takes ngspice about 9 s, a
 files included directly take under 1 s. The bench therefore writes out the includes of the
 corner's section of libs.tech/combined/sky130.lib.spice.
 
-The whole library at both corners, from ``python -m t12.characterise all`` at d2955cf on this
-machine pinned to two cores (``taskset -c 0,1``), took 11.0 s. Each cell and corner took the
+The whole library at both corners, from ``python -m t12.characterise all`` at c6f45d8 on this
+machine pinned to two cores (``taskset -c 2,3``), took 11.5 s. Each cell and corner took the
 worker time below, three model loads included:
 
 .. list-table::
@@ -180,11 +180,11 @@ worker time below, three model loads included:
      - tt (s)
      - ss (s)
    * - inv_1
-     - 5.0
-     - 4.9
+     - 4.2
+     - 4.4
    * - qserl_inv_1
-     - 6.0
-     - 5.9
+     - 6.2
+     - 6.4
 
 qserl_fa_1 is not drawn yet, so its time is estimated from a stand-in of its size, a chain of six
 extracted qserl_inv_1 cells (36 transistors), timed by benches/characterisation/chain_time.py on
@@ -210,8 +210,8 @@ real, once as it stands and once with every pair split into one group a state.
 tests/test_characterise_decks.py runs one ngspice deck for each kind of figure, written for that
 point alone with its own measurements, ``.lib`` models and a 5 ps step (20 ns in the 20 us run),
 and holds the characteriser to it (delay and slew within 3%, energy and capacitance within 5%,
-leakage within 3%, inv_1's energy within 1% and the 20 us run within 2%). The energy rows are
-from 1d0cceb and the others from d2955cf:
+leakage within 3%, inv_1's energy within 1% and the 20 us run within 2%). The qserl_inv_1
+figures are from c6f45d8, inv_1's energy from 1d0cceb and its other figures from d2955cf:
 
 .. list-table::
    :header-rows: 1
@@ -220,26 +220,26 @@ from 1d0cceb and the others from d2955cf:
      - Deck
      - Characteriser
    * - qserl_inv_1 ss, Y fall, 0.5 ns, 10 fF: delay, slew (ns)
-     - 1.9435, 1.3455
-     - 1.9431, 1.3457
+     - 0.2132, 0.2743
+     - 0.2132, 0.2743
    * - inv_1 tt, Y rise, 0.1 ns, 5 fF: delay, slew (ps)
      - 97.29, 46.63
      - 97.30, 46.69
    * - qserl_inv_1 tt, 0.1 ns, 5 fF: rise, fall energy (fJ)
-     - 3.548, -0.052
-     - 3.541, -0.053
+     - 7.871, 6.628
+     - 7.856, 6.616
    * - qserl_inv_1 tt, 0.1 ns, 5 fF, 20 us window: rise energy (fJ)
-     - 5.629
-     - 5.688
+     - 9.042
+     - 9.138
    * - inv_1 tt, 0.1 ns, 5 fF: rise energy (fJ)
      - 7.792
      - 7.796
    * - qserl_inv_1 tt, A, 0.1 ns, 1 fF: rise, fall capacitance (fF)
-     - 3.454, 3.437
-     - 3.453, 3.437
+     - 3.292, 3.275
+     - 3.292, 3.275
    * - qserl_inv_1 ss, A = 1; inv_1 tt, A = 0: leakage (pW)
-     - 7814, 0.205
-     - 7814, 0.208
+     - 12544, 0.205
+     - 12544, 0.208
 
 Two hand checks sit beside them: the supplies give inv_1 between C vdd^2 and 1.1 C vdd^2 on a
 rise into 100 fF, and the leakage of qserl_inv_1 equals vdd times its supply current. The rise

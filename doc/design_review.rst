@@ -83,10 +83,11 @@ signoff/pending that holds that part is named instead, and the finding stays ope
    * - R7
      - At ss below about 60 C a QSERL chain driven at 0.3/0.7 vdd stops switching.
      - high
-     - No design fix within the fixed device choice. The corners stay tt and ss at 100 C, and a
-       cold study measures the boundary.
-     - The cold cases of qserl_inv_1 at ss, 1.6 V, 25 C and -40 C, listed misses in
-       ``tests/cases/cold/`` run by ``tests/test_listed_cases.py``. The study itself is open:
+     - The diodes sit at the output (F13), so the logic devices switch with their sources on the
+       clocks. The corners stay tt and ss at 100 C, and a cold study measures the boundary.
+     - The cold cases of qserl_inv_1 at ss and 1.6 V in ``tests/cases/cold/``, run by
+       ``tests/test_listed_cases.py``: 25 C passes and -40 C is a listed miss. The adiabatic cases
+       at ss and 25 C in ``tests/cases/adiabatic_cold/`` pass. The study itself is open:
        ``study:static_cold:qserl``.
    * - R8
      - usher abut on sky130_fd_sc_hd has about 382,000 distinct junctions, near an hour of DRC.
@@ -117,9 +118,9 @@ signoff/pending that holds that part is named instead, and the finding stays ope
      - medium
      - No saving is promised ahead of measurement. Each bench measures energy twice at one T.
      - The bench's second measure at tt and 12.5 ns (device terminals and stored energy, within 5%
-       of the supplies, 1.2% apart in the run at c9bd93a), ``tests/test_ramp_loss.py`` (the notes'
+       of the supplies, 0.5% apart in the run at c6f45d8), ``tests/test_ramp_loss.py`` (the notes'
        formula against its derivation and an ngspice R-C ramp), and the load-energy cases of
-       ``tests/test_adiabatic_decks.py``. The measured saving of qserl_inv_1 is 40.4% at 12.5 ns
+       ``tests/test_adiabatic_decks.py``. The measured saving of qserl_inv_1 is 44.1% at 12.5 ns
        and tt (*Adiabatic-mode bench*).
 
 Cases from a second review
@@ -148,7 +149,8 @@ the test or run that covers it is named, and otherwise the locked pending row th
      - ``t12:spec:qserl_fa_1_*``. The bench that the adder will use (``src/t12/adiabatic.py``)
        scores every held output over its whole cycle, and for a cell of one or two inputs walks
        every ordered triple, so each pair is scored after a hold and after a change. For
-       qserl_inv_1 that walk fails at 5 ns, where a held output follows a change.
+       qserl_inv_1 that walk finds wrong held outputs at 0.25 ns at tt and at 0.25 and 0.5 ns at ss
+       in the run at c6f45d8.
    * - S2
      - Adiabatic benches driven by 0 to vdd sources pass a cell whose held 1 is 0.55 vdd at
        ss and 12.5 ns, which the next QSERL stage cannot use.
@@ -279,7 +281,8 @@ was replaced by a maintained package at the same time.
        the figure of its leakage group (*Characterisation*, Energy, capacitance and leakage). The
        Liberty and Verilog views were rebuilt, and signoff's arcs and rebuilt checks pass on them.
      - ``tests/test_characterise_decks.py``: ``test_energy_matches_the_characteriser`` (the deck
-       gives 3.548 fJ by the new rule and 2.839 fJ by the old one, the characteriser 3.541 fJ),
+       gives 7.871 fJ by the settled leakage and 7.108 fJ by the current at the end, the
+       characteriser 7.856 fJ, at c6f45d8),
        ``test_creep_counts_as_switching_energy``, ``test_settled_cell_energy_keeps_its_definition``
        (inv_1 within 1% by both rules) and ``test_energy_against_a_settled_run`` (a 20 us window
        within 2% of a run in which every supply current has settled). The same rise over the
@@ -304,12 +307,11 @@ was replaced by a maintained package at the same time.
    * - F4
      - At T = 2.5 ns no size of qserl_inv_1 holds its levels when fed its own held levels.
      - high
-     - A result, not a plan fault. The binding row stays pending with its measured figure, and
-       each bench reports the least T at which the cell works.
-     - The listed misses ``tt_T2p5`` and ``ss_T2p5`` in tests/cases/adiabatic/, and the bench
-       ``adiabatic_qserl_inv_1``, which prints ``least_t_ns`` (12.5 ns at both corners) with its
-       energy and saving. ``t12:spec:qserl_inv_1_function_T2p5`` stays pending with 3 errors at tt
-       and 5 at ss.
+     - Each bench reports the least T at which the cell works. With its diodes at the output
+       (F13) every size of the sizing study holds at 2.5 ns.
+     - The cases ``tt_T2p5`` and ``ss_T2p5`` in tests/cases/adiabatic/, and the bench
+       ``adiabatic_qserl_inv_1``, which prints ``least_t_ns`` (0.5 ns at tt and 1 ns at ss at
+       c6f45d8) with its energy and saving, and the binding row ``qserl_inv_1_function_T2p5``.
    * - F5
      - KLayout's LEF reader reads a MACRO with an unknown statement as if the line were absent, so
        usher exited 0 where it must exit 2.
@@ -431,14 +433,11 @@ Every finding now has its row. F10 stays open with the locked row
        have no fixed point. The review's study of 14 sizings and 5 clock shapes on a schematic
        calibrated to the extracted cell found none that works at 2.5 ns, or at 5 ns at ss.
      - high
-     - No gate is eased. The 2.5 ns row stays pending with its figures, and *QSERL cells* (The
-       least T) records what we tried and what limits it: the sizing study's 129 sizes, the
-       bench's sweep, five clock shapes on the extracted cell (only short ramps work, at 5 ns and
-       tt), the driven copy and the chain.
-     - The binding row ``qserl_inv_1_function_T2p5`` (3 wrong held outputs at tt and 5 at ss at
-       d485bc7) under the locked pending row. The probe ``benches/clock_shapes/clock_shapes.py``
-       with ``tests/test_clock_shapes.py``, and the listed misses tests/cases/adiabatic/tt_T2p5 and
-       ss_T2p5.
+     - No gate is eased. The diodes moved to the output (F13), and the redrawn cell holds at
+       2.5 ns at both corners.
+     - The binding row ``qserl_inv_1_function_T2p5`` (no wrong held output at tt or ss at
+       c6f45d8). The probe ``benches/clock_shapes/clock_shapes.py`` with
+       ``tests/test_clock_shapes.py``, and the cases tests/cases/adiabatic/tt_T2p5 and ss_T2p5.
    * - F11
      - Tests and the Si2 LEF child stopped a run after a number of seconds (120 s in the usher CLI
        and kit tests, 300 s in the LEF child, 600 s in the deck runner, 1800 s in the characteriser
@@ -458,10 +457,10 @@ Every finding now has its row. F10 stays open with the locked row
        (*Adiabatic-mode bench*, Cascading QSERL cells, and *QSERL cells*). The bench runs a chain of
        six extracted cells on successive phases and on one pair at every T, and prints the chain's
        errors, the depth that one pair carries, its worst levels, energy, saving and least T. On the
-       extracted cell at d485bc7 one pair carried four stages at tt and three at ss at 12.5 ns.
-     - The rows ``qserl_inv_1_chain_T12p5`` (binding, no errors at tt and ss at d485bc7),
+       extracted cell at c6f45d8 one pair carries all six stages at 12.5 ns at both corners.
+     - The rows ``qserl_inv_1_chain_T12p5`` (binding, no errors at tt and ss at c6f45d8),
        ``qserl_inv_1_chain_T5``, ``qserl_inv_1_chain_pair_depth_T12p5`` and
-       ``qserl_inv_1_chain_saving_T12p5`` (stretch). ``tests/test_adiabatic_chain_deck.py`` (a
+       ``qserl_inv_1_chain_saving_T12p5`` (stretch, met at c6f45d8). ``tests/test_adiabatic_chain_deck.py`` (a
        hand-written deck of the chain at tt and 12.5 ns) and ``tests/test_adiabatic_chain.py``
        (frames, depth, worst levels and the energy of six ideal loads).
 
@@ -471,11 +470,11 @@ Findings at the review after the ninth landing
 The review after the repairs, usher on the kit's libraries and the chain of qserl_inv_1 had
 landed planted 40 random faults in copies of lib/t12 (seed 20261223), drew 30 findings each from
 usher's runs on sky130_fd_sc_hd and sky130_fd_sc_hdll and read them against the kit, and screened
-diode arrangements and clockings of the chain. It found F13 to F22. F13 and F14 (the diodes at the
-output and two-phase clocking) and F18 to F21 (the block's two parities, the adder's time, the
-driven copies on the exchanged pair and the adder's site count) change cells that are not redrawn
-or drawn yet, and stay open with the locked rows ``t12:spec:qserl_inv_1_chain2_*``,
-``t12:spec:qserl_fa_1_*`` and ``t12:routed``. The rows below are the four that the repairs close.
+diode arrangements and clockings of the chain. It found F13 to F22. F14 and F18 to F21 (two-phase
+clocking, the block's two parities, the adder's time, the driven copies on the exchanged pair and
+the adder's site count) change a bench or cells that are not built or drawn yet, and stay open with
+the locked rows ``t12:spec:qserl_inv_1_chain2_*``, ``t12:spec:qserl_fa_1_*`` and ``t12:routed``.
+The rows below are the four that the repairs close and F13, which the redrawn qserl_inv_1 closes.
 
 .. list-table::
    :header-rows: 1
@@ -529,7 +528,7 @@ or drawn yet, and stay open with the locked rows ``t12:spec:qserl_inv_1_chain2_*
        corner and the run that made it, and each stretch row that the cell's bench ran without a
        value has a ``stretch:`` row whose reason begins ``not measured`` (*Adiabatic-mode bench*,
        Stretch rows in the pending list).
-     - The ten ``stretch:qserl_inv_1_*`` rows of signoff/pending, held by the check of F22.
+     - The ``stretch:qserl_inv_1_*`` rows of signoff/pending, held by the check of F22.
    * - F22
      - Once a cell meets a stretch row, its ``stretch:`` row would stay, and a new cell's missed
        stretch row could go unlisted, because nothing required the row.
@@ -537,7 +536,14 @@ or drawn yet, and stay open with the locked rows ``t12:spec:qserl_inv_1_chain2_*
      - ``python -m t12.stretch``, run by ``make test`` after ``signoff run``, reads report.json, the
        limits file and signoff/pending, and fails with one line for each missing, stale or wrong
        ``stretch:`` row and each figure that is not the run's beyond the rounding of both numbers.
-     - ``tests/test_stretch.py``: a row just past its limit with no entry, an entry whose row is met,
-       two corners in both orders for a lower and an upper bound, a figure beyond its rounding and
-       one within it, an entry for a row that does not exist and for a binding row, and a missing,
-       garbled or incomplete report, each exit 2 with one line.
+     - ``tests/test_stretch.py``: a row just past its limit with no entry, an entry whose row is met
+       (by its figure or by signoff's note of a met row), two corners in both orders for a lower
+       and an upper bound, a figure beyond its rounding and one within it, an entry for a row that
+       does not exist and for a binding row, and a missing, garbled or incomplete report or note,
+       each exit 2 with one line.
+   * - F13
+     - qserl_inv_1 with its diodes at the clocks failed adiabatic mode at ss and 25 C, and its chain
+       saved 42% at 12.5 ns.
+     - high
+     - The diodes sit between the logic pair and Y.
+     - tests/cases/adiabatic_cold/ and signoff's spec rows.

@@ -1,12 +1,13 @@
 QSERL cells
 ===========
 
-A QSERL gate is a static CMOS gate whose pull-up network is fed from the power clock PC through a
-diode-connected pfet_01v8_lvt, and whose pull-down network returns to PCB through a
-diode-connected nfet_01v8_lvt. In static mode PC sits on VPWR and PCB on VGND, and the gate works
-as ordinary static logic whose output stops short of each rail by about a diode drop. In
-adiabatic mode PC and PCB are trapezoidal clocks, so an output charges from PC as PC rises and
-discharges into PCB as PCB falls.
+A QSERL gate is a static CMOS gate whose pull-up network is fed from the power clock PC and whose
+pull-down network returns to PCB, with a diode-connected pfet_01v8_lvt between the pull-up network
+and the output and a diode-connected nfet_01v8_lvt between the output and the pull-down network.
+The logic devices therefore switch with their sources on the clocks. In static mode PC sits on
+VPWR and PCB on VGND, and the gate works as ordinary static logic whose output stops short of each
+rail by about a diode drop. In adiabatic mode PC and PCB are trapezoidal clocks, so an output
+charges from PC as PC rises and discharges into PCB as PCB falls.
 
 This page covers the inverter, qserl_inv_1, and the study that sized it.
 
@@ -25,53 +26,55 @@ written as ``w=<finger W> m=<fingers>``, as it is drawn.
      - Between
      - L (um)
      - W (um)
-   * - XDP
-     - pfet_01v8_lvt, diode
-     - PC and VP
-     - 0.35
-     - 2 x 1.0
    * - XMP
      - pfet_01v8, gate A
+     - PC and VP
+     - 0.15
+     - 1.0
+   * - XDP
+     - pfet_01v8_lvt, diode
      - VP and Y
-     - 0.15
-     - 1.0
-   * - XMN
-     - nfet_01v8, gate A
-     - Y and VN
-     - 0.15
-     - 1.0
+     - 0.35
+     - 2 x 1.0
    * - XDN
      - nfet_01v8_lvt, diode
-     - VN and PCB
+     - Y and VN
      - 0.35
      - 2 x 0.9
+   * - XMN
+     - nfet_01v8, gate A
+     - VN and PCB
+     - 0.15
+     - 1.0
 
 All four bodies are the cell's VPB and VNB, which the tap cell ties to VPWR and VGND. In adiabatic
-mode the pfet diode's source swings with PC below its body, so its threshold rises by the body
-effect while PC is low. The study below includes that.
+mode the pfets' sources follow PC below their body, so their thresholds rise by the body effect
+while PC is low. The study below includes that.
 
 Layout
 ------
 
-The cell is 7 sites wide, 3.22 by 4.08 um. Both diodes sit on the left, the n diode in the lower
-half and the p diode above it, with their diode-connecting heads facing the well boundary. The
-logic pair sits on the right on one poly column. Each diode's head bar in li1 runs right to the
-source of its logic device, which makes the VN and VP nodes. Between the two head bars, at the
-well boundary, the gate contact of A and its li1 run lead left to the A pin, a strip on li1
-track 0 that covers met1 tracks 3 to 8. Y joins the two logic drains and holds a strip on li1
-track 6 over the same tracks.
+The cell is 7 sites wide, 3.22 by 4.08 um. The logic pair sits at the left edge on one poly column,
+the nfet just clear of the VGND rail's li1 and the pfet just clear of VPWR's. The diodes sit to its
+right, the n diode in the lower half and the p diode above it, with their diode-connecting heads
+facing the well boundary. The A pin is a strip on li1 track 0 between the two logic devices, which
+covers met1 tracks 4 to 7 and ends in the gate contact. Both head bars run right to the Y strip on
+li1 track 6, which covers met1 tracks 3 to 8.
 
-PCB and PC reach the diode sources through met1 landings on met1 tracks 1 and 10, directly under
-their met2 rails, with one via1 and one mcon over each source column. No device of this cell
-connects to VGND or VPWR. The rails pass through for the tap cells, which tie the wells to them.
+PC and PCB reach the logic sources through one via1 and one mcon each, on met1 tracks 10 and 1
+under their met2 rails. VP and VN, the nodes between each logic drain and its diode, run on met1
+tracks 9 and 2 with an mcon on the logic drain and on both source columns of the diode, because
+the diode's drain column lies between its sources. No device of this cell connects to VGND or
+VPWR. The rails pass through for the tap cells, which tie the wells to them.
 
-The height sets the widest diode fingers. The n diode's lvtn keeps 0.19 um from the bottom edge,
-its head bar, the A run and the p diode's head bar are stacked at li.3 spacing across the well
-boundary, and the p diode's lvtn keeps 0.19 um from the top edge. The two finger widths can
-therefore add up to 1.905 um at most, and the generator raises an error past that. The 1.0 um
-fingers went to the p diode, on the pull-up side, whose edge is the slower one. The logic diffusion keeps
-0.415 um from the diode diffusion, Magic's lvtn.3b, because the KLayout deck checks lvtn against
-pfet source and drain at 0.235 um, more than the 0.18 um that its message prints.
+The logic diffusion starts 0.14 um from the left edge, which puts the gate contact's npc 0.135 um
+inside it, half of npc.2, so that a flipped neighbour's contact keeps npc.2. The logic diffusion keeps 0.415 um
+from the diode diffusion, Magic's lvtn.3b, because the KLayout deck checks lvtn against pfet source
+and drain at 0.235 um, more than the 0.18 um that its message prints. Each diode's lvtn keeps
+0.19 um from every edge. The A strip shares its x with the logic source columns and so covers four
+via1-exit tracks rather than six. A strip clear of those columns would move the diodes 0.31 um to
+the right, past the 0.19 um that their lvtn keeps from the right edge at 7 sites, and make the cell
+8 sites wide.
 
 The area beside the kit's static inverter and our own:
 
@@ -96,13 +99,7 @@ The area beside the kit's static inverter and our own:
      - 1
 
 ``signoff run signoff/t12.toml`` passes drc, abutment, lvs, pex, lef and original for the cell,
-with tapvpwrvgnd_1 and inv_1 in every pair and flip. The first abutment run of this cell failed
-nsdm.1, nsdm.2, psdm.1 and psdm.2 in KLayout: a tap across the VGND rail from another tap one
-cell along made a checkerboard of the swapped implants at the rail. The tap cell now keeps a
-0.38 um strip of each normal implant at its rail edges too (*Design review findings*, R9).
-
-The same generator was built with three-finger diodes once, in a scratch copy, and passed drc,
-lvs, lef and abutment at 9 sites.
+with tapvpwrvgnd_1 and inv_1 in every pair and flip.
 
 The sizing study
 ----------------
@@ -113,10 +110,10 @@ device's ``w`` and ``m`` are deck parameters, and runs two ngspice decks on that
 with one model load and one thread, and moves from size to size with ``alterparam`` and
 ``reset``. Every run has 10 fF on Y. The whole study is one command::
 
-    build/venv/bin/python benches/sizing/qserl_sizing.py study --jobs 6
+    build/venv/bin/python benches/sizing/qserl_sizing.py study --jobs 4
 
-It wrote ``benches/sizing/results/qserl_inv_1_static.csv`` and ``_adiabatic.csv`` in 886 s on
-6 workers. Every figure in this section comes from that run.
+At commit c6f45d8 it wrote ``benches/sizing/results/qserl_inv_1_static.csv`` and
+``_adiabatic.csv`` in 586 s on 4 workers. Every figure in this section comes from that run.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +155,8 @@ each level.
 A size passes when the low level is at most 0.30 vdd and the high level at least 0.70 vdd. The
 margin asked of the sizing is 0.27 and 0.75 at ss with the 10 ns step.
 
-Levels as fractions of vdd, low / high, for the minimum size, the drawn size and its neighbours:
+Every size of the grid settles at both corners with both steps. Levels as fractions of vdd, low /
+high, for the minimum size, the drawn size and its neighbours:
 
 .. list-table::
    :header-rows: 1
@@ -175,54 +173,53 @@ Levels as fractions of vdd, low / high, for the minimum size, the drawn size and
      - 0.42
      - 0.65
      - 0.42
-     - no fixed point
-     - 0.234 / 0.872
-     - no fixed point
-     - no fixed point
+     - 0.245 / 0.855
+     - 0.228 / 0.885
+     - 0.270 / 0.831
+     - 0.247 / 0.871
    * - 1.0
      - 1.0
      - 1.0
      - 1.0
-     - 0.248 / 0.858
-     - 0.229 / 0.892
-     - 0.302 / 0.836
-     - 0.241 / 0.894
+     - 0.240 / 0.874
+     - 0.224 / 0.898
+     - 0.256 / 0.873
+     - 0.234 / 0.902
    * - 2 x 1.0
      - 0.65
      - 0.65
      - 2 x 1.0
-     - 0.231 / 0.887
-     - 0.214 / 0.913
-     - 0.250 / 0.884
-     - 0.219 / 0.921
+     - 0.228 / 0.893
+     - 0.212 / 0.915
+     - 0.237 / 0.896
+     - 0.215 / 0.923
    * - **2 x 1.0**
      - **1.0**
      - **1.0**
      - **2 x 0.9**
-     - 0.234 / 0.887
-     - 0.217 / 0.912
-     - 0.252 / 0.886
-     - 0.223 / 0.920
+     - 0.229 / 0.894
+     - 0.213 / 0.915
+     - 0.240 / 0.897
+     - 0.218 / 0.924
    * - 3 x 1.0
      - 1.0
      - 1.0
      - 3 x 1.0
-     - 0.224 / 0.899
-     - 0.211 / 0.920
-     - 0.235 / 0.903
-     - 0.212 / 0.930
+     - 0.222 / 0.903
+     - 0.206 / 0.923
+     - 0.229 / 0.908
+     - 0.207 / 0.933
    * - 3 x 1.0
      - 1.0
      - 2 x 1.0
      - 3 x 1.0
-     - 0.229 / 0.897
-     - 0.212 / 0.919
-     - 0.239 / 0.900
-     - 0.215 / 0.929
+     - 0.222 / 0.901
+     - 0.206 / 0.922
+     - 0.229 / 0.905
+     - 0.207 / 0.931
 
-The minimum size settles only at tt with the 20 ns step. Elsewhere its levels wander for a few
-runs and then stick, which is R5 seen from the static side. One-finger diodes miss the margin at
-ss, and two fingers on each side meet it.
+The minimum size meets the margin at ss with the 10 ns step only just (0.270 vdd), and two
+fingers on each side leave 0.03 vdd to spare.
 
 Delays and slews in ns and leakage in nA, at the fixed point with the 20 ns step:
 
@@ -240,50 +237,61 @@ Delays and slews in ns and leakage in nA, at the fixed point with the 20 ns step
      - Rise slew
      - Leakage, A low
      - Leakage, A high
+   * - 0.42
+     - 0.42
+     - 0.65
+     - 0.42
+     - ss
+     - 0.32
+     - 1.05
+     - 0.53
+     - 1.79
+     - 7.30
+     - 2.89
    * - 1.0
      - 1.0
      - 1.0
      - 1.0
      - ss
-     - 2.53
-     - 2.71
-     - 1.68
-     - 2.37
-     - 0.22
-     - 4.31
+     - 0.14
+     - 0.48
+     - 0.26
+     - 0.88
+     - 6.35
+     - 7.84
    * - **2 x 1.0**
      - **1.0**
      - **1.0**
      - **2 x 0.9**
      - tt
-     - 0.49
-     - 1.24
-     - 0.36
-     - 1.19
-     - 0.04
-     - 1.03
+     - 0.07
+     - 0.27
+     - 0.10
+     - 0.45
+     - 2.54
+     - 1.30
    * - **2 x 1.0**
      - **1.0**
      - **1.0**
      - **2 x 0.9**
      - ss
-     - 1.32
-     - 1.64
-     - 0.98
-     - 1.53
-     - 0.22
-     - 3.93
+     - 0.11
+     - 0.38
+     - 0.20
+     - 0.66
+     - 3.89
+     - 5.41
    * - 3 x 1.0
      - 1.0
      - 1.0
      - 3 x 1.0
      - ss
-     - 0.97
-     - 0.93
-     - 0.74
-     - 0.93
-     - 0.25
-     - 6.15
+     - 0.10
+     - 0.36
+     - 0.17
+     - 0.59
+     - 2.74
+     - 4.61
 
 The rise is the slower edge, as in a static inverter with equal pfet and nfet widths.
 
@@ -303,87 +311,68 @@ not scored. Its worst level from the end of the PC rise to the end of its cycle 
 ``change_`` columns for reference. The input starts at the rails and then follows the worst held
 levels of the run before, until they agree within 0.5% of vdd, in at most 10 runs.
 
-Every size that passes static mode at both corners with the 20 ns step was run at T = 25 and
-2.5 ns at both corners, and so was the minimum size.
+Every size passes static mode at both corners with the 20 ns step, so every size was run at T = 25
+and 2.5 ns at both corners. Every one reaches a fixed point in two or three runs with no wrong held
+output, at both T and both corners.
 
 .. list-table::
    :header-rows: 1
 
    * - Size
      - Corner
-     - T = 25 ns errors
-     - high_min
-     - low_max
-     - T = 2.5 ns, own levels
-     - T = 2.5 ns from the rails: errors, high_min, low_max
+     - T = 25 ns: high_min, low_max
+     - T = 2.5 ns: high_min, low_max
+     - T = 2.5 ns, changing output: lowest rising, highest falling
    * - minimum
      - tt
-     - 0
-     - 88.5
-     - 23.4
-     - no fixed point
-     - 0, 74.5, 30.2
+     - 89.4, 22.9
+     - 76.3, 29.1
+     - 42.4, 45.2
    * - minimum
      - ss
-     - 0
-     - 85.9
-     - 26.0
-     - no fixed point
-     - 0, 67.7, 37.0
+     - 88.0, 24.5
+     - 70.3, 33.5
+     - 38.0, 56.5
    * - **drawn**
      - tt
-     - 0
-     - 91.2
-     - 24.4
-     - no fixed point
-     - 0, 83.8, 31.0
+     - 91.8, 23.3
+     - 83.9, 28.7
+     - 55.9, 37.4
    * - **drawn**
      - ss
-     - 0
-     - 90.7
-     - 24.8
-     - inverted fixed point, 4 errors
-     - 0, 82.7, 33.2
+     - 91.5, 23.8
+     - 82.4, 31.1
+     - 49.2, 42.8
    * - diodes 3 x 1.0
      - ss
-     - 0
-     - 90.8
-     - 28.2
-     - no fixed point
-     - 0, 84.4, 37.6
+     - 91.8, 23.8
+     - 83.7, 31.1
+     - 48.5, 41.0
 
-At T = 25 ns the held levels are comfortable for every size that passes static mode, near 90%
-and 25%. A changing output lags well behind them at the end of the PC rise, at 58% for a rising
-and 49% for a falling output of the drawn size at ss, and only settles later in the cycle. The
-specification does not score that lag. It matters for a cascade that shares one PC, whose next
-stage evaluates while its input still moves, and is a question for the adiabatic benches, which
-may drive a cell from an extracted QSERL driver (S2).
-
-At T = 2.5 ns no size in the study works at its own levels. Driven from the rails every size has
-no errors, but a 2.5 ns cycle leaves a change short of its level (the drawn size holds 83% and
-33% at ss), and fed those levels the next change does not finish either. The iteration then ends
-between stuck states or at a fixed point whose levels are inverted. Wider devices do not help,
-and the 30% held-0 stretch row fails even from the rails. This is kept as two listed misses (see
-below). The adiabatic bench of the extracted cell, which signoff runs, finds the same at 2.5 ns, and
-its least working T is 12.5 ns at both corners (*Adiabatic-mode bench*).
+At T = 25 ns the held levels are near 90% and 24% for every size shown. At 2.5 ns they stay
+inside the 30/70 levels at tt, and at ss the held 0 of every size shown sits at 31 to 34%, over
+the 30% of the stretch row ``qserl_inv_1_low_T2p5``. A changing output at 2.5 ns is still near
+the middle of the supply when its PC has finished rising, and reaches its level while PC is high.
 
 The choice
 ~~~~~~~~~~
 
 The drawn size is two 1.0 um fingers for the p diode, two 0.9 um fingers for the n diode and
-1.0 um logic devices. It meets the static margin at ss with the 10 ns step (0.252 and 0.886) and
-every binding adiabatic row at T = 25 ns, with no errors at either corner. Its width is set by the
-two-finger diodes, so a one-finger diode on one side would not narrow the cell. The sizes that
-the width model ranks smallest (a one-finger p diode with 0.65 um logic) meet the margin only
-narrowly, with a low level of 0.265 vdd at ss, and would be no narrower when drawn. Three-finger
-diodes give 9 sites, 29% more area, for a low level 0.017 vdd lower at ss and delays a quarter to
-two fifths shorter, which we did not think worth the area.
+1.0 um logic devices. It meets the static margin at ss with the 10 ns step (0.240 and 0.897) and
+works at T = 2.5 and 25 ns at both corners. The sizes that the width model ranks smallest (a
+0.42 um p diode and logic pfet with a 0.65 um logic nfet) meet every bound of the study as well,
+but with 0.03 vdd less margin in static mode, a rise about three times slower and, for the
+minimum size, a held 1 of 70.3% at ss and 2.5 ns, at the stretch row's edge. The generator places
+the logic pfet for a 1.0 um device, whose source column reaches the PC landing on met1 track 10,
+so those sizes are not drawn. Three-finger diodes take 9 sites in the generator, 29% more area,
+for held levels within 1.3% of vdd of the drawn size's and delays 5 to 10% shorter, which we
+did not think worth the area.
 
 Static levels of the drawn cell
 -------------------------------
 
 signoff drives and judges QSERL pins at the ``levels`` of signoff/t12.toml, and characterisation
-will use the same. They are the worst output of the extracted cell (``signoff extract``) driven at
+uses the same. They are the worst output of the extracted cell (``signoff extract``) driven at
 its own levels, 20 ns after each edge with 10 fF on Y, from::
 
     build/venv/bin/python benches/sizing/qserl_sizing.py static --process tt --vdd 1.8 --temp 25 \
@@ -402,23 +391,23 @@ its own levels, 20 ns after each edge with 10 fF on Y, from::
      - Fall slew (ns)
      - Rise slew (ns)
    * - tt
-     - 0.220
-     - 0.908
-     - 0.55
-     - 1.31
-     - 0.41
-     - 1.32
+     - 0.219
+     - 0.909
+     - 0.08
+     - 0.33
+     - 0.12
+     - 0.53
    * - ss
-     - 0.229
-     - 0.914
-     - 1.48
-     - 1.77
-     - 1.13
-     - 1.72
+     - 0.226
+     - 0.915
+     - 0.14
+     - 0.48
+     - 0.23
+     - 0.80
 
 The stated levels are the worse of the two corners, rounded outwards to 0.005 vdd: 0.23 vdd for
 a 0 and 0.905 vdd for a 1, at both corners. The library's static logic step is 20 ns
-(``step_ns``). The extracted cell is about 0.006 vdd worse than the schematic at ss.
+(``step_ns``). The extracted cell is 0.005 to 0.009 vdd worse than the schematic at both corners.
 
 Cascading in adiabatic mode
 ---------------------------
@@ -427,66 +416,40 @@ In adiabatic mode a QSERL cell that drives another is on the clock pair one phas
 chain takes four PC/PCB pairs, each a phase T after the pair before, as in a four-phase pipeline.
 Each stage's input has then settled before its own PC rises. The adiabatic bench runs six
 extracted qserl_inv_1 in a row both on that clocking and on one pair (*Adiabatic-mode bench*,
-Cascading QSERL cells). In ``signoff run signoff/t12.toml --only spec`` at commit d485bc7 the chain
-on successive phases held at T = 12.5 ns and above at both corners, and at 5 ns at tt. On one pair
-four stages held at tt and three at ss at 12.5 ns, and all six only at 25 ns at tt and at 250 ns
-at ss. The Liberty files stay static-mode.
+Cascading QSERL cells). In ``signoff run signoff/t12.toml`` at commit c6f45d8 the chain on successive
+phases held at T = 0.5 ns and above at tt and 1 ns and above at ss. On one pair all six stages
+held from 2.5 ns up at tt and from 5 ns up at ss. The Liberty files stay static-mode.
 
 The least T
 -----------
 
-The specification asks the cell to work at T = 2.5 ns (``qserl_inv_1_function_T2p5``). The least T
-at which it works at its own levels is 12.5 ns at both corners, and the row stays in
-signoff/pending with its figures, 3 wrong held outputs at tt and 5 at ss. We tried the following.
+The specification asks the cell to work at T = 2.5 ns (``qserl_inv_1_function_T2p5``), and it
+does at both corners, with held levels of 82.5 / 29.4% of vdd at tt and 80.6 / 31.9% at ss. The
+least T of the sweep at which it works at its own levels is 0.5 ns at tt and 1 ns at ss (the same
+run). Below that the held levels find no fixed point. At 2.5 ns the held 0 at ss misses the
+stretch row's 30% (``stretch:qserl_inv_1_low_T2p5``).
 
-.. list-table::
-   :header-rows: 1
+A change finishes quickly because the logic devices switch with their sources on the clocks. A
+rising output charges from PC through the logic pfet, whose gate sits at the driver's held 0 and
+whose source is on PC, and then through the p diode, so the pfet has the whole of PC less the
+held 0 as its gate drive. A falling output discharges the same way through the n diode and the
+logic nfet into PCB.
 
-   * - What
-     - Run
-     - Result
-   * - The 129 sizes of the sizing study, at T = 25 and 2.5 ns
-     - ``benches/sizing/qserl_sizing.py study`` (above)
-     - No size works at 2.5 ns at its own levels. From the rails every size holds.
-   * - The sweep of T on the extracted cell, from 0.25 to 250 ns
-     - ``signoff run signoff/t12.toml --only spec`` at d485bc7
-     - Works at 12.5 ns and above. At 5 ns and below the levels find no fixed point or an
-       inverted one.
-   * - Five clock shapes at T = 2.5 and 5 ns, at tt and ss
-     - ``benches/clock_shapes/clock_shapes.py`` at 5aae166
-     - Only short ramps (1/8 of the cycle rising, 3/8 high) work, and only at 5 ns and tt
-   * - The cell driven by an extracted qserl_inv_1
-     - The bench's ``_driven`` copy at d485bc7
-     - Works at 12.5 and 25 ns and fails at 2.5 ns, as the cell at its own levels does
-   * - Six cells on successive phases, the first from the rails
-     - The bench's chain at d485bc7
-     - Holds at 5 ns at tt and 12.5 ns at ss, at neither corner at 2.5 ns
-
-Driven from the rails every size works at 2.5 ns, so the cell can switch in that time when its
-input swings fully. Its own outputs stop about a diode drop short of each clock, and driven at
-those levels the logic devices conduct too little to finish a change within the cycle. Even at
-12.5 ns a rising output of the drawn cell is at 41% of vdd when its PC has finished rising (the
-probe's trapezoid at tt), and it completes its change only while PC is high. The clock shapes point
-the same way. The one shape that works at 5 ns gives a change the longest time at the full clock,
-3/8 of the cycle, while long ramps and the sinusoid, with less time there, end at inverted levels
-or at none. Wider devices did not help in the sizing study either (three-finger diodes found no
-fixed point at 2.5 ns), which the review reads as the charge sharing that a wider diode or pull-up
-adds at the input edge. The review also finds that the loss a cycle is the charge through each
-diode times its drop rather than the ramp's (RC/T)CV^2, so a longer T gains little energy. Our
-figures agree: the cell's energy grows from 11.62 fJ at 12.5 ns to 12.62 fJ at 250 ns at tt, as its
-held levels widen (*Adiabatic-mode bench*).
-
-The study in *Design review of the architecture* (Findings at the review after the sixth landing,
-F10) tried 14 sizings and 5 clock shapes on a schematic calibrated to the extracted cell and
-reached the same limit. We did not repeat it, and the runs above are our own.
+The same holds on slow silicon when it is cold. At ss, 1.6 V and 25 C the cell alone at its held
+levels and the chain of six both work from T = 1 ns up, from ``python -m t12.adiabatic qserl_inv_1``
+with the kit's ss models at 25 C given through ``SIGNOFF_HEADER`` at c6f45d8. The cases of
+tests/cases/adiabatic_cold/ hold the cell alone and the chain at 1.6 and 1.8 V, T = 12.5 and
+25 ns.
 
 Listed misses
 -------------
 
-Each case below is a TOML file that ``tests/test_listed_cases.py`` runs on the drawn sizes. A case
-with a ``miss`` line must still fail its bounds, so one that starts passing fails the test until
-the line is taken out, and a case without one must pass. The pytest summary prints every listed
-miss with its reason.
+Each case below is a TOML file that ``tests/test_listed_cases.py`` runs. The cases of
+tests/cases/cold/ and tests/cases/adiabatic/ run the sizing study's decks on the drawn sizes, and
+those of tests/cases/adiabatic_cold/ run the adiabatic bench on the extracted cell, alone at its
+held levels and in the chain of six on successive phases. A case with a ``miss`` line must still
+fail its bounds, so one that starts passing fails the test until the line is taken out, and a case
+without one must pass. The pytest summary prints every listed miss with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -494,22 +457,12 @@ miss with its reason.
    * - Case
      - Where
      - What happens
-   * - tests/cases/cold/ss_25C.toml
-     - ss, 1.6 V, 25 C, static, 20 ns step
-     - From the rails 0.26 and 0.84 vdd, then 0.29 and 0.75, and the third stage no longer
-       switches
    * - tests/cases/cold/ss_m40C.toml
      - ss, 1.6 V, -40 C, static, 20 ns step
-     - From the rails 0.303 and 0.749 vdd, and the next stage does not switch
-   * - tests/cases/adiabatic/tt_T2p5.toml
-     - tt, T = 2.5 ns
-     - No fixed point of the held levels
-   * - tests/cases/adiabatic/ss_T2p5.toml
-     - ss, T = 2.5 ns
-     - A fixed point with inverted levels and 4 errors
+     - A fixed point of 0.301 and 0.755 vdd, whose low level lies 0.001 vdd over the 0.30 bound
 
-The cold cases belong to the static-mode cold study (R7), whose pending row
-``study:static_cold:qserl`` stays. At ss and 1.6 V the logic nfet's overdrive is about vdd less
-the n diode's drop less its own threshold, and the thresholds rise as the die cools, so static
-QSERL stops working below about 60 C whatever the width. The T = 25 ns cases at tt and ss are in
-the same folder without a ``miss`` line and pass.
+Every other case passes: static at ss, 1.6 V and 25 C (0.261 and 0.838 vdd), adiabatic at tt and
+ss at T = 2.5 and 25 ns, and adiabatic at ss and 25 C, at 1.6 and 1.8 V, T = 12.5 and 25 ns. The
+cold cases belong to the static-mode cold study (R7), whose pending row ``study:static_cold:qserl``
+stays. As the die cools the diode drops grow and the thresholds rise, so the two levels close in
+towards the middle of the supply.

@@ -346,7 +346,7 @@ diodes are such departures and are not reported.
 
   .. code-block:: text
 
-     wells qserl_inv_1 (0.885, 0.82) gate (0.71, 0.37)-(1.06, 1.27) of a diode-connected transistor is not wholly under lvtn, the threshold layer recorded for clamp diodes
+     wells qserl_inv_1 (1.675, 0.82) gate (1.5, 0.37)-(1.85, 1.27) of a diode-connected transistor is not wholly under lvtn, the threshold layer recorded for clamp diodes
 
   A tech file that sets the key but does not cut diff by poly exits 2.
 

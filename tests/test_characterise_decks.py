@@ -172,7 +172,7 @@ def test_energy_matches_the_characteriser(deck, edge, decks):
 
 def test_creep_counts_as_switching_energy(decks):
     # qserl_inv_1's Y still creeps when its window ends, so the current then is well above the
-    # settled leakage; taking it as standing current would leave out a fifth of the rise energy
+    # settled leakage; taking it as standing current would leave out about a tenth of the rise energy
     figures = decks("energy_qserl_inv_1_tt_y_rise.sp", ["energy_pj", "energy_end_pj"])
     assert figures["energy_pj"] > 1.1 * figures["energy_end_pj"] > 0, figures
 

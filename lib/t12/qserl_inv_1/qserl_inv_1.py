@@ -54,7 +54,8 @@ def generate(tech):
     logic_right = logic_x + rows["mn"].native_elements["diff"].xy[1][0]
     diode_x = up(logic_right + diode_to_logic)
     diode_right = diode_x + max(rows[name].native_elements["diff"].xy[1][0] for name in ("dn", "dp"))
-    column_right = diode_x + max(rows[name].pins["sd2"].xy[1][0] for name in ("dn", "dp"))
+    column_right = diode_x + max(rows[name].pins[f"sd{params['fingers']}"].xy[1][0]
+                                 for name, params in (("dn", DIODE_N), ("dp", DIODE_P)))
     y_track = -(-(column_right + li_space + half - tech.li1_x(0)) // tech.site_width)
     y_x = tech.li1_x(y_track)
     right = max(diode_right + diff_space // 2, diode_right + lvtn_over + lvtn_end, y_x + half + li_space // 2)
