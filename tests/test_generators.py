@@ -115,3 +115,31 @@ def test_qserl_inv_1_refuses_diode_heads_closer_than_npc_2(tech, monkeypatch, wi
     else:
         with pytest.raises(LayoutError, match="closer than npc.2"):
             module.generate(tech)
+
+
+@pytest.mark.parametrize("device, width, says", [
+    ("LOGIC_N", 0.93, None),
+    ("LOGIC_N", 0.925, "misses a column of the node beside PCB"),
+    ("LOGIC_P", 0.93, None),
+    ("LOGIC_P", 0.925, "PC's met1 track at y 3570 nm misses the logic source column"),
+])
+def test_qserl_inv_1_refuses_a_logic_device_short_of_its_met1_tracks(tech, monkeypatch, device, width, says):
+    module = load_generator("qserl_inv_1")
+    monkeypatch.setitem(getattr(module, device), "w", width)
+    if says is None:
+        module.generate(tech)
+    else:
+        with pytest.raises(LayoutError, match=says):
+            module.generate(tech)
+
+
+@pytest.mark.parametrize("tracks, fits", [((4, 8), True), ((5, 8), False)])
+def test_qserl_inv_1_refuses_a_head_bar_off_the_y_strip(tech, monkeypatch, tracks, fits):
+    # the n diode's head bar starts at y 1.46 um, inside a strip from track 4 (1.445 um) but not track 5
+    module = load_generator("qserl_inv_1")
+    monkeypatch.setattr(module, "Y_MET1_TRACKS", tracks)
+    if fits:
+        module.generate(tech)
+    else:
+        with pytest.raises(LayoutError, match="lies off the Y strip"):
+            module.generate(tech)

@@ -47,9 +47,9 @@ def generate(tech):
     # first li1 track clear of the diodes
     a_x = tech.li1_x(A_TRACK)
     # the gate contact's npc keeps half of npc.2 from the edge, for a flipped neighbour's contact
-    gate_left = rows["mn"].pins["g0"].xy[0][0]
-    contact_reach = tech.rule("licon.1") + tech.rule("licon.15") - gate_left
-    logic_x = up(max(diff_space // 2, nm(tech.template.gate_edge_clearance) - gate_left,
+    gate_offset = rows["mn"].pins["g0"].xy[0][0]
+    contact_reach = tech.rule("licon.1") + tech.rule("licon.15") - gate_offset
+    logic_x = up(max(diff_space // 2, nm(tech.template.gate_edge_clearance) - gate_offset,
                      tech.rule("npc.2") // 2 + contact_reach))
     logic_right = logic_x + rows["mn"].native_elements["diff"].xy[1][0]
     diode_x = up(logic_right + diode_to_logic)
@@ -110,7 +110,7 @@ def generate(tech):
                                               for k in range(0, params["fingers"] + 1, 2)]
         centres = [(x0 + x1) // 2 for x0, _, x1, _ in columns]
         for (x0, y0, x1, y1), xc in zip(columns, centres):
-            if not y0 <= y - mcon // 2 and y + mcon // 2 <= y1:
+            if not (y0 <= y - mcon // 2 and y + mcon // 2 <= y1):
                 raise LayoutError(f"met1 track at y {y} nm misses a column of the node beside {net}")
             cell.rect("mcon", xc - mcon // 2, y - mcon // 2, xc + mcon // 2, y + mcon // 2)
         cell.rect("met1", centres[0] - mcon // 2 - m1_over, y - mcon // 2 - m1_end,
@@ -131,7 +131,7 @@ def generate(tech):
     boxes = [(y_x - half, y_bottom, y_x + half, y_top)]
     for diode in (dn, dp):
         bx0, by0, bx1, by1 = cell.box(diode, "d")
-        if not y_bottom <= by0 and by1 <= y_top:
+        if not (y_bottom <= by0 and by1 <= y_top):
             raise LayoutError(f"a diode head bar at y {by0} to {by1} nm lies off the Y strip")
         boxes.append((bx1 - half, by0, y_x + half, by1))
     cell.pin("Y", "li1", boxes, label_at=(y_x, contact_y))
