@@ -105,16 +105,20 @@ def load_generator(name):
     return module
 
 
-@pytest.mark.parametrize("width, fits", [(1.205, True), (1.21, False)])
-def test_qserl_inv_1_refuses_diode_heads_closer_than_npc_2(tech, monkeypatch, width, fits):
+def generate_or_refuse(module, tech, says):
+    if says is None:
+        module.generate(tech)
+    else:
+        with pytest.raises(LayoutError, match=says):
+            module.generate(tech)
+
+
+@pytest.mark.parametrize("width, says", [(1.205, None), (1.21, "closer than npc.2")])
+def test_qserl_inv_1_refuses_diode_heads_closer_than_npc_2(tech, monkeypatch, width, says):
     # a wider p diode stays under the top edge's lvtn clearance and reaches down to the n diode's head
     module = load_generator("qserl_inv_1")
     monkeypatch.setitem(module.DIODE_P, "w", width)
-    if fits:
-        module.generate(tech)
-    else:
-        with pytest.raises(LayoutError, match="closer than npc.2"):
-            module.generate(tech)
+    generate_or_refuse(module, tech, says)
 
 
 @pytest.mark.parametrize("device, width, says", [
@@ -126,20 +130,12 @@ def test_qserl_inv_1_refuses_diode_heads_closer_than_npc_2(tech, monkeypatch, wi
 def test_qserl_inv_1_refuses_a_logic_device_short_of_its_met1_tracks(tech, monkeypatch, device, width, says):
     module = load_generator("qserl_inv_1")
     monkeypatch.setitem(getattr(module, device), "w", width)
-    if says is None:
-        module.generate(tech)
-    else:
-        with pytest.raises(LayoutError, match=says):
-            module.generate(tech)
+    generate_or_refuse(module, tech, says)
 
 
-@pytest.mark.parametrize("tracks, fits", [((4, 8), True), ((5, 8), False)])
-def test_qserl_inv_1_refuses_a_head_bar_off_the_y_strip(tech, monkeypatch, tracks, fits):
+@pytest.mark.parametrize("tracks, says", [((4, 8), None), ((5, 8), "lies off the Y strip")])
+def test_qserl_inv_1_refuses_a_head_bar_off_the_y_strip(tech, monkeypatch, tracks, says):
     # the n diode's head bar starts at y 1.46 um, inside a strip from track 4 (1.445 um) but not track 5
     module = load_generator("qserl_inv_1")
     monkeypatch.setattr(module, "Y_MET1_TRACKS", tracks)
-    if fits:
-        module.generate(tech)
-    else:
-        with pytest.raises(LayoutError, match="lies off the Y strip"):
-            module.generate(tech)
+    generate_or_refuse(module, tech, says)

@@ -7,8 +7,7 @@ import pytest
 
 import qserl_sizing as sizing
 from spice_deck import extracted
-from t12.adiabatic import DRIVER, RUNS, Chain, Point, Sequence, chain_point, our_part, run_point
-from t12.characterise.bench import model_lines
+from t12.adiabatic import DRIVER, RUNS, Chain, Point, Sequence, chain_point, kit_models, our_part, run_point
 
 CASES = Path(__file__).parent / "cases"
 COLD = sorted((CASES / "cold").glob("*.toml"))
@@ -62,8 +61,7 @@ def test_adiabatic_case(path, tmp_path):
 @pytest.mark.parametrize("path", ADIABATIC_COLD, ids=[path.stem for path in ADIABATIC_COLD])
 def test_adiabatic_cold_case(path, tmp_path):
     case = tomllib.loads(path.read_text())
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    header = [*model_lines(library, case["process"]), f".temp {case['temp']:g}"]
+    header = kit_models(os.environ["PDK_ROOT"], case["process"], case["temp"])
     part = our_part(DRIVER, extracted(f"{DRIVER}.spice"))
     sequence = Sequence.of(part.inputs)
     point = run_point((part, part, None, sequence, case["phase"], case["vdd"], header, tmp_path / "cell",

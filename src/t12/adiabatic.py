@@ -868,11 +868,16 @@ def header_lines(corner_name, pdk_root):
         corner = read_corner(corner_name)
     except CharacteriseError as error:
         raise BenchError(str(error)) from None
+    return kit_models(pdk_root, corner.process, corner.temp), corner.vdd, corner.name
+
+
+def kit_models(pdk_root, process, temp):
+    """The kit's models of one process at one temperature, as header lines."""
     try:
-        models = model_lines(Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice", corner.process)
+        models = model_lines(Path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice", process)
     except CharacteriseError as error:
         raise BenchError(str(error)) from None
-    return [*models, f".temp {corner.temp:g}"], corner.vdd, corner.name
+    return [*models, f".temp {temp:g}"]
 
 
 def workers(count):
