@@ -45,10 +45,17 @@ cannot drift apart.
      - 0.0005, 0.0015, 0.003, 0.006, 0.012, 0.025, 0.05
 
 The QSERL index covers the outputs at ss. In ``python -m t12.characterise all`` at c6f45d8 the
-slowest QSERL output edge there, the rise into 50 fF from an 8 ns input, has a slew of 3.7 ns, so a
-QSERL output driving a QSERL input stays well inside the table. Into 50 fF at the least slew the
-rise at ss calls for a window of 14.7 ns by the rule below, so every QSERL point runs with the
-20 ns step as its window. A QSERL cell is not meant to drive larger loads.
+slowest QSERL output edge there, the rise into 50 fF from an 8 ns input, has a slew of 3.7 ns, so
+the slew of a QSERL output driving a QSERL input stays well inside the table's index. Into 50 fF at
+the least slew the rise at ss calls for a window of 14.7 ns by the rule below, so every QSERL point
+runs with the 20 ns step as its window. A QSERL cell is not meant to drive larger loads.
+
+Each table's input is the straight ramp described below. A QSERL cell driven by a QSERL output,
+whose edge creeps towards its level, is slower than its table, so static timing of a
+QSERL-to-QSERL path from these files is optimistic until a derate is measured
+(``study:qserl_chain_derate:both``). A CMOS output swings from rail to rail, not between the
+stated levels, so the table does not time a QSERL cell driven by a CMOS output either, and no
+bench of the project times that case.
 
 How a point is measured
 -----------------------

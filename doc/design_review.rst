@@ -166,9 +166,11 @@ the test or run that covers it is named, and otherwise the locked pending row th
        while a real QSERL output creeps over its last few hundred millivolts, so chains are timed
        too fast, and the arcs check repeats the same ramp.
      - medium
-     - An extracted QSERL chain is simulated at both corners and its path delay compared with
-       Liberty's. The measured derate goes into the datasheets and the block's timing.
-     - ``t12:arcs:qserl_*`` rows and the ``doc:datasheet:*`` rows
+     - An extracted QSERL chain is to be simulated at both corners and its path delay set against
+       its summed Liberty arcs. The measured derate goes into the datasheets and the block's
+       timing. Until then *Characterisation* states that QSERL-to-QSERL timing from the Liberty
+       files is optimistic.
+     - Not measured: held by ``study:qserl_chain_derate:both`` and the ``doc:datasheet:*`` rows
    * - S4
      - Only side edges were paired for abutment. An lvtn shape 0.10 um below a cell's top edge
        is 0.20 um from its mirror in the row above, against lvtn.2 (0.38 um).

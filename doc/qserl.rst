@@ -373,7 +373,9 @@ Static levels of the drawn cell
 
 signoff drives and judges QSERL pins at the ``levels`` of signoff/t12.toml, and characterisation
 uses the same. They are the worst output of the extracted cell (``signoff extract``) driven at
-its own levels, 20 ns after each edge with 10 fF on Y, from::
+its own levels with 50 ps input ramps, 20 ns after each edge with 10 fF on Y. The delays and slews
+below come from the same ramps, and a cell driven by a QSERL cell into the same load is slower
+(*Characterisation*). The runs are::
 
     build/venv/bin/python benches/sizing/qserl_sizing.py static --process tt --vdd 1.8 --temp 25 \
         --step 20 --netlist build/extracted/qserl_inv_1.spice
