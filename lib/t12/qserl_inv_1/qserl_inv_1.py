@@ -36,6 +36,11 @@ def generate(tech):
     def up(value):
         return value + (-value % grid)
 
+    def holds_mcon(column, y):
+        # an mcon centred at y lies wholly on the column's li1
+        _, y0, _, y1 = column
+        return y0 <= y - mcon // 2 and y + mcon // 2 <= y1
+
     rows = {name: tech.generate("mos", name, **params) for name, params in (
         ("dn", DIODE_N), ("dp", DIODE_P), ("mn", LOGIC_N), ("mp", LOGIC_P))}
 
@@ -93,9 +98,9 @@ def generate(tech):
     # PCB and PC: a via1 from the met2 rail onto the logic source
     for logic, net in ((mn, "PCB"), (mp, "PC")):
         y = tech.met1_y(tech.template.power_clock[net].met1_track)
-        x0, y0, x1, y1 = cell.box(logic, "sd0")
-        xc = (x0 + x1) // 2
-        if not y0 + mcon // 2 <= y <= y1 - mcon // 2:
+        source = cell.box(logic, "sd0")
+        xc = (source[0] + source[2]) // 2
+        if not holds_mcon(source, y):
             raise LayoutError(f"{net}'s met1 track at y {y} nm misses the logic source column")
         cell.rect("met1", xc - via // 2 - via_end, y - via // 2 - via_side,
                   xc + via // 2 + via_end, y + via // 2 + via_side)
@@ -109,8 +114,8 @@ def generate(tech):
         columns = [cell.box(logic, "sd1")] + [cell.box(diode, f"sd{k}")
                                               for k in range(0, params["fingers"] + 1, 2)]
         centres = [(x0 + x1) // 2 for x0, _, x1, _ in columns]
-        for (x0, y0, x1, y1), xc in zip(columns, centres):
-            if not (y0 <= y - mcon // 2 and y + mcon // 2 <= y1):
+        for column, xc in zip(columns, centres):
+            if not holds_mcon(column, y):
                 raise LayoutError(f"met1 track at y {y} nm misses a column of the node beside {net}")
             cell.rect("mcon", xc - mcon // 2, y - mcon // 2, xc + mcon // 2, y + mcon // 2)
         cell.rect("met1", centres[0] - mcon // 2 - m1_over, y - mcon // 2 - m1_end,
