@@ -8,8 +8,8 @@ for folder in (ROOT / "src", ROOT / "benches" / "sizing"):
         sys.path.insert(0, str(folder))
 
 LISTED = [ROOT / "tests" / "cases" / folder
-          for folder in ("adiabatic", "adiabatic_cold", "cold", "energy", "liberty", "rows", "template", "usher",
-                         "wells_reach")]
+          for folder in ("adiabatic", "adiabatic_cold", "cold", "energy", "liberty", "rows", "sizing", "template",
+                         "usher", "wells_reach")]
 
 
 def pytest_terminal_summary(terminalreporter):

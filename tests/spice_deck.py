@@ -1,11 +1,12 @@
 """Runs one of the characterisation cross-check decks with ngspice and reads back its figures."""
 
 import math
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
+
+from t12.ngspice import start_up
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "tests" / "cases" / "characterise"
@@ -74,10 +75,8 @@ def run(deck, folder, names):
         shutil.copy(extracted(included), folder / included)
     shutil.copy(source, folder / deck)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
     done = subprocess.run(
-        ["ngspice", "-b", deck], cwd=folder, env=environment,
+        ["ngspice", "-b", deck], cwd=folder, env=start_up(folder),
         capture_output=True, text=True,
     )
     output = done.stdout + done.stderr

@@ -12,6 +12,7 @@ from t12 import adiabatic
 from t12.adiabatic import (
     DRIVER, EXTRACTED, WARMUP_CYCLES, BenchError, Sequence, header_lines, kit_part, kit_point, our_part, run_point,
 )
+from t12.ngspice import start_up
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "adiabatic" / "qserl_inv_1_tt_T25.sp"
@@ -40,10 +41,8 @@ def run_deck(deck, folder, names, extracted=EXTRACTED):
         shutil.copy(netlist, folder / included)
     shutil.copy(deck, folder / deck.name)
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
     done = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True,
+        ["ngspice", "-b", deck.name], cwd=folder, env=start_up(folder), capture_output=True, text=True,
     )
     output = done.stdout + done.stderr
     (folder / f"{deck.stem}.log").write_text(output)

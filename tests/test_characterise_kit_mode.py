@@ -1,9 +1,11 @@
 """The committed ss Liberty against the characteriser run with ngspice in the kit's mode.
 
 The kit's start-up file for ngspice, libs.tech/ngspice/spinit, sets ngbehavior=hsa, and signoff's
-start-up file sets it too. ngspice reads the kit's ss section differently without it. Here the
-characteriser runs with SPICE_USERINIT_DIR naming a folder whose .spiceinit is the kit's spinit;
-ngspice reads that file unless the run folder holds a .spiceinit of its own."""
+start-up file sets it too. ngspice reads the kit's ss section differently without it. The
+characteriser copies that file into each run folder (t12.ngspice.start_up). The figure tests also
+name a folder holding it in SPICE_USERINIT_DIR, which ngspice reads where a run folder has no
+start-up file of its own, so that they still hold the Liberty to the kit's mode if the
+characteriser stops writing one."""
 
 import json
 import os
@@ -14,7 +16,9 @@ from pathlib import Path
 import pytest
 
 from spice_deck import ROOT, extracted
+from t12.adiabatic import BenchError, Deck, simulate
 from t12.liberty_tables import attribute, name_of, numbers, read_liberty, single
+from t12.ngspice import NgspiceError, Session, start_up
 
 PYTHON = ROOT / "build" / "venv" / "bin" / "python"
 SS = ROOT / "lib" / "t12" / "t12__ss_100C_1v60.lib"
@@ -102,3 +106,44 @@ def test_ss_leakage_with_a_low_holds_in_the_kit_mode(kit_mode):
     found = characterise(kit_mode, "leakage", "--cell", CELL, "--corner", "ss", "--state", "A=0")
     tabled = leakage_value(SS, CELL, "!A")
     within_band(f"{CELL} ss leakage with A low", found["nw"], tabled, "nW", 0.0)
+
+
+# the project's runs start in the kit's mode
+
+def hostile(tmp_path, monkeypatch):
+    """A HOME and a SPICE_USERINIT_DIR whose start-up files set another mode."""
+    for name in ("home", "userinit"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / ".spiceinit").write_text("set ngbehavior=ps\n")
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "userinit"))
+
+
+def test_a_session_runs_in_the_kit_mode_whatever_home_and_userinit_hold(tmp_path, monkeypatch):
+    hostile(tmp_path, monkeypatch)
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "empty.sp").write_text("* no devices\nr1 a 0 1k\n.end\n")
+    with Session(run / "empty.sp") as session:
+        printed = session.send(["echo behaviour=$ngbehavior"])
+    assert "behaviour=hsa" in printed.split(), printed
+
+
+def test_a_batch_run_of_the_bench_runs_in_the_kit_mode(tmp_path, monkeypatch):
+    hostile(tmp_path, monkeypatch)
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "mode.sp").write_text("* no devices\nr1 a 0 1k\n.control\necho behaviour=$ngbehavior\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", "mode.sp"], cwd=run, env=start_up(run), capture_output=True, text=True)
+    assert "behaviour=hsa" in done.stdout.split(), done.stdout
+
+
+def test_a_kit_without_the_start_up_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(NgspiceError, match="cannot read the kit's ngspice start-up file"):
+        start_up(tmp_path)
+    (tmp_path / "empty.sp").write_text("* no devices\nr1 a 0 1k\n.end\n")
+    with pytest.raises(NgspiceError, match="cannot read the kit's ngspice start-up file"):
+        Session(tmp_path / "empty.sp")
+    with pytest.raises(BenchError, match="cannot read the kit's ngspice start-up file"):
+        simulate(Deck("* no devices\n.end\n", [], {}, 1e-9), tmp_path / "adiabatic")

@@ -1,5 +1,7 @@
 import os
 import subprocess
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,8 +11,10 @@ from qserl_sizing import (
     CORNERS, Cycle, FigureError, NoFixedPoint, ProbeError, Session, SimulationError,
     cdl_sizes, fixed_point, parse_cycles, parse_figures, score, size_cdl,
 )
+from t12.ngspice import start_up
 
 DRAWN = cdl_sizes()
+LEAKAGE_CASE = Path(__file__).parent / "cases" / "sizing" / "static_leakage_ss.toml"
 
 
 class FakeSession:
@@ -273,7 +277,7 @@ wrdata check.txt v(a) v(y)
 .end
 """)
     output = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK_ROOT=pdk), check=True)
+                            env=dict(start_up(folder), PDK_ROOT=pdk), check=True)
     return parse_figures(output.stdout, ("leak_low", "leak_high")), np.loadtxt(folder / "check.txt")
 
 
@@ -326,8 +330,14 @@ def test_static_delays_and_slews_match_crossings_in_the_waveform(static_point):
 
 def test_static_leakage_matches_an_operating_point(static_point):
     _, _, result, leakage, _ = static_point
-    assert result.figures["leak_a_low_na"] == pytest.approx(leakage["leak_low"], rel=0.02)
-    assert result.figures["leak_a_high_na"] == pytest.approx(leakage["leak_high"], rel=0.02)
+    case = tomllib.loads(LEAKAGE_CASE.read_text())
+    pairs = [(result.figures["leak_a_low_na"], leakage["leak_low"]),
+             (result.figures["leak_a_high_na"], leakage["leak_high"])]
+    agree = all(bench == pytest.approx(deck, rel=case["tolerance"]) for bench, deck in pairs)
+    if "miss" in case:
+        assert not agree, f"{LEAKAGE_CASE.stem} now agrees ({pairs}), so it must come off the list of misses"
+    else:
+        assert agree, f"bench against deck, nA: {pairs}"
 
 
 def test_adiabatic_levels_match_a_scan_of_the_waveform(tmp_path):

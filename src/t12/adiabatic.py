@@ -15,7 +15,7 @@ import numpy as np
 from t12.characterise.bench import model_lines
 from t12.characterise.library import CharacteriseError, corner as read_corner, load_cell
 from t12.function import FunctionError, evaluate, parse_function
-from t12.ngspice import ERROR
+from t12.ngspice import ERROR, NgspiceError, start_up
 
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -512,7 +512,10 @@ def simulate(deck, folder):
     (folder / "bench.sp").write_text(deck.text)
     waves = folder / "waves.txt"
     waves.unlink(missing_ok=True)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        environment = start_up(folder)
+    except NgspiceError as problem:
+        raise BenchError(str(problem)) from None
     try:
         done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
                               capture_output=True, text=True)

@@ -11,10 +11,29 @@ ERROR = re.compile(
 )
 PROMPT = re.compile(r"^(ngspice \d+ -> |> )")
 END_MARK = "@@end"
+KIT_SPINIT = Path("sky130A") / "libs.tech" / "ngspice" / "spinit"
 
 
 class NgspiceError(Exception):
     pass
+
+
+def start_up(folder):
+    """Makes the kit's ngspice start-up file the run folder's .spiceinit and returns the run's
+    environment: one thread, and PDK_ROOT.
+
+    The kit's file sets ngbehavior=hsa, as signoff's start-up file does; ngspice reads the kit's
+    ss section differently without it. ngspice takes a .spiceinit in the folder where it starts
+    before one named by SPICE_USERINIT_DIR or one in HOME, so neither of those moves a run."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    spinit = Path(environment["PDK_ROOT"]) / KIT_SPINIT
+    try:
+        text = spinit.read_text()
+    except OSError as problem:
+        raise NgspiceError(f"cannot read the kit's ngspice start-up file {spinit}: {problem.strerror}") from None
+    Path(folder, ".spiceinit").write_text(f"* copied from {spinit} for this run\n{text}")
+    return environment
 
 
 class Session:
@@ -22,8 +41,10 @@ class Session:
 
     def __init__(self, deck, log="ngspice.log"):
         self.deck = Path(deck)
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        environment.setdefault("PDK_ROOT", "/opt/pdk")
+        try:
+            environment = start_up(self.deck.parent)
+        except NgspiceError as problem:
+            raise self.error(str(problem)) from None
         self.log = (self.deck.parent / log).open("w")
         try:
             self.process = subprocess.Popen(

@@ -15,7 +15,7 @@ module qserl_inv_1 (
     assign Y = ~A;
 
     specify
-        (A -=> Y) = (0.173:0.634:4.667, 0.000:0.000:0.640);
+        (A -=> Y) = (0.173:0.634:4.667, 0.000:0.000:0.652);
     endspecify
 endmodule
 
