@@ -43,7 +43,7 @@ within about 2% of vdd of each other with no trend along the chain (63.9 to 66.1
 at tt and 0.5 ns, 69.5 to 71.0% and 36.9 to 37.8% at ss and 1 ns). A chain longer than six has not
 been run. A block that must work at both corners is clocked at T = 1 ns or more, on four pairs a
 phase apart. At ss, 1.6 V and 25 C the cell alone and the chain on successive phases also hold from
-1 ns, in a run of ``python -m t12.adiabatic qserl_inv_1`` outside signoff at commit c6f45d8 with
+1 ns, in a run of ``python -m t12.adiabatic qserl_inv_1`` outside signoff at commit eccd45e with
 the kit's ss models at 25 C given through ``SIGNOFF_HEADER`` and 1.6 V through ``SIGNOFF_VDD``.
 The Liberty files describe static mode only and hold nothing of adiabatic timing.
 
@@ -60,10 +60,11 @@ Outside signoff the same command takes ``--corner tt`` or ``--corner ss`` and wr
 build/adiabatic/. It sweeps T over 0.25, 0.5, 1, 2.5, 5, 12.5, 25 and 250 ns, one worker for each T,
 and each worker runs ngspice with one thread in its own folder.
 
-signoff starts ngspice with its own start-up file, which sets ``ngbehavior=hsa``. Outside signoff
-the command therefore prints signoff's figures only when ``SPICE_USERINIT_DIR`` names the folder of
-that file (build/signoff/t12/spice). In a run at c6f45d8 without it the held levels differed by up
-to 0.5% of vdd and the energy at ss and 250 ns by 4%.
+Each worker's folder holds a copy of the kit's ngspice start-up file as ``.spiceinit``, which
+sets ``ngbehavior=hsa`` as signoff's own start-up file does (*Characterisation*). ngspice reads
+that copy before any other start-up file, so the command runs in the kit's mode inside and outside
+signoff. At eccd45e the command outside signoff printed the figures of signoff's run at both
+corners to every digit.
 
 Every run puts 10 fF on each output and holds VPWR and VPB at vdd and VGND and VNB at 0. An input
 changes with a 50 ps ramp in the middle of the PC-low phase, and cycle k evaluates the vector set
@@ -213,9 +214,9 @@ source's energy, less the stored energy. The largest difference was 0.02%.
 Results of qserl_inv_1
 ----------------------
 
-Every figure in this section comes from ``signoff run signoff/t12.toml`` at commit c6f45d8. At that
-commit the bench's command, with signoff's ngspice start-up file, took 122 s for tt and ss together,
-run at once with one worker each on two cores (``taskset -c 0,1``), and printed the same figures.
+Every figure in this section comes from ``signoff run signoff/t12.toml`` at commit c6f45d8. At
+eccd45e the bench's command outside signoff took 98 s for tt and ss together, run at once with one
+worker each on two cores (``taskset -c 0,1``).
 The budget for all six adiabatic benches is 8 minutes, and the adder's walk of 122 cycles will take
 the largest share. The kit's inverter drew 19.50 to 19.53 fJ a cycle at every T.
 

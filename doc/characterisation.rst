@@ -6,7 +6,15 @@ runs ngspice on the netlists that ``signoff extract`` writes (build/extracted/CE
 kit's combined models. Every cell is characterised in static mode, with PC on VPWR and PCB on
 VGND, at the two sign-off corners of signoff/t12.limits.toml (tt, 1.8 V, 25 C and ss, 1.6 V,
 100 C). signoff's arcs check runs its own ngspice on the same netlist and holds each table to
-5% or 2 ps, so the characteriser measures exactly the way that check does.
+5% or 2 ps.
+
+ngspice must run in the kit's mode. The characteriser, like every ngspice run of the project,
+copies the kit's start-up file (libs.tech/ngspice/spinit) into its run folder as ``.spiceinit``,
+which sets ``ngbehavior=hsa`` as signoff's own start-up file does. ngspice reads the kit's ss
+models differently without it, while tt is the same either way. In a point run without the file,
+the ss leakage of qserl_inv_1 with A low comes out 10% high and its fall from an 8 ns input into
+50 fF 57 ps early. tests/test_characterise_kit_mode.py holds the committed ss file to the kit's
+mode at those two points.
 
 .. code-block:: text
 
@@ -44,10 +52,10 @@ cannot drift apart.
      - 0.05, 0.12, 0.3, 0.7, 1.5, 3.5, 8.0
      - 0.0005, 0.0015, 0.003, 0.006, 0.012, 0.025, 0.05
 
-The QSERL index covers the outputs at ss. In ``python -m t12.characterise all`` at c6f45d8 the
+The QSERL index covers the outputs at ss. In ``python -m t12.characterise all`` at eccd45e the
 slowest QSERL output edge there, the rise into 50 fF from an 8 ns input, has a slew of 3.7 ns, so
 the slew of a QSERL output driving a QSERL input stays well inside the table's index. Into 50 fF at
-the least slew the rise at ss calls for a window of 14.7 ns by the rule below, so every QSERL point
+the least slew the rise at ss calls for a window of 14.8 ns by the rule below, so every QSERL point
 runs with the 20 ns step as its window. A QSERL cell is not meant to drive larger loads.
 
 Each table's input is the straight ramp described below. A QSERL cell driven by a QSERL output,
@@ -83,7 +91,7 @@ least-slew column of every arc is run first, load by load, each load with the wi
 before scaled by the ratio of the loads, and a load is run again where its own results call for a
 window more than 1% away. The rest of the table then takes each load's window. A QSERL output
 still creeps at the end of a window, so the delay of a QSERL point moves with its window. For
-qserl_inv_1 at ss, slew 0.1 ns into 20 fF, ``python -m t12.characterise point`` at c6f45d8 gives
+qserl_inv_1 at ss, slew 0.1 ns into 20 fF, ``python -m t12.characterise point`` at eccd45e gives
 a fall delay of 0.215 ns with a 20 ns window and 0.224 ns with a 40 ns one. Matching signoff's
 window keeps the tables within its bounds. At the larger input slews qserl_inv_1's fall delay is
 negative (-1.89 ns at tt for an 8 ns slew into 50 fF in the tt Liberty file built at c6f45d8),
@@ -176,8 +184,8 @@ Loading a corner through the kit's ``.lib`` statement takes ngspice about 9 s, a
 files included directly take under 1 s. The bench therefore writes out the includes of the
 corner's section of libs.tech/combined/sky130.lib.spice.
 
-The whole library at both corners, from ``python -m t12.characterise all`` at c6f45d8 on this
-machine pinned to two cores (``taskset -c 2,3``), took 11.5 s. Each cell and corner took the
+The whole library at both corners, from ``python -m t12.characterise all`` at eccd45e on this
+machine pinned to two cores (``taskset -c 2,3``), took 8.1 s. Each cell and corner took the
 worker time below, three model loads included:
 
 .. list-table::
@@ -187,16 +195,18 @@ worker time below, three model loads included:
      - tt (s)
      - ss (s)
    * - inv_1
-     - 4.2
-     - 4.4
+     - 3.5
+     - 3.4
    * - qserl_inv_1
-     - 6.2
-     - 6.4
+     - 4.5
+     - 4.5
 
 qserl_fa_1 is not drawn yet, so its time is estimated from a stand-in of its size, a chain of six
 extracted qserl_inv_1 cells (36 transistors), timed by benches/characterisation/chain_time.py on
 one core at ss at d2955cf. A whole arc of it, 56 points, took 21.7 s for the Y rise and 21.6 s
-for the Y fall, about 0.39 s a point, and the model load 0.9 s. The adder has 12 arcs (A, B and CI to S
+for the Y fall, about 0.39 s a point, and the model load 0.9 s. That run was outside the kit's
+mode, and chain_time.py has stopped with an IndexError since 43b6e2b, so the estimate is not
+remade. The adder has 12 arcs (A, B and CI to S
 and COUT, each edge), with four side states of each S arc and two of each COUT arc to search at
 the table's corners (144 points). With one side state an arc that is about 810 points a
 corner, 320 s at ss, so both corners take at most 11 minutes of worker time, or between 5 and 6
@@ -218,7 +228,8 @@ tests/test_characterise_decks.py runs one ngspice deck for each kind of figure, 
 point alone with its own measurements, ``.lib`` models and a 5 ps step (20 ns in the 20 us run),
 and holds the characteriser to it (delay and slew within 3%, energy and capacitance within 5%,
 leakage within 3%, inv_1's energy within 1% and the 20 us run within 2%). The qserl_inv_1
-figures are from c6f45d8, inv_1's energy from 1d0cceb and its other figures from d2955cf:
+figures at ss are from eccd45e and those at tt from c6f45d8, inv_1's energy from 1d0cceb and its
+other figures from d2955cf:
 
 .. list-table::
    :header-rows: 1
@@ -227,8 +238,8 @@ figures are from c6f45d8, inv_1's energy from 1d0cceb and its other figures from
      - Deck
      - Characteriser
    * - qserl_inv_1 ss, Y fall, 0.5 ns, 10 fF: delay, slew (ns)
-     - 0.2132, 0.2743
-     - 0.2132, 0.2743
+     - 0.2172, 0.2733
+     - 0.2173, 0.2733
    * - inv_1 tt, Y rise, 0.1 ns, 5 fF: delay, slew (ps)
      - 97.29, 46.63
      - 97.30, 46.69
@@ -245,8 +256,8 @@ figures are from c6f45d8, inv_1's energy from 1d0cceb and its other figures from
      - 3.292, 3.275
      - 3.292, 3.275
    * - qserl_inv_1 ss, A = 1; inv_1 tt, A = 0: leakage (pW)
-     - 12544, 0.205
-     - 12544, 0.208
+     - 12794, 0.205
+     - 12794, 0.208
 
 Two hand checks sit beside them: the supplies give inv_1 between C vdd^2 and 1.1 C vdd^2 on a
 rise into 100 fF, and the leakage of qserl_inv_1 equals vdd times its supply current. The rise

@@ -338,6 +338,12 @@ was replaced by a maintained package at the same time.
        libraries), ``test_unparsed_line_is_located``, ``test_missing_liberty_files_fail``,
        ``test_tables_take_their_index_from_the_template`` and ``test_a_cell_missing_from_one_corner_fails``.
        A simple attribute without its ``;`` is read as whole, a listed miss in tests/cases/liberty/.
+   * - ngspice mode
+     - Our ngspice runs lacked the kit's start-up file (``ngbehavior=hsa``), so 12 points of
+       qserl_inv_1's ss cell_fall missed 5% or 2 ps.
+     - medium
+     - Every run folder gets the kit's spinit as ``.spiceinit``.
+     - ``tests/test_characterise_kit_mode.py``
 
 Findings at the review after the sixth landing
 ----------------------------------------------

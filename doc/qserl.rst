@@ -112,8 +112,9 @@ with one model load and one thread, and moves from size to size with ``alterpara
 
     build/venv/bin/python benches/sizing/qserl_sizing.py study --jobs 4
 
-At commit c6f45d8 it wrote ``benches/sizing/results/qserl_inv_1_static.csv`` and
-``_adiabatic.csv`` in 586 s on 4 workers. Every figure in this section comes from that run.
+At commit eccd45e it wrote ``benches/sizing/results/qserl_inv_1_static.csv`` and
+``_adiabatic.csv`` in 440 s on 4 workers. Every figure in this section comes from that run,
+except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +140,15 @@ four fingers, and the sizes of the CDL are always added, 129 sizes in all.
 The study's ``sites`` column comes from a width model (0.63 um a diode finger and 0.70 um a logic
 device, the wider row setting the width) that ranks sizes but leaves out edge clearance and the
 lvt spacing. The drawn cell is wider than the model says, 7 sites where it gives 5.
+
+The study's CDL gives each width as a deck parameter inside the cell's subcircuit. A kit device
+whose width is given that way gets the ss figures of ngspice's default mode, even though the run
+folder holds the kit's start-up file (*Characterisation*). The extracted netlist gives widths as
+numbers and gets those of the kit's mode. For the drawn size at ss, 100 C and the 10 ns step the
+study gives a leakage of 8.06 nA with A low and 9.18 nA with A high, against 7.38 and 9.36 nA from
+a deck with the same widths as numbers (listed below). Run with its widths as numbers through
+``qserl_sizing.py static --netlist`` at eccd45e with the 20 ns step, the drawn size's levels move
+by under 0.0005 vdd and its delays and slews by under 0.5%. At tt the two forms agree.
 
 Static mode
 ~~~~~~~~~~~
@@ -439,19 +449,24 @@ logic nfet into PCB.
 
 The same holds on slow silicon when it is cold. At ss, 1.6 V and 25 C the cell alone at its held
 levels and the chain of six both work from T = 1 ns up, from ``python -m t12.adiabatic qserl_inv_1``
-with the kit's ss models at 25 C given through ``SIGNOFF_HEADER`` at c6f45d8. The cases of
+with the kit's ss models at 25 C given through ``SIGNOFF_HEADER`` at eccd45e. The cases of
 tests/cases/adiabatic_cold/ hold the cell alone and the chain at 1.6 and 1.8 V, T = 12.5 and
 25 ns.
 
 Listed misses
 -------------
 
-Each case below is a TOML file that ``tests/test_listed_cases.py`` runs. The cases of
-tests/cases/cold/ and tests/cases/adiabatic/ run the sizing study's decks on the drawn sizes, and
-those of tests/cases/adiabatic_cold/ run the adiabatic bench on the extracted cell, alone at its
-held levels and in the chain of six on successive phases. A case with a ``miss`` line must still
-fail its bounds, so one that starts passing fails the test until the line is taken out, and a case
-without one must pass. The pytest summary prints every listed miss with its reason.
+Each case below is a TOML file that ``tests/test_listed_cases.py`` runs, except the case of
+tests/cases/sizing/, which ``tests/test_sizing_probe.py`` runs. The cases of tests/cases/cold/ and
+tests/cases/adiabatic/ run the sizing study's decks on the drawn sizes, with the widths as deck
+parameters. With the widths as numbers the fixed points at ss, 1.6 V, -40 C and 25 C stay the
+same to 0.001 vdd (``qserl_sizing.py static --netlist`` at eccd45e). The cases of
+tests/cases/adiabatic_cold/ run the adiabatic bench on the extracted cell, alone at its held
+levels and in the chain of six on successive phases. The case of tests/cases/sizing/ holds the
+static bench's leakage within 2% of an operating point of a deck written apart from it. A case
+with a ``miss`` line must still fail its bounds, so one that starts passing fails the test until
+the line is taken out, and a case without one must pass. The pytest summary prints every listed
+miss with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -462,6 +477,10 @@ without one must pass. The pytest summary prints every listed miss with its reas
    * - tests/cases/cold/ss_m40C.toml
      - ss, 1.6 V, -40 C, static, 20 ns step
      - A fixed point of 0.301 and 0.755 vdd, whose low level lies 0.001 vdd over the 0.30 bound
+   * - tests/cases/sizing/static_leakage_ss.toml
+     - ss, 1.6 V, 100 C, static, 10 ns step
+     - The bench gives 8.06 and 9.18 nA with A low and high, the deck 7.38 and 9.36 nA, because
+       the bench's widths are deck parameters (The sizing study)
 
 Every other case passes: static at ss, 1.6 V and 25 C (0.261 and 0.838 vdd), adiabatic at tt and
 ss at T = 2.5 and 25 ns, and adiabatic at ss and 25 C, at 1.6 and 1.8 V, T = 12.5 and 25 ns. The
