@@ -129,7 +129,7 @@ def test_a_session_runs_in_the_kit_mode_whatever_home_and_userinit_hold(tmp_path
     assert "behaviour=hsa" in printed.split(), printed
 
 
-def test_a_batch_run_of_the_bench_runs_in_the_kit_mode(tmp_path, monkeypatch):
+def test_a_batch_run_in_a_folder_from_start_up_runs_in_the_kit_mode(tmp_path, monkeypatch):
     hostile(tmp_path, monkeypatch)
     run = tmp_path / "run"
     run.mkdir()

@@ -277,7 +277,7 @@ wrdata check.txt v(a) v(y)
 .end
 """)
     output = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                            env=dict(start_up(folder), PDK_ROOT=pdk), check=True)
+                            env=start_up(folder), check=True)
     return parse_figures(output.stdout, ("leak_low", "leak_high")), np.loadtxt(folder / "check.txt")
 
 
