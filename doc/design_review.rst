@@ -339,11 +339,12 @@ was replaced by a maintained package at the same time.
        ``test_tables_take_their_index_from_the_template`` and ``test_a_cell_missing_from_one_corner_fails``.
        A simple attribute without its ``;`` is read as whole, a listed miss in tests/cases/liberty/.
    * - ngspice mode
-     - Our ngspice runs lacked the kit's start-up file (``ngbehavior=hsa``), so 12 points of
-       qserl_inv_1's ss cell_fall missed 5% or 2 ps.
+     - Without the kit's ngspice start-up file (``ngbehavior=hsa``), 12 ss cell_fall points of
+       qserl_inv_1 missed 5% or 2 ps.
      - medium
      - Every run folder gets the kit's spinit as ``.spiceinit``.
-     - ``tests/test_characterise_kit_mode.py``
+     - ``tests/test_characterise_kit_mode.py``. The sizing bench's gap is listed in
+       tests/cases/sizing/.
 
 Findings at the review after the sixth landing
 ----------------------------------------------

@@ -18,7 +18,7 @@ import pytest
 from spice_deck import ROOT, extracted
 from t12.adiabatic import BenchError, Deck, simulate
 from t12.liberty_tables import attribute, name_of, numbers, read_liberty, single
-from t12.ngspice import NgspiceError, Session, start_up
+from t12.ngspice import KIT_SPINIT, NgspiceError, Session, start_up
 
 PYTHON = ROOT / "build" / "venv" / "bin" / "python"
 SS = ROOT / "lib" / "t12" / "t12__ss_100C_1v60.lib"
@@ -28,7 +28,7 @@ CELL = "qserl_inv_1"
 @pytest.fixture(scope="module")
 def kit_mode(tmp_path_factory):
     """An environment whose ngspice starts with the kit's spinit as its user start-up file."""
-    spinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    spinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_SPINIT
     assert spinit.is_file(), f"the kit has no ngspice start-up file {spinit}"
     folder = tmp_path_factory.mktemp("kit_mode")
     shutil.copy(spinit, folder / ".spiceinit")
