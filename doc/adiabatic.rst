@@ -45,6 +45,8 @@ been run. A block that must work at both corners is clocked at T = 1 ns or more,
 phase apart. At ss, 1.6 V and 25 C the cell alone and the chain on successive phases also hold from
 1 ns, in a run of ``python -m t12.adiabatic qserl_inv_1`` outside signoff at commit eccd45e with
 the kit's ss models at 25 C given through ``SIGNOFF_HEADER`` and 1.6 V through ``SIGNOFF_VDD``.
+These runs use nominal devices. With device mismatch the chain fails there at 1 ns, so a block
+that must also work on slow silicon at 25 C is clocked at the specification's T = 2.5 ns or more.
 The Liberty files describe static mode only and hold nothing of adiabatic timing.
 
 The bench

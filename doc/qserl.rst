@@ -449,9 +449,9 @@ logic nfet into PCB.
 
 The same holds on slow silicon when it is cold. At ss, 1.6 V and 25 C the cell alone at its held
 levels and the chain of six both work from T = 1 ns up, from ``python -m t12.adiabatic qserl_inv_1``
-with the kit's ss models at 25 C given through ``SIGNOFF_HEADER`` at eccd45e. The cases of
-tests/cases/adiabatic_cold/ hold the cell alone and the chain at 1.6 and 1.8 V, T = 12.5 and
-25 ns.
+with the kit's ss models at 25 C given through ``SIGNOFF_HEADER`` at eccd45e. With device mismatch
+the chain fails there at 1 ns. The cases of tests/cases/adiabatic_cold/ hold the cell alone and the
+chain at 1.6 and 1.8 V, T = 12.5 and 25 ns.
 
 Listed misses
 -------------
